@@ -9,10 +9,12 @@ BUILD   := build
 CELLS   := efuse_bit
 GDS     := $(CELLS:%=$(BUILD)/layout/%.gds)
 CONFIG  := signoff/otp16.toml
+CONTROL := $(BUILD)/rtl/otp_ctrl.so
 
-.PHONY: all layout test check check-fuse-well check-fuse-hand signoff kit clean study-crossings study-devices
+.PHONY: all layout rtl test check check-fuse-well check-fuse-hand check-program-hand signoff kit clean \
+        study-crossings study-devices study-program
 
-all: layout
+all: layout rtl
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -34,6 +36,20 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl | kit
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "no layout written for $*"; exit 1; }
 
 # ------------------------------------------------------------------
+# Control model
+# ------------------------------------------------------------------
+
+rtl: $(CONTROL)
+
+# The benches load the control logic into ngspice through d_cosim.
+# vlnggen refuses to run beside stale headers and exits 0 on a failed
+# build, so it runs in an emptied folder and the library must exist.
+$(CONTROL): rtl/otp_ctrl.v
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --timing $(abspath $<) > vlnggen.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/vlnggen.log; echo "no control model built"; exit 1; }
+
+# ------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------
 
@@ -43,13 +59,16 @@ test:
 check-fuse-well: $(GDS)
 	$(PYTHON) -m wakes.fuse_well $(GDS)
 
-signoff: layout
+signoff: layout rtl
 	signoff run $(CONFIG)
 
 check-fuse-hand:
 	$(PYTHON) -m wakes.fuse $(BUILD)/signoff/otp16/spec/values.csv
 
-check: layout test check-fuse-well signoff check-fuse-hand
+check-program-hand:
+	$(PYTHON) -m wakes.program_hand $(BUILD)/signoff/otp16/spec/values.csv
+
+check: layout rtl test check-fuse-well signoff check-fuse-hand check-program-hand
 
 # ------------------------------------------------------------------
 # Studies, outside CI
@@ -57,14 +76,26 @@ check: layout test check-fuse-well signoff check-fuse-hand
 
 CROSSINGS := ss_res_low ff_res_high sf_res_high fs_res_low tt_res_low tt_res_high
 
-study-crossings: layout
+# The access bench prints no access time yet, so signoff sim exits 1 on
+# it and its status is not used here.
+
+study-crossings: layout rtl
 	for corner in $(CROSSINGS); do \
 	    signoff sim studies/crossings.toml fuse --corner $$corner || exit 1; \
+	    signoff sim studies/crossings.toml program --corner $$corner --schematic || exit 1; \
+	    signoff sim studies/crossings.toml access --corner $$corner --schematic || true; \
 	done
 
 study-devices: layout
 	for corner in tt ss ff sf fs; do \
 	    signoff sim studies/devices.toml devices --corner $$corner || exit 1; \
+	done
+
+study-program:
+	for corner in tt ss ff sf fs; do \
+	    for temp in 0 125; do \
+	        signoff sim studies/program.toml program_sweep --corner $$corner --at temp=$$temp || exit 1; \
+	    done; \
 	done
 
 clean:

@@ -18,9 +18,10 @@ DR-20 to DR-29 are from the review of the pin timing of doc/otp16.rst
 (section 2), which answers DR-17 to DR-19. That review simulated small
 ngspice decks of stand-in drivers, a stand-in output buffer and a
 stand-in sense path, and reasoned from their figures where no circuit
-exists yet. "Planned, step N" names the step of the order of work that
-builds the test, and every such item stands in signoff/pending until it
-is built.
+exists yet. DR-30 is the later finding on the first sense-path sizes in
+Design review of the otp16 plan (Later findings). "Planned, step N"
+names the step of the order of work in the architecture that builds the
+test, and every such item stands in signoff/pending until it is built.
 
 The findings are listed below.
 
@@ -37,42 +38,42 @@ The findings are listed below.
      - The read trip is extreme at sf (12.45 kohm at 1.62 V, -40 C) and fs (2.96 kohm at 1.98 V, -40 C), which the tool did not model.
      - high
      - Tables, equations, refinement and agreement at all five corners and three temperatures. fs runs at 1.98 V, -40 C.
-     - Rows trip_normal and read_current at sf and fs, and the agreement check at five corners: planned, steps 2, 3 and 6.
+     - Rows trip_normal and read_current at sf and fs, and the agreement check at five corners: planned, steps 3 and 5.
    * - DR-2
      - A 1 to 4 um read NMOS is a source follower at the trip. At 2 um the trip falls to 1.72 kohm, and a fixed series resistor predicts 40 % high.
      - high
      - MN2 is 15 um (two 7.5 um fingers) and is evaluated at its own operating point.
-     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned, step 3.
+     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned, step 5.
    * - DR-3
      - An rc extraction splits nets into NET__* pieces and renumbers devices, so the fuse of a bit cannot be found by name.
      - high
      - The bench driver merges net pieces and finds each fuse by connectivity to SL and to the MN1 drains gated by WWL[k].
-     - Unit test on an rc-form netlist with 16 fuses, one missing and one doubled: planned, step 2.
+     - tests/test_netlist.py: the schematic netlist and a generated rc-form netlist (tests/cases/otp16_rc.spice) give 16 fuses in bit order, also with the instance lines shuffled, and a fuse missing or doubled, a missing word line and a garbled netlist fail. The program and access benches find their fuses this way on the schematic.
    * - DR-4
      - Enables switching on one edge latch a fuse at 1.1 times the trip as '0', and a precharged bit line glitches a '1' word.
      - high
      - Registered mode, loads after RWL, SAENB t_sense later, and the reverse order at the end.
-     - Access-bench cases at 1.1 times the trip and with each end order, RTL tests and row pattern: planned, steps 2 and 5.
+     - RTL tests of the output order at the start and the end of a read (tests/rtl/tb_otp_ctrl.v). Access-bench cases at 1.1 times the trip and with each end order, and row pattern: planned, step 7.
    * - DR-5
      - A combinational PGM_EN pulses when ACCESS leads PE at read supply (5.6 mA at ff, 1.98 V, -40 C).
      - high
      - The mode is registered and held for the access. DR-17 and DR-20 refine when it is sampled.
-     - RTL tests of every wrong order, and the access-bench case with ACCESS 5 ns ahead of PE: planned, steps 2 and 5.
+     - RTL tests of every wrong order (tests/rtl/tb_otp_ctrl.v). The access bench reads with PE 5 ns after ACCESS at every corner, both read supplies and -40 and 125 C, and row peak_current holds it below 1 mA on the schematic. Fault pgm_en_unregistered (PGM_EN decoded from ACCESS and PE) is caught there.
    * - DR-6
      - A fuse that passes a test read at ff can read '0' in a normal read at sf, 1.62 V.
      - medium
      - The screen claim is dropped. The screen margin is computed from sign-off values, and the datasheet states when the screen holds.
-     - Screen-margin report with a hand-checked case: planned, step 5.
+     - Screen-margin report with a hand-checked case: planned, step 7.
    * - DR-7
      - Halving an 80 um MN1 beside a 125 um SL PMOS lowers the program current by only 13 %, and by less with a larger PMOS.
      - medium
-     - MN1 is 60 um, so it takes the larger share of the drop. Halving it is estimated to give about 13.1 mA (doc/efuse_bit.rst, 2.2).
+     - MN1 is 60 um beside a 300 um SL PMOS, so MN1 takes the larger share of the drop (0.89 V against 0.42 V at ss, 125 C). `make study-program` gives 13.13 to 13.88 mA at 125 C with MN1 halved, below the limit at every corner (doc/program_path.rst, 2.2).
      - Fault program_nmos_halved and the sizing report: planned, step 4.
    * - DR-8
      - The first bench plan costs about 85 minutes on 2 cores against 25.
      - high
      - Trip by bisection in one ngspice process, Monte Carlo at each corner's supply, 20 ps step only inside the access, 100 ns program pulses.
-     - CI time of each landing (16.3 s for this one, clean clone on an 8-core machine) and bench times measured at step 4.
+     - CI time of each landing (16.3 s for the bit-cell landing, clean clone on an 8-core machine) and bench times measured at step 6.
    * - DR-9
      - A plain PMOS load spans 3.50 to 11.99 kohm nominal and leaves no room for mismatch.
      - high
@@ -82,7 +83,7 @@ The findings are listed below.
      - One transient cannot hold a fuse at 200 ohm for programming and at 100 kohm for reading.
      - high
      - A program transient with every fuse unblown, then a read transient with the blown fuses at 100 kohm.
-     - Row pattern at every corner: planned, step 5.
+     - Row pattern at every corner: planned, step 7.
    * - DR-11
      - Mixed passive corners at sf and fs might be refused by the sign-off.
      - no fault
@@ -97,12 +98,12 @@ The findings are listed below.
      - The replica runs in triode at 0.22 to 0.43 V and carries 58 to 92 % of a scaled MP0 current, so an exact copy predicts 14.8 % low.
      - medium
      - V_M is solved with every device at its own operating point on a fine V_DS grid.
-     - Agreement check at five corners printing V_M, and a hand-checked V_M: planned, steps 3 and 6.
+     - Agreement check at five corners printing V_M, and a hand-checked V_M: planned, steps 3 and 5.
    * - DR-14
      - Sizing the latch-side noise source from the stage output counts BL noise twice (17 % wider spread).
      - low
      - The latch-side source is sized from the stage alone and injected at the input PMOS gate.
-     - Noise study and its check against .noise: planned, step 7.
+     - Noise study and its check against .noise: planned, step 9.
    * - DR-15
      - A well with no tap fails nwell.4 of Magic's full rules.
      - high
@@ -117,67 +118,72 @@ The findings are listed below.
      - Sampling PE, T1 and T2 on the ACCESS edge turns a PE that is 5 ns late into a whole program access at read supply, with 2 to 7 mA through an unblown fuse.
      - high
      - The mode is sampled at the end of a mode window during which every output stays at standby (doc/otp16.rst, 2).
-     - RTL tests and the access-bench case with ACCESS 5 ns ahead of PE: planned, steps 2 and 5.
+     - RTL tests of PE across the sample and of a PE 5 ns late (tests/rtl/tb_otp_ctrl.v), and the access-bench case with ACCESS 5 ns ahead of PE (see DR-5).
    * - DR-18
      - WERP has no setup or hold, so a change as ACCESS falls can latch a wrong '1' or give another word program current.
      - high
      - WERP setup and hold in the pin timing, with the benches run at those limits and real control delays.
-     - Access and pattern benches at the WERP limits: planned, steps 2 and 5.
+     - Access and pattern benches at the WERP limits: planned, step 7.
    * - DR-19
      - OUTPUT has no stated load, so a weak latch output passes the access-time row unloaded and a strong one hides its peak current.
      - medium
      - A stated OUTPUT load in the access and pattern benches and an output stage sized for it.
-     - Access and pattern benches with the load: planned, step 5.
+     - Access and pattern benches with the load: planned, step 7.
    * - DR-20
      - A mode window set to 10 ns at tt is 6.7 ns at ff, 1.98 V, -40 C, so a PE 5 ns late still starts a program access there (6.05 mA), and at 5.0 V the window is only 2.75 to 3.75 ns.
      - high
      - The window has a minimum of 10 ns at read supply, lag is derived from the minimum, program accesses set PE up before ACCESS, and the control model takes per-corner delays.
-     - Access-bench cases at ff with the window at its minimum and at ss with it at its maximum, a 5.0 V pattern case with the latest PE, and RTL tests across the window end: planned, steps 2 and 5.
+     - RTL tests across the window end (tests/rtl/tb_otp_ctrl.v). Access-bench cases at ff with the window at its minimum and at ss with it at its maximum, and a 5.0 V pattern case with the latest PE: planned, step 7.
    * - DR-21
      - t_sense and t_hold are missing from the pin timing, and one t_sense for both modes forces about 39 ns (test read at 1.1 times the trip, ss, 1.62 V, 125 C) into the normal read.
      - medium
      - Both intervals get a minimum and a maximum, the test read gets its own t_sense, and t_werp_hold is budgeted at ss, 1.62 V, -40 C.
-     - Access bench with the control delays at their maxima and WERP changing at t_werp_hold, and the 1.1 times trip case in both modes: planned, step 5.
+     - Access bench with the control delays at their maxima and WERP changing at t_werp_hold, and the 1.1 times trip case in both modes: planned, step 7.
    * - DR-22
      - A timer that outlasts ACCESS by its delay lets SAENB fall at the next window end, before the loads, when ACCESS is low for only 20 ns.
      - medium
      - Every timer but t_hold resets when ACCESS falls, and t_access_low is at least the longest recovery.
-     - RTL test and access-bench case with two reads 20 ns apart and t_sense at its maximum: planned, steps 2 and 5.
+     - RTL test with two reads 20 ns apart (tests/rtl/tb_otp_ctrl.v). Access-bench case with t_sense at its maximum: planned, step 7.
    * - DR-23
      - WERP hold, WERP setup and a 20 ns ACCESS low time leave WERP no time to change.
      - medium
      - WERP may settle inside the mode window, like PE.
-     - Access and pattern benches with WERP moving at its limit at ff and ss: planned, step 5.
+     - Access and pattern benches with WERP moving at its limit at ff and ss: planned, step 7.
    * - DR-24
      - PGM_EN coded as window and not PE pulses at the window end from a stale or power-up mode register (6.92 mA at ff, 1.98 V, -40 C).
      - medium
      - Each output comes from a register set at the window edge, the mode register is cleared between accesses, and nothing depends on power-up state.
-     - RTL tests from every initial register state, and a first read that starts from a program register state: planned, steps 2 and 5.
+     - RTL test from every initial register state (tests/rtl/tb_otp_ctrl.v). A bench read that starts from a program register state: planned, step 7.
    * - DR-25
      - 0.3 pF on the latch itself takes 50 ns to move with the 5 uA sink, and a 1 um latch inverter rises in 16.8 ns and can be restored by the loop.
      - medium
      - A buffer outside the latch loop drives OUTPUT. A 4/2 um buffer rises in 4.9 ns at worst and peaks at 217 uA.
-     - Access bench at sf, 1.62 V, -40 C and fs, 1.98 V, -40 C, and a case that ends the access as soon as the latch switches: planned, step 5.
+     - Access bench at sf, 1.62 V, -40 C and fs, 1.98 V, -40 C, and a case that ends the access as soon as the latch switches: planned, step 7.
    * - DR-26
      - No minimum ACCESS high time and no ACCESS-to-OUTPUT figure, so a short pulse can sample after ACCESS has fallen.
      - low
      - t_access_high is stated, ACCESS to OUTPUT goes in the datasheet, and a pulse that ends before the sample is ignored.
-     - RTL tests with ACCESS pulses 1 ns either side of t_mode, and a pattern read at the minimum width: planned, steps 2 and 5.
+     - RTL tests with ACCESS pulses 1 ns either side of t_mode (tests/rtl/tb_otp_ctrl.v). A pattern read at the minimum width: planned, step 7.
    * - DR-27
      - 0.3 pF filters a 3 ns latch glitch to 43 % of VDD, so the pattern bench would not count it.
      - low
      - The load is a range (20 fF to 0.3 pF), and changes are counted at the latch node as well as at OUTPUT.
-     - Row pattern counting at the latch node, with one run at the smallest load: planned, step 5.
+     - Row pattern counting at the latch node, with one run at the smallest load: planned, step 7.
    * - DR-28
      - PE high with T1 and T2 both low is a read with no load, so every fuse reads '0'.
      - low
      - The combination is illegal, the outputs stay at standby and OUTPUT holds.
-     - RTL test of that combination and an access-bench check that no load turns on: planned, steps 2 and 5.
+     - RTL test of that combination (tests/rtl/tb_otp_ctrl.v). An access-bench check that no load turns on: planned, step 7.
    * - DR-29
      - The mode sample has a setup but no hold, and the pin timing names no reference point.
      - low
      - t_mode_hold is added, and times are referred to the 50 % points and include the input buffers.
-     - RTL test moving PE across the sample by the setup and the hold: planned, step 2.
+     - RTL test moving PE across the sample by the setup and the hold (tests/rtl/tb_otp_ctrl.v).
+   * - DR-30
+     - The first sense-path sizes put the nominal trip at 5.1 to 11.0 kohm, and a 40-sample Monte Carlo at sf, 1.62 V, 125 C reaches 12.04 kohm.
+     - high
+     - Replica 0.6/0.5 um and input PMOS 1.2/0.5 um, 4.2 to 9.0 kohm nominal.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch on the schematic and after extraction, and the mismatch margin of the sizing report: planned, steps 3 and 5.
 
 2 Checked and sound
 ===================

@@ -82,8 +82,8 @@ t_mode            ACCESS rising to the mode sample, read       10 ns          (2
 t_mode_setup      PE, T1, T2, WERP stable before the sample    2 ns
 t_mode_hold       PE, T1, T2, WERP stable after the sample     (1 ns)
 t_pgm_setup       PE, WERP stable before ACCESS rises, 5.0 V   2 ns
-t_sense           RWL high to SAENB falling, normal read       (bench)        (bench)
-t_sense_test      RWL high to SAENB falling, test read         (bench)        (bench)
+t_sense           load enable to SAENB falling, normal read    (bench)        (bench)
+t_sense_test      load enable to SAENB falling, test read      (bench)        (bench)
 t_hold            SAENB rising to WLEN_RD and loads falling    (bench)        (bench)
 t_werp_hold       WERP stable after ACCESS falls               t_hold + 5 ns
 t_access_high     ACCESS high, read or program                 t_mode + 2 ns
@@ -120,3 +120,52 @@ standby for them, so OUTPUT holds its last value, and the behavioural
 model drives OUTPUT to X. A
 program access at read supply (ACCESS with PE low while VDD is 1.8 V) is
 forbidden, and a bench records the current it draws.
+
+4 Control logic
+===============
+
+rtl/otp_ctrl.v holds the control of section 2 as behavioural Verilog
+with its delays as parameters. The benches run the same source in
+ngspice through d_cosim, compiled by Verilator (`make rtl` writes
+build/rtl/otp_ctrl.so). Its inputs enter through adc_bridge at VDD/2,
+and its outputs drive the macro pins through dac_bridge at VDD levels
+with 1 ns edges. The parameters and their values in the model are
+listed below. They are one set for every corner until the delay
+elements are characterised.
+
+============= ======= =====================================================
+Parameter     Value   Interval
+============= ======= =====================================================
+T_MODE        10 ns   ACCESS rising to the mode sample (t_mode)
+T_LOAD        5 ns    WLEN_RD rising to the load enable
+T_SENSE       20 ns   load enable to SAENB falling, normal read (t_sense)
+T_SENSE_TEST  40 ns   load enable to SAENB falling, test read (t_sense_test)
+T_HOLD        5 ns    SAENB rising to WLEN_RD and the loads falling (t_hold)
+T_RELEASE     5 ns    WLEN_RD falling to BL_PCG rising
+============= ======= =====================================================
+
+Each ACCESS edge starts a new access number, and every timer of the
+read start checks it when it expires, so a timer of an earlier access
+never moves an output. The end sequence instead runs to its end once
+ACCESS has fallen, and an access whose mode sample falls while it runs
+is ignored. The end sequence also runs from power-up while ACCESS is
+low, so every output reaches standby T_HOLD + T_RELEASE after power-up
+from any register state. An ACCESS that is unknown (X or Z) starts no
+access, because its return to 0 would not run the end sequence.
+
+The tests of the control are listed below. `make test` runs them.
+
+======================= ======================================================
+Test                    Content
+======================= ======================================================
+tests/rtl/tb_otp_ctrl.v self-checking Icarus testbench, every edge checked in
+                        count, level and time to 1 ps, in every mode, every
+                        wrong order of ACCESS, PE, T1 and T2, illegal mode
+                        pins, short ACCESS pulses, close accesses and every
+                        power-up register state
+tests/test_rtl.py       runs the testbench, and runs it on a copy with
+                        PGM_EN decoded from ACCESS and PE, which must fail
+tests/test_rtl_model.py drives the RTL in Icarus and the d_cosim model in
+                        ngspice with the vectors of tests/cases/ctrl_vectors.csv
+                        and compares every output edge, its order and its time
+======================= ======================================================

@@ -10,12 +10,12 @@ sign-off loads. The check compares it with the fuse bench figures.
 """
 
 import argparse
-import csv
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text, row_values
 
 TOLERANCE = 0.01
 TNOM_C = 27.0
@@ -23,22 +23,11 @@ ROW = "fuse_unblown"
 RES_FILES = {"typical": "nom", "high": "high", "low": "low"}
 
 
-class CheckError(Exception):
-    pass
-
-
 def kit_dir():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CheckError("PDK_ROOT is not set")
     return Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise CheckError(f"{path}: {error.strerror}") from error
 
 
 def plain_param(text, name, source):
@@ -96,39 +85,18 @@ def drawn_size(schematic):
 
 
 def spec_points(limits):
-    try:
-        spec = tomllib.loads(read_text(limits))
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{limits}: unreadable limits ({error})") from error
+    spec = read_limits(limits)
     corners = {corner["name"]: corner for corner in spec.get("corner", [])}
     rows = [row for row in spec.get("spec", []) if row.get("name") == ROW]
     if not corners or len(rows) != 1:
         raise CheckError(f"{limits}: no corners or no row {ROW}")
-    temps = rows[0].get("at", {}).get("temp", [])
-    temps = temps if isinstance(temps, list) else [temps]
-    return {(name, float(temp)): corner
-            for name, corner in corners.items() for temp in temps}
+    temps = numbers(rows[0].get("at", {}).get("temp", []), f"{limits}: temp of {ROW}")
+    return {(name, temp): corner for name, corner in corners.items() for temp in temps}
 
 
 def bench_values(values_csv):
-    figures = {}
-    try:
-        with open(values_csv, newline="") as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as error:
-        raise CheckError(f"{values_csv}: {error.strerror}") from error
-    for row in rows:
-        if row.get("row") != ROW:
-            continue
-        match = re.fullmatch(r"(\w+) temp=([-0-9.]+)", row.get("where", ""))
-        if not match:
-            raise CheckError(f"{values_csv}: unreadable place '{row.get('where')}'")
-        try:
-            value = float(row.get("value"))
-        except (TypeError, ValueError) as error:
-            raise CheckError(f"{values_csv}: unreadable value '{row.get('value')}'") from error
-        figures[(match.group(1), float(match.group(2)))] = value
-    return figures
+    return {(corner, float(temp)): value
+            for (corner, temp), value in row_values(values_csv, ROW, rf"(\w+) temp=({NUMBER})")}
 
 
 def compare(values_csv, limits, schematic, directory=None):

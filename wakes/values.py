@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------
+# values.py
+# Limits and sign-off figures read by the hand checks
+# ------------------------------------------------------------------
+
+import csv
+import re
+import tomllib
+from pathlib import Path
+
+
+class CheckError(Exception):
+    pass
+
+
+NUMBER = r"-?\d+(?:\.\d+)?"
+
+
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"{path}: {error.strerror}") from error
+    except UnicodeDecodeError as error:
+        raise CheckError(f"{path}: not a text file") from error
+
+
+def read_limits(limits):
+    try:
+        return tomllib.loads(read_text(limits))
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{limits}: unreadable limits ({error})") from error
+
+
+def numbers(values, what):
+    """A number or a list of numbers as a list of floats."""
+    values = values if isinstance(values, list) else [values]
+    if not values or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                         for value in values):
+        raise CheckError(f"{what} is not a number or a list of numbers: {values!r}")
+    return [float(value) for value in values]
+
+
+def row_values(values_csv, row, place):
+    """(place groups, value) of every line of one row in spec/values.csv, where
+    place is the regular expression that the 'where' column must match."""
+    try:
+        with open(values_csv, newline="") as handle:
+            lines = list(csv.DictReader(handle))
+    except OSError as error:
+        raise CheckError(f"{values_csv}: {error.strerror}") from error
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise CheckError(f"{values_csv}: not a readable table ({error})") from error
+    found = []
+    for line in lines:
+        if line.get("row") != row:
+            continue
+        match = re.fullmatch(place, line.get("where") or "")
+        if not match:
+            raise CheckError(f"{values_csv}: unreadable place '{line.get('where')}'")
+        try:
+            value = float(line.get("value"))
+        except (TypeError, ValueError) as error:
+            raise CheckError(f"{values_csv}: unreadable value '{line.get('value')}'") from error
+        found.append((match.groups(), value))
+    return found

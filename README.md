@@ -12,15 +12,19 @@ for PMICs (section II).
 Two commands build and check everything from a fresh clone:
 
 ```
-make          # every layout from its Magic script
-make check    # unit tests, the fuse-well check and the sign-off
+make          # every layout from its Magic script, and the control model
+make check    # unit and RTL tests, the fuse-well check, the sign-off
+              # and the hand calculations
 ```
 
 Both need `PDK_ROOT` pointing at a folder that holds sky130A, and Magic,
-ngspice and KLayout on the path. The schematics in cells/ are sources
-and are not generated yet. The tests use pytest and the klayout Python
-module. `make study-devices` and `make study-crossings` run the studies
-quoted in doc/efuse_bit.rst and are not part of CI.
+ngspice (with its vlnggen script), Verilator, Icarus Verilog and KLayout
+on the path. `make` compiles rtl/otp_ctrl.v with Verilator into
+build/rtl/otp_ctrl.so, which the benches load into ngspice through
+d_cosim. The schematics in cells/ are sources and are not generated
+yet. The tests use pytest and the klayout Python module.
+`make study-devices`, `make study-program` and `make study-crossings`
+run the studies quoted in doc/ and are not part of CI.
 
 ## Sign-off
 
@@ -40,11 +44,12 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| wakes/ | Python package: the fuse-well check and the fuse hand calculation |
+| wakes/ | Python package: bench driver, netlist reader, fuse-well check and hand calculations |
+| rtl/ | control logic of the macro |
 | cells/ | SPICE schematics |
 | layout/ | Magic Tcl scripts that draw each cell into build/layout |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks and deck templates |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | studies/ | study configurations run outside CI |
 | doc/ | macro and cell descriptions, design review table |
-| tests/ | unit tests, own inputs (tests/cases) and planted faults (tests/faults) |
+| tests/ | unit and RTL tests, own inputs (tests/cases) and planted faults (tests/faults) |
