@@ -79,7 +79,8 @@ drop into MN1, which is repeated in every cell. It also makes the
 program current follow MN1: with the rest of the path at the 15 mA
 edge, halving MN1 adds about 47 ohm to the 333 ohm path and lowers the
 current to about 13.1 mA, 12 % below the limit. The program bench on
-otp16 replaces this estimate.
+otp16 replaces this estimate, and doc/program_path.rst (2.2) gives
+13.13 mA at ss, 125 C with the drawn source-line driver.
 
 2.3 Read NMOS
 -------------
