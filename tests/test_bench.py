@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases"
 RC_CASE = CASES / "otp16_rc.spice"
 CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "otp16"]
 CONTROL = ROOT / "build" / "rtl" / "otp_ctrl.so"
-SIGNOFF_NAMES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+SIGNOFF_NAMES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"]
 SOURCE_FINGERS = 30
 
 
@@ -40,14 +40,13 @@ def setting_for(tmp_path, source):
     header.write_text("* dummy header\n.param vdd=5.0\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    return bench.Setting(Path(source), header, folder, 5.0)
+    return bench.Setting(Path(source), header, folder)
 
 
 def signoff_environment(monkeypatch, setting):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(setting.netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(setting.header))
     monkeypatch.setenv("SIGNOFF_DIR", str(setting.folder))
-    monkeypatch.setenv("SIGNOFF_VDD", f"{setting.vdd:g}")
 
 
 @pytest.fixture
@@ -254,13 +253,6 @@ def test_setting_variable_missing(tmp_path, monkeypatch, name, empty):
         bench.setting_from_environment()
 
 
-def test_setting_vdd_not_a_number(tmp_path, monkeypatch):
-    signoff_environment(monkeypatch, setting_for(tmp_path, schematic(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_VDD", "5.0V")
-    with pytest.raises(BenchError, match="SIGNOFF_VDD is not a number: 5.0V"):
-        bench.setting_from_environment()
-
-
 @pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER"])
 def test_setting_file_missing(tmp_path, monkeypatch, name):
     signoff_environment(monkeypatch, setting_for(tmp_path, schematic(tmp_path)))
@@ -374,7 +366,7 @@ def test_program_bench_runs(tmp_path, monkeypatch, capsys):
     header.write_text(kit.header("tt") + ".temp 27\n.param vdd=5.0\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    signoff_environment(monkeypatch, bench.Setting(schematic(tmp_path), header, folder, 5.0))
+    signoff_environment(monkeypatch, bench.Setting(schematic(tmp_path), header, folder))
 
     code = bench.main(["program"])
     captured = capsys.readouterr()

@@ -140,7 +140,8 @@ def test_recorded_run_agrees(tmp_path, capsys):
     assert code == 0, out
     assert "PROGRAM-HAND PASS" in out
     assert sorted(path.name for path in (tmp_path / "hand").iterdir()) == \
-        ["devices_tt_0.sp", "devices_tt_125.sp"]
+        ["devices_tt_0", "devices_tt_125"]
+    assert (tmp_path / "hand" / "devices_tt_125" / "deck.sp").is_file()
 
 
 def test_hand_figures_are_plausible(hand):
@@ -427,4 +428,4 @@ def test_deck_error_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(program_hand, "NFET", "sky130_fd_pr__nfet_nodevice")
     with pytest.raises(CheckError, match="device operating point failed at tt 27 C"):
         program_hand.device_drops("tt", 27, 4.85, devices, tmp_path)
-    assert "sky130_fd_pr__nfet_nodevice" in (tmp_path / "devices_tt_27.sp").read_text()
+    assert "sky130_fd_pr__nfet_nodevice" in (tmp_path / "devices_tt_27" / "deck.sp").read_text()

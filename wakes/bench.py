@@ -94,25 +94,22 @@ def run_ngspice(deck, folder, expected):
 # Sign-off environment
 # ------------------------------------------------------------------
 
+# The decks take the supply from the header's .param vdd, so the bench
+# reads no SIGNOFF_VDD of its own.
 @dataclass
 class Setting:
     netlist: Path
     header: Path
     folder: Path
-    vdd: float
 
 
 def setting_from_environment():
-    names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; run this through signoff")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from error
     setting = Setting(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_DIR"]), vdd)
+                      Path(os.environ["SIGNOFF_DIR"]))
     for path in (setting.netlist, setting.header):
         if not path.is_file():
             raise BenchError(f"{path} does not exist")

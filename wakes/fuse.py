@@ -10,11 +10,11 @@ sign-off loads. The check compares it with the fuse bench figures.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
+from wakes import kit
 from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text, row_values
 
 TOLERANCE = 0.01
@@ -24,10 +24,10 @@ RES_FILES = {"typical": "nom", "high": "high", "low": "low"}
 
 
 def kit_dir():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CheckError("PDK_ROOT is not set")
-    return Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    try:
+        return kit.combined_dir() / "continuous"
+    except kit.KitError as error:
+        raise CheckError(str(error)) from error
 
 
 def plain_param(text, name, source):

@@ -11,13 +11,11 @@ compares it with the program bench figures at the typical corner.
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from wakes import kit
+from wakes import bench, kit
 from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text, row_values
 
 TOLERANCE = 0.05
@@ -74,27 +72,20 @@ def device_deck(process, temp, vgs, devices):
         lines.append(f"XMP{index} dp 0 s s {PFET} w={w:g} l={l:g}")
     lines += [f"Iprogram 0 dn {I_BIAS:g}", f"Isource dp 0 {I_BIAS:g}",
               ".control", "set num_threads=1", "op",
-              "print v(dn) v(s)-v(dp)", ".endc", ".end"]
+              "let m_program = v(dn)", "let m_source = v(s) - v(dp)",
+              "print m_program m_source", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def device_drops(process, temp, vgs, devices, folder):
     """V_DS of MN1 and V_SD of the SL PMOS at 15 mA."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"devices_{process}_{temp:g}.sp"
-    deck.write_text(device_deck(process, temp, vgs, devices))
+    deck = device_deck(process, temp, vgs, devices)
+    run_folder = Path(folder) / f"devices_{process}_{temp:g}"
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError as error:
-        raise CheckError("ngspice is not on the path") from error
-    output = result.stdout + result.stderr
-    drops = dict(re.findall(r"^(v\(dn\)|v\(s\)-v\(dp\))\s*=\s*([-+0-9.eE]+)\s*$", output,
-                            re.MULTILINE))
-    if result.returncode != 0 or re.search(r"error", output, re.IGNORECASE) or len(drops) != 2:
-        raise CheckError(f"device operating point failed at {process} {temp:g} C, see {deck}")
-    return float(drops["v(dn)"]), float(drops["v(s)-v(dp)"])
+        drops = bench.run_ngspice(deck, run_folder, ["m_program", "m_source"])
+    except bench.BenchError as error:
+        raise CheckError(f"device operating point failed at {process} {temp:g} C: {error}") from error
+    return drops["m_program"], drops["m_source"]
 
 
 def hand_current(vpp, drop_program, drop_source):
