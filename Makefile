@@ -3,7 +3,9 @@
 # Netlists, layouts, tests and sign-off of otp16
 # ------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+PACKAGES := $(VENV)/installed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD   := build
 CELLS   := efuse_bit
@@ -11,14 +13,25 @@ GDS     := $(CELLS:%=$(BUILD)/layout/%.gds)
 CONFIG  := signoff/otp16.toml
 CONTROL := $(BUILD)/rtl/otp_ctrl.so
 
-.PHONY: all layout rtl test check check-fuse-well check-fuse-hand check-program-hand signoff kit clean \
+.PHONY: all layout rtl test check check-fuse-well check-fuse-hand check-program-hand check-trip-sweep signoff kit clean \
         study-crossings study-devices study-program
 
-all: layout rtl
+all: layout rtl $(PACKAGES)
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "no Magic set-up at $(MAGICRC)"; exit 1; }
+
+# ------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------
+
+# Every Python step runs from this environment, made from pyproject.toml.
+$(PACKAGES): pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	@touch $@
 
 # ------------------------------------------------------------------
 # Layouts
@@ -53,36 +66,40 @@ $(CONTROL): rtl/otp_ctrl.v
 # Checks
 # ------------------------------------------------------------------
 
-test:
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-check-fuse-well: $(GDS)
+check-fuse-well: $(GDS) $(PACKAGES)
 	$(PYTHON) -m wakes.fuse_well $(GDS)
 
-signoff: layout rtl
+signoff: layout rtl $(PACKAGES)
 	signoff run $(CONFIG)
 
-check-fuse-hand:
+check-fuse-hand: $(PACKAGES)
 	$(PYTHON) -m wakes.fuse $(BUILD)/signoff/otp16/spec/values.csv
 
-check-program-hand:
+check-program-hand: $(PACKAGES)
 	$(PYTHON) -m wakes.program_hand $(BUILD)/signoff/otp16/spec/values.csv
 
-check: layout rtl test check-fuse-well signoff check-fuse-hand check-program-hand
+check-trip-sweep: $(PACKAGES)
+	$(PYTHON) -m wakes.trip_sweep
+
+check: layout rtl test check-fuse-well signoff check-fuse-hand check-program-hand check-trip-sweep
 
 # ------------------------------------------------------------------
 # Studies, outside CI
 # ------------------------------------------------------------------
 
-CROSSINGS := ss_res_low ff_res_high sf_res_high fs_res_low tt_res_low tt_res_high
+CROSSINGS := ss_res_low ff_res_high sf_res_high fs_res_low tt_res_low tt_res_high ss_cold
 
 # The access bench prints no access time yet, so signoff sim exits 1 on
 # it and its status is not used here.
 
-study-crossings: layout rtl
+study-crossings: layout rtl $(PACKAGES)
 	for corner in $(CROSSINGS); do \
 	    signoff sim studies/crossings.toml fuse --corner $$corner || exit 1; \
 	    signoff sim studies/crossings.toml program --corner $$corner --schematic || exit 1; \
+	    signoff sim studies/crossings.toml trip --corner $$corner --schematic || exit 1; \
 	    signoff sim studies/crossings.toml access --corner $$corner --schematic || true; \
 	done
 
@@ -91,7 +108,7 @@ study-devices: layout
 	    signoff sim studies/devices.toml devices --corner $$corner || exit 1; \
 	done
 
-study-program:
+study-program: $(PACKAGES)
 	for corner in tt ss ff sf fs; do \
 	    for temp in 0 125; do \
 	        signoff sim studies/program.toml program_sweep --corner $$corner --at temp=$$temp || exit 1; \

@@ -51,7 +51,7 @@ Xbitrep VSS WWL_REP RWL_REP VSS VSS efuse_bit
 * source-line driver
 Xsl PGM_EN SL VDD VSS sl_driver
 
-* bit-line hold to VSS in standby and programming
-XMN0 BL BL_PCG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+* sense path at the end of the column
+Xsense BL BL_PCG LOAD_N LOAD_T SAENB OUTPUT VDD VSS bl_sense
 
 .ends otp16

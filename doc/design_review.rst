@@ -12,16 +12,21 @@ otp16 design reviews
 
 Each finding below came from a review that worked concrete cases
 against the locked specification. DR-1 to DR-16 are from the reviews
-of the first architecture. DR-17 to DR-19 are cases filed after a
-second reading of the architecture, each entered because it held.
-DR-20 to DR-29 are from the review of the pin timing of doc/otp16.rst
-(section 2), which answers DR-17 to DR-19. That review simulated small
-ngspice decks of stand-in drivers, a stand-in output buffer and a
-stand-in sense path, and reasoned from their figures where no circuit
-exists yet. DR-30 is the later finding on the first sense-path sizes in
-Design review of the otp16 plan (Later findings). "Planned, step N"
-names the step of the order of work in the architecture that builds the
-test, and every such item stands in signoff/pending until it is built.
+of the first architecture in Design review of the otp16 plan, which
+worked their cases by hand and with small ngspice decks on the kit
+models. DR-17 to DR-19 are cases filed after a second reading of the
+architecture, each entered because it held. DR-20 to DR-29 are from the
+review of the pin timing of doc/otp16.rst (section 2), which answers
+DR-17 to DR-19. That review simulated small ngspice decks of stand-in
+drivers, a stand-in output buffer and a stand-in sense path, and
+reasoned from their figures where no circuit exists yet. DR-30 is the
+later finding on the first sense-path sizes in Design review of the
+otp16 plan (Later findings). The figures of the findings and of their
+fixes come from these reviews and readings, not from a project command,
+unless a command and the commit it ran on are named beside them.
+"Planned, step N" names the step of the order of work in the
+architecture that builds the test, and every such item stands in
+signoff/pending until it is built.
 
 The findings are listed below.
 
@@ -43,7 +48,7 @@ The findings are listed below.
      - A 1 to 4 um read NMOS is a source follower at the trip. At 2 um the trip falls to 1.72 kohm, and a fixed series resistor predicts 40 % high.
      - high
      - MN2 is 15 um (two 7.5 um fingers) and is evaluated at its own operating point.
-     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned, step 5.
+     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` at commit c5d0c81 gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned, step 5.
    * - DR-3
      - An rc extraction splits nets into NET__* pieces and renumbers devices, so the fuse of a bit cannot be found by name.
      - high
@@ -67,13 +72,13 @@ The findings are listed below.
    * - DR-7
      - Halving an 80 um MN1 beside a 125 um SL PMOS lowers the program current by only 13 %, and by less with a larger PMOS.
      - medium
-     - MN1 is 60 um beside a 300 um SL PMOS, so MN1 takes the larger share of the drop (0.89 V against 0.42 V at ss, 125 C). `make study-program` gives 13.13 to 13.88 mA at 125 C with MN1 halved, below the limit at every corner (doc/program_path.rst, 2.2).
+     - MN1 is 60 um beside a 300 um SL PMOS, so MN1 takes the larger share of the drop (0.89 V against 0.42 V at ss, 125 C). `make study-program` at commit ef2751f gives these drops and 13.13 to 13.88 mA at 125 C with MN1 halved, below the limit at every corner (doc/program_path.rst, 2.2).
      - Fault program_nmos_halved and the sizing report: planned, step 4.
    * - DR-8
      - The first bench plan costs about 85 minutes on 2 cores against 25.
      - high
      - Trip by bisection in one ngspice process, Monte Carlo at each corner's supply, 20 ps step only inside the access, 100 ns program pulses.
-     - CI time of each landing (16.3 s for the bit-cell landing, clean clone on an 8-core machine) and bench times measured at step 6.
+     - CI time of each landing (9.5 s for the bit-cell landing, `.ci/run` on a clean clone of commit 33814e5 on an 8-core machine) and bench times measured at step 6.
    * - DR-9
      - A plain PMOS load spans 3.50 to 11.99 kohm nominal and leaves no room for mismatch.
      - high
@@ -113,7 +118,7 @@ The findings are listed below.
      - The generator's minimum length of 1.65 um is 241 ohm at minimum width.
      - medium
      - The link is 0.8 um wide at 1.65 um.
-     - Row fuse_unblown, 85.6 to 139.2 ohm after extraction, and the hand calculation of wakes.fuse (0.00 % at every corner).
+     - Row fuse_unblown, 85.6 to 139.2 ohm after extraction, and the hand calculation of wakes.fuse (0.00 % at every corner), both from `make check` at commit c5d0c81.
    * - DR-17
      - Sampling PE, T1 and T2 on the ACCESS edge turns a PE that is 5 ns late into a whole program access at read supply, with 2 to 7 mA through an unblown fuse.
      - high
@@ -188,13 +193,13 @@ The findings are listed below.
 2 Checked and sound
 ===================
 
-The review of the pin timing also checked the following and found it
-sound. Changes of PE, T1 and T2 before the setup point move no output.
-The mode window enters neither the access-time row, which starts at
-RWL, nor the peak-current row, because every output is at standby while
-it runs. At 5.0 V the program enables fall within a few nanoseconds, so
-20 ns of WERP hold is ample there. A 24 kohm normal read settles at the
-latch input within 10.9 ns at ss, 1.62 V, 125 C with 0.5 pF on BL. With
-a 4/2 um output buffer, the buffer, MP0 and the sink together stay near
-0.36 mA against the 1 mA limit, and the buffer leaks at most 2.5 nA at
-1.98 V and 125 C.
+The review of the pin timing also checked the following on its
+stand-in decks and found it sound. Changes of PE, T1 and T2 before the
+setup point move no output. The mode window enters neither the
+access-time row, which starts at RWL, nor the peak-current row, because
+every output is at standby while it runs. At 5.0 V the program enables
+fall within a few nanoseconds, so 20 ns of WERP hold is ample there. A
+24 kohm normal read settles at the latch input within 10.9 ns at ss,
+1.62 V, 125 C with 0.5 pF on BL. With a 4/2 um output buffer, the
+buffer, MP0 and the sink together stay near 0.36 mA against the 1 mA
+limit, and the buffer leaks at most 2.5 nA at 1.98 V and 125 C.

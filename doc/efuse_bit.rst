@@ -60,7 +60,8 @@ tc2 = 8.443e-7 it is 100.9 ohm at -40 C and 117.1 ohm at 125 C. The
 lowest value over the corners is 85.6 ohm (ff, -40 C) and the highest
 139.2 ohm (ss, 125 C), which leaves 61 ohm to the upper limit.
 wakes.fuse evaluates this formula from the kit files at every corner
-and compares it with the fuse bench (section 4).
+and compares it with the fuse bench (section 4). The -40 and 125 C
+values above are those it prints in `make check` at commit c5d0c81.
 
 2.2 Program NMOS
 ----------------
@@ -71,16 +72,17 @@ and leaves 1.85 V for MN1, the fuse heads and the SL PMOS. Each head
 holds 54 poly contacts at 152 ohm each (252 ohm in the high corner), or
 2.8 to 4.7 ohm a head, which is 0.08 to 0.14 V for both heads at 15 mA.
 
-MN1 is 60 um, the low end of the 60 to 80 um range. At 15 mA and
-125 C it drops 0.70 V at ss (46.8 ohm) and 0.50 V at tt, which leaves
+MN1 is 60 um, the low end of the 60 to 80 um range. At 15 mA it drops
+0.70 V at ss and 125 C (46.8 ohm) and 0.50 V at tt and 27 C, which leaves
 about 1.0 V (67 ohm) for the SL PMOS at ss. The source-line driver is
 sized against that figure. The lower width puts a larger share of the
 drop into MN1, which is repeated in every cell. It also makes the
 program current follow MN1: with the rest of the path at the 15 mA
 edge, halving MN1 adds about 47 ohm to the 333 ohm path and lowers the
 current to about 13.1 mA, 12 % below the limit. The program bench on
-otp16 replaces this estimate, and doc/program_path.rst (2.2) gives
-13.13 mA at ss, 125 C with the drawn source-line driver.
+otp16 replaces this estimate, and `make study-program` at commit
+ef2751f (doc/program_path.rst, 2.2) gives 13.13 mA at ss, 125 C with
+the drawn source-line driver.
 
 2.3 Read NMOS
 -------------
@@ -94,8 +96,8 @@ allows. The trip calculation evaluates MN2 at its own operating point,
 never as a fixed resistor.
 
 The transistor figures above are from `make study-devices`
-(studies/devices.sp on the extracted cell, run 2026-12-23), which gives
-the following at each corner's supply and temperature.
+(studies/devices.sp on the extracted cell, run at commit c5d0c81),
+which gives the following at each corner's supply and temperature.
 
 ====== ============== =========== ===========
 Corner Temperature    MN1, 15 mA  MN2, 50 uA
@@ -112,8 +114,10 @@ fs     -40 C          0.413 V     281.1 ohm
 
 The cell is drawn by layout/efuse_bit.tcl into build/layout with the
 kit's Magic generators for the transistors and painted layers for the
-link. Its boundary is 20.1 by 12.9 um (258 um2 in the lvs figure). MN2 and MN1 sit inside one HV P+
-substrate ring tied to VSS, and the link sits to the right in its well.
+link. Its boundary is 20.1 by 12.9 um (258 um2 in the lvs figure of
+`signoff run signoff/otp16.toml` at commit c5d0c81). MN2 and MN1 sit
+inside one HV P+ substrate ring tied to VSS, and the link sits to the
+right in its well.
 
 The row lines WWL and RWL run in met1 from the left edge, where the
 word-line drivers will abut, to the gate contacts of MN1 (top) and MN2
@@ -124,7 +128,7 @@ bar under the VSS column, which also collects the substrate ring.
 
 The fuse heads are 2.7 by 3.2 um of poly, much wider than the link.
 Each head holds 54 poly contacts, 40 li-to-met1 contacts and 40 vias
-(counted with KLayout in the GDS that `make` wrote on 2026-12-23),
+(counted with KLayout in the GDS that `make` wrote at commit c5d0c81),
 so a 15 mA program pulse puts about 0.28 mA through each contact. The
 anode reaches SL through 24 more vias to met3. The contacts stop 0.6 um
 short of the link.
@@ -138,7 +142,8 @@ netlist keeps the well as a net of its own.
 4 Verification
 ==============
 
-The results below are from `make check` on 2026-12-23.
+The results below are from `make check` on a clean clone of commit
+c5d0c81.
 
 =================== ====================================================== ========
 Check               Result                                                 Status
@@ -158,7 +163,7 @@ link alone. The cell is extracted with capacitance only, because the
 row figure is the kit model of the drawn link.
 
 The corner crossings of the fuse bench were run once outside CI with
-`make study-crossings` (studies/crossings.toml, 2026-12-23), pairing
+`make study-crossings` (studies/crossings.toml, commit c5d0c81), pairing
 each process corner with the opposite resistor corner or supply. They
 are listed below, and every value lies inside the range of the locked
 corners.

@@ -51,12 +51,13 @@ falling t_hold later, and BL_PCG rising last.
 
 The control has no clock, so t_mode, t_sense and t_hold come from delay
 elements in 5 V logic whose delay spreads by about 2.4 times over the
-read corners and shrinks by 3 to 6 times at 5.0 V. Every interval is
-therefore given as a minimum and a maximum, and the control model of the
-benches takes its delays per corner and supply from a characterisation
-of those elements. The sense interval of a test read is longer than that
-of a normal read, because the weak load settles a fuse near the test
-trip more slowly.
+read corners and shrinks by 3 to 6 times at 5.0 V (figures of the
+stand-in decks of the pin-timing review, DR-20 in doc/design_review.rst,
+not of a project command). Every interval is therefore given as a
+minimum and a maximum, and the control model of the benches takes its
+delays per corner and supply from a characterisation of those elements.
+The sense interval of a test read is longer than that of a normal read,
+because the weak load settles a fuse near the test trip more slowly.
 
 Every control output is driven from a register that is set at the end
 of the mode window and cleared by the end sequence, never from a gate
@@ -93,7 +94,7 @@ C_OUTPUT          load on OUTPUT                               20 fF          0.
 
 At read supply PE, T1, T2 and WERP may therefore lag ACCESS by up to
 8 ns. A program access sets them up before ACCESS rises, because the
-same delay element gives a window of only 3 to 4 ns at 5.0 V. The
+same delay element gives a window of only 3 to 4 ns at 5.0 V (DR-20). The
 intervals marked (bench) are set by the settling of the sense path at
 1.1 times the trip in each read mode and are stated once the sense path
 is sized. t_werp_hold covers t_hold plus the control and word-line

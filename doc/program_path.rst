@@ -196,8 +196,11 @@ from corner to corner. It is a bound, not a leakage figure.
 ============
 
 The rows are measured on the schematic only. The rc extraction of
-efuse_bit alone puts about 27 ohm between each fuse head and its port,
-where the contact count of doc/efuse_bit.rst (2.2) gives 2.8 to 4.7 ohm. If the
-extracted macro keeps that figure, the two heads add about 55 ohm to
-the path, enough to take the ss, 125 C current below 15 mA. This is
-checked when the otp16 layout is extracted (step 6).
+efuse_bit alone (`signoff extract` at commit c5d0c81, from a
+configuration outside the repository that sets parasitics = "rc" on
+the cell) puts about
+27 ohm between each fuse head and its port, where the contact count of
+doc/efuse_bit.rst (2.2) gives 2.8 to 4.7 ohm. If the extracted macro
+keeps that figure, the two heads add about 55 ohm to the path, enough
+to take the ss, 125 C current below 15 mA. This is checked when the
+otp16 layout is extracted (step 6).

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------
 # test_bench.py
-# Cases for the program and access command benches
+# Cases for the program, access and trip benches
 # ------------------------------------------------------------------
 
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -14,7 +15,7 @@ from wakes.bench import BenchError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 RC_CASE = CASES / "otp16_rc.spice"
-CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "otp16"]
+CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 CONTROL = ROOT / "build" / "rtl" / "otp_ctrl.so"
 SIGNOFF_NAMES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"]
 SOURCE_FINGERS = 30
@@ -25,7 +26,7 @@ SOURCE_FINGERS = 30
 # ------------------------------------------------------------------
 
 def schematic(tmp_path, edits=()):
-    """The four cells in one file, with each (old, new) edit applied."""
+    """The cells in one file, with each (old, new) edit applied."""
     text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in CELL_FILES)
     for old, new in edits:
         assert old in text, f"{old!r} is not in the cells"
@@ -380,3 +381,233 @@ def test_program_bench_runs(tmp_path, monkeypatch, capsys):
             assert 0 <= float(value) < 10, captured.out
     assert (folder / "program" / "deck.sp").is_file()
     assert "m_final_1_15" in (folder / "program" / "ngspice.out").read_text()
+
+
+# ------------------------------------------------------------------
+# Trip bench
+# ------------------------------------------------------------------
+
+# 100 ohm to 1 Mohm needs ten halvings on log R to come within 1 %
+TRIP_HALVINGS = 10
+TRIP_NAMES = ["r_trip_normal_kohm", "r_trip_test_kohm", "trip_ratio", "i_read_ua", "v_m_v"]
+
+
+def counted(reads_high):
+    """reads_high that also keeps every resistance it was asked about."""
+    reads = []
+
+    def wrapper(ohms):
+        reads.append(ohms)
+        return reads_high(ohms)
+    return wrapper, reads
+
+
+def assert_bracket(bracket, crossing, rising):
+    below, above, direction = bracket
+    assert below <= crossing <= above
+    assert above / below <= 1 + bench.TRIP_TOLERANCE
+    assert direction is rising
+
+
+@pytest.mark.parametrize("crossing", [100.1, 6e3, 999e3], ids=["low_end", "middle", "high_end"])
+def test_bisect_log_brackets_crossing(crossing):
+    bracket = bench.bisect_log(lambda ohms: ohms > crossing, bench.TRIP_LOW, bench.TRIP_HIGH)
+    assert_bracket(bracket, crossing, True)
+
+
+def test_bisect_log_falling_curve():
+    bracket = bench.bisect_log(lambda ohms: ohms < 6e3, bench.TRIP_LOW, bench.TRIP_HIGH)
+    assert_bracket(bracket, 6e3, False)
+
+
+@pytest.mark.parametrize("level", [False, True], ids=["low", "high"])
+def test_bisect_log_without_crossing(level):
+    state = "high" if level else "low"
+    with pytest.raises(BenchError, match=f"no crossing .* output is {state} at both"):
+        bench.bisect_log(lambda ohms: level, bench.TRIP_LOW, bench.TRIP_HIGH)
+
+
+def test_bisect_log_range_within_tolerance():
+    reads_high, reads = counted(lambda ohms: ohms > 1005.0)
+    assert bench.bisect_log(reads_high, 1000.0, 1010.0) == (1000.0, 1010.0, True)
+    assert reads == [1000.0, 1010.0]
+
+
+def test_bisect_log_range_just_outside_tolerance():
+    reads_high, reads = counted(lambda ohms: ohms > 1005.0)
+    assert_bracket(bench.bisect_log(reads_high, 1000.0, 1011.0), 1005.0, True)
+    assert len(reads) == 3
+
+
+def test_bisect_log_step_limit_hit():
+    with pytest.raises(BenchError, match=f"after {TRIP_HALVINGS - 1} steps"):
+        bench.bisect_log(lambda ohms: ohms > 6e3, bench.TRIP_LOW, bench.TRIP_HIGH,
+                         steps=TRIP_HALVINGS - 1)
+
+
+def test_bisect_log_step_limit_just_enough():
+    bracket = bench.bisect_log(lambda ohms: ohms > 6e3, bench.TRIP_LOW, bench.TRIP_HIGH,
+                               steps=TRIP_HALVINGS)
+    assert_bracket(bracket, 6e3, True)
+
+
+@pytest.mark.parametrize("low, high", [(1e3, 1e3), (1e4, 1e3), (0.0, 1e3), (-100.0, 1e3),
+                                       (100.0, float("nan"))],
+                         ids=["equal", "falling", "zero", "negative", "nan"])
+def test_bisect_log_bad_range(low, high):
+    with pytest.raises(BenchError, match="not increasing and positive"):
+        bench.bisect_log(lambda ohms: ohms > 500.0, low, high)
+
+
+@pytest.mark.parametrize("mode, load", [("normal", "load_n"), ("test", "load_t")])
+@pytest.mark.parametrize("bit", [0, 15])
+def test_select_drives_word_enable_and_load(bit, mode, load):
+    pairs = [re.fullmatch(r"alter v(\w+) dc = (\S+)", line).groups()
+             for line in bench.select(bit, mode, 1.8)]
+    controls = [f"werp{other}" for other in range(bench.BITS)] + ["wlen_rd", "load_n", "load_t"]
+    assert sorted(name for name, _ in pairs) == sorted(controls)
+    on = {f"werp{bit}", "wlen_rd", load}
+    levels = {name: float(value) for name, value in pairs}
+    assert {name for name, level in levels.items() if level == 1.8} == on
+    assert {name for name, level in levels.items() if level == 0.0} == set(controls) - on
+
+
+def test_select_unknown_mode_fails():
+    with pytest.raises(BenchError, match="no read mode 'program'"):
+        bench.select(0, "program", 1.8)
+
+
+class CurveSession:
+    """Stands in for ngspice in trip_search, OUTPUT and BL following curves of the fuse."""
+
+    def __init__(self, bit, reads_high, vdd=1.8):
+        self.bit, self.reads_high, self.vdd = bit, reads_high, vdd
+        self.batches = []
+
+    def measure(self, commands, expected):
+        self.batches.append(commands)
+        if not expected:
+            return {}
+        ohms = float(re.fullmatch(rf"alter r\.xdut\.rfuse{self.bit} = (\S+)", commands[0]).group(1))
+        return {"m_output": self.vdd if self.reads_high(ohms) else 0.0, "m_bl": ohms * 1e-4}
+
+
+@pytest.mark.parametrize("bit", [0, 15])
+def test_trip_search_finds_crossing(bit):
+    session = CurveSession(bit, lambda ohms: ohms > 6e3)
+    trip, level = bench.trip_search(session, bit, "test", 1.8)
+    assert trip == pytest.approx(6e3, rel=bench.TRIP_TOLERANCE)
+    assert level == pytest.approx(0.6, rel=bench.TRIP_TOLERANCE)
+    assert session.batches[0] == bench.select(bit, "test", 1.8)
+
+
+def test_trip_search_falling_output_fails():
+    session = CurveSession(15, lambda ohms: ohms < 6e3)
+    with pytest.raises(BenchError, match="bit 15, normal read: OUTPUT is high below the trip"):
+        bench.trip_search(session, 15, "normal", 1.8)
+
+
+@pytest.mark.parametrize("form", ["schematic", "rc"])
+def test_trip_deck(tmp_path, form):
+    setting = setting_for(tmp_path, netlist_source(tmp_path, form))
+    deck = bench.trip_deck(setting, "otp16")
+    assert not bench.PLACEHOLDER.search(deck)
+    for name in ("header.spice", "run/swept.spice", "run/drawn.spice"):
+        assert f".include {(tmp_path / name).resolve()}\n" in deck
+
+    instances = {line.split()[0]: line.split()[1:] for line in deck.splitlines()
+                 if line.startswith("X")}
+    assert sorted(instances) == ["Xdrawn", "Xdut"]
+    *dut, dut_cell = instances["Xdut"]
+    *drawn, drawn_cell = instances["Xdrawn"]
+    assert (dut_cell, drawn_cell) == ("otp16", "otp16_drawn")
+    assert [port.replace("output", "output_drawn") for port in dut] == drawn
+    for port in dut:
+        if port not in ("vdd", "0", "output"):
+            assert re.search(rf"^V{port}\s+{port}\s+0\s+0$", deck, re.MULTILINE), port
+
+    swept = (setting.folder / "swept.spice").read_text().splitlines()
+    reference = (setting.folder / "drawn.spice").read_text().splitlines()
+    blown = sorted(line.split()[0] for line in swept if line.startswith("rfuse"))
+    assert blown == ["rfuse0", "rfuse15"]
+    assert not [line for line in reference if line.startswith("rfuse")]
+    assert sum(line.startswith("vfuse") for line in reference) == bench.BITS
+
+
+def fake_ngspice(tmp_path, reply="", ends=False):
+    """Executable that answers every print with reply and every echo with its text, or
+    ends at the first echo."""
+    answer = "break" if ends else "print(line[5:].strip(), flush=True)"
+    path = tmp_path / "ngspice"
+    path.write_text(f"#!{sys.executable}\n"
+                    "import sys\n"
+                    "for line in sys.stdin:\n"
+                    "    if line.startswith('print'):\n"
+                    f"        print({reply!r})\n"
+                    "    if line.startswith('echo'):\n"
+                    f"        {answer}\n")
+    path.chmod(0o755)
+    return path
+
+
+SESSION_FAULTS = {
+    "garbled": ("m_x = 1.2.3", "not understood: m_x = 1.2.3"),
+    "stray": ("Circuit: test", "not understood: Circuit: test"),
+    "error": ("Error: no such device", "ngspice: Error: no such device"),
+    "twice": ("m_x = 1.0\nm_x = 1.0", "measure m_x printed twice"),
+    "absent": ("", "ngspice printed no value for m_x"),
+    "extra": ("m_x = 1.0\nm_y = 2.0", "unexpected measures m_y"),
+}
+
+
+@pytest.mark.parametrize("name", SESSION_FAULTS)
+def test_session_faults(tmp_path, name):
+    reply, says = SESSION_FAULTS[name]
+    with bench.Session("* deck\n", tmp_path / "trip", fake_ngspice(tmp_path, reply)) as session:
+        with pytest.raises(BenchError, match=re.escape(says)):
+            session.measure(["print m_x"], ["m_x"])
+
+
+def test_session_reply_passes(tmp_path):
+    reply = "\n".join(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
+                       "ngspice 12 -> print m_x", "m_x = 1.250000e-03", "No. of Data Rows : 1"])
+    with bench.Session("* deck\n", tmp_path / "trip", fake_ngspice(tmp_path, reply)) as session:
+        assert session.measure(["print m_x"], ["m_x"]) == {"m_x": pytest.approx(1.25e-3)}
+    assert (tmp_path / "trip" / "deck.sp").read_text() == "* deck\n"
+    assert "m_x = 1.250000e-03" in (tmp_path / "trip" / "ngspice.out").read_text()
+
+
+def test_session_silent_ngspice(tmp_path):
+    with pytest.raises(BenchError, match="ngspice ended before @@done"):
+        bench.Session("* deck\n", tmp_path / "trip", fake_ngspice(tmp_path, ends=True))
+
+
+def test_session_program_missing(tmp_path):
+    with pytest.raises(BenchError, match="absent is not on the path"):
+        bench.Session("* deck\n", tmp_path / "trip", str(tmp_path / "absent"))
+
+
+def test_session_program_not_executable(tmp_path):
+    path = fake_ngspice(tmp_path)
+    path.chmod(0o644)
+    with pytest.raises(BenchError, match="does not start: Permission denied"):
+        bench.Session("* deck\n", tmp_path / "trip", str(path))
+
+
+def test_trip_bench_runs(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header("tt") + ".temp 27\n.param vdd=1.8\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    signoff_environment(monkeypatch, bench.Setting(schematic(tmp_path), header, folder))
+
+    code = bench.main(["trip"])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    figures = [re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in captured.out.splitlines()]
+    assert [name for name, _ in figures] == TRIP_NAMES * 2
+    for start in (0, len(TRIP_NAMES)):
+        normal, test, ratio = (float(value) for _, value in figures[start:start + 3])
+        assert 3 < normal < 12, captured.out
+        assert ratio == pytest.approx(test / normal, rel=1e-4)
+    assert (folder / "trip" / "deck.sp").is_file()

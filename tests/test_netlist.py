@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 RC_CASE = CASES / "otp16_rc.spice"
 GENERATOR = CASES / "make_otp16_rc.py"
-CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "otp16"]
+CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 KIT_FILES = [f"continuous/{name}.spice" for name in
              ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
               "models_fet", "models_bjt", "models_diodes", "models_resistors",
@@ -87,7 +87,7 @@ def rc_fuse_line(lines, bit):
 # Schematic form
 # ------------------------------------------------------------------
 
-ORDERS = [CELL_FILES, CELL_FILES[::-1], ["sl_driver", "otp16", "efuse_bit", "wl_driver"]]
+ORDERS = [CELL_FILES, CELL_FILES[::-1], ["sl_driver", "otp16", "bl_sense", "efuse_bit", "wl_driver"]]
 
 
 @pytest.mark.parametrize("order", ORDERS)
@@ -101,11 +101,11 @@ def test_schematic_flat_counts(tmp_path):
     macro = netlist.read(saved(tmp_path, schematic()), "otp16")
     assert macro.ports[:3] == ("vdd", "vss", "werp0")
     assert len(macro.ports) == 25
-    # 17 rows of 12, 17 bits of 9, the SL driver with 42 and the BL hold
-    assert len(macro.elements) == 17 * 12 + 17 * 9 + 42 + 1
-    assert Counter(netlist.kind(element) for element in macro.elements) == {"device": 400}
+    # 17 rows of 12, 17 bits of 9, the SL driver with 42 and the sense path with 32
+    assert len(macro.elements) == 17 * 12 + 17 * 9 + 42 + 32
+    assert Counter(netlist.kind(element) for element in macro.elements) == {"device": 431}
     names = {element.name for element in macro.elements}
-    assert {"xbit3_xmn1f", "xrow15_xmnr3", "xsl_xmp30", "xmn0", "xbitrep_xr1"} <= names
+    assert {"xbit3_xmn1f", "xrow15_xmnr3", "xsl_xmp30", "xsense_xmn0", "xbitrep_xr1"} <= names
     bit3 = next(element for element in macro.elements if element.name == "xbit3_xmn2a")
     assert bit3.nodes == ("bl", "rwl3", "xbit3_fn", "vss")
 
@@ -121,7 +121,7 @@ def test_instance_names_do_not_decide(tmp_path):
     for index, line in zip(bits, [lines[index] for index in bits][::-1]):
         lines[index] = line
     text = "\n".join([cell_text("efuse_bit"), cell_text("wl_driver"), cell_text("sl_driver"),
-                      "\n".join(lines)])
+                      cell_text("bl_sense"), "\n".join(lines)])
     fuses = netlist.find_fuses(netlist.read(saved(tmp_path, text), "otp16"))
     assert fuse_map(fuses) == [(bit, f"xcol{15 - bit}_xr1", "sl", f"xcol{15 - bit}_fn")
                                for bit in range(16)]
@@ -157,7 +157,7 @@ def test_rc_nets():
     macro = netlist.read(RC_CASE, "otp16")
     grouped = netlist.nets(macro)
     kinds = Counter(netlist.kind(element) for element in macro.elements)
-    assert kinds["device"] == 400
+    assert kinds["device"] == 431
     assert kinds["tie"] == 17
     assert kinds["resistor"] == 0
     assert kinds["wire"] > 400 and kinds["capacitor"] > 100
@@ -228,7 +228,8 @@ def test_cli_as_module(tmp_path):
 # Faults
 # ------------------------------------------------------------------
 
-HOLD = "XMN0 BL BL_PCG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5"
+HOLD = "XMN0  BL    BL_PCG VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5"
+SOURCE_DRIVER = "Xsl PGM_EN SL VDD VSS sl_driver"
 BIT4 = "Xbit4   SL WWL4   RWL4   BL VSS efuse_bit"
 BIT_ENDS = ".ends efuse_bit"
 TOP_ENDS = ".ends otp16"
@@ -291,23 +292,23 @@ SCHEMATIC_FAULTS = {
                         r"bit 0: no sky130_fd_pr__nfet_g5v0d10v5 gated by wwl0"),
     "own_cell_m": ({"otp16": [(BIT4, BIT4 + " m=2")]},
                    r":\d+: xbit4 sets m=2 on own cell efuse_bit, which ngspice can drop"),
-    "truncated_kit_line": ({"otp16": [(HOLD, "XMN0 BL BL_PCG")]},
+    "truncated_kit_line": ({"bl_sense": [(HOLD, "XMN0 BL BL_PCG")]},
                            r":\d+: xmn0 uses bl_pcg, which is neither defined"),
-    "truncated_parameter": ({"otp16": [(HOLD, HOLD[:-3])]}, r":\d+: xmn0 has a broken parameter l="),
-    "parameter_first": ({"otp16": [(HOLD, "XMN0 BL BL_PCG w=2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5")]},
+    "truncated_parameter": ({"bl_sense": [(HOLD, HOLD[:-3])]}, r":\d+: xmn0 has a broken parameter l="),
+    "parameter_first": ({"bl_sense": [(HOLD, "XMN0 BL BL_PCG w=2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5")]},
                         r":\d+: xmn0 has a parameter before its model"),
     "ports_short": ({"otp16": [(BIT4, "Xbit4   SL WWL4   RWL4   BL efuse_bit")]},
                     r":\d+: xbit4 has 4 nodes, efuse_bit has 5 ports"),
-    "net_clash": ({"otp16": [(HOLD, HOLD + "\nXMN9 xbit3_fn BL_PCG VSS VSS "
+    "net_clash": ({"otp16": [(SOURCE_DRIVER, SOURCE_DRIVER + "\nXMN9 xbit3_fn BL_PCG VSS VSS "
                               "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5")]},
                   r"net xbit3_fn clashes"),
-    "device_clash": ({"otp16": [(HOLD, HOLD + "\nXbit3_XR1 SL VSS sky130_fd_pr__res_generic_po "
+    "device_clash": ({"otp16": [(SOURCE_DRIVER, SOURCE_DRIVER + "\nXbit3_XR1 SL VSS sky130_fd_pr__res_generic_po "
                                  "w=0.8 l=1.65")]},
                      r"device xbit3_xr1 clashes"),
     "self_instance": ({"efuse_bit": [(BIT_ENDS, "Xself SL WWL RWL BL VSS efuse_bit\n" + BIT_ENDS)]},
                       r"efuse_bit contains itself"),
-    "unknown_card": ({"otp16": [(HOLD, ".option scale=1e-6\n" + HOLD)]}, r":\d+: unknown card .option"),
-    "unknown_element": ({"otp16": [(HOLD, "M1 BL BL_PCG VSS VSS nmos\n" + HOLD)]},
+    "unknown_card": ({"otp16": [(SOURCE_DRIVER, ".option scale=1e-6\n" + SOURCE_DRIVER)]}, r":\d+: unknown card .option"),
+    "unknown_element": ({"otp16": [(SOURCE_DRIVER, "M1 BL BL_PCG VSS VSS nmos\n" + SOURCE_DRIVER)]},
                         r":\d+: unknown element m1"),
     "unclosed_subckt": ({"otp16": [(TOP_ENDS, "")]}, r":\d+: .subckt otp16 is never closed"),
     "nested_subckt": ({"efuse_bit": [(BIT_ENDS, "")]}, r":\d+: .subckt inside .subckt efuse_bit"),
@@ -315,14 +316,14 @@ SCHEMATIC_FAULTS = {
                       r":\d+: '.ends efuse' closes .subckt efuse_bit"),
     "subckt_parameters": ({"efuse_bit": [("BL VSS\n", "BL VSS mult=1\n")]},
                           r"parameters of .subckt efuse_bit are not supported"),
-    "source": ({"otp16": [(HOLD, "Vbad SL 0 1\n" + HOLD)]}, r":\d+: vbad is a source other than"),
-    "resistor_fields": ({"otp16": [(HOLD, "R1 BL VSS 1k 2k\n" + HOLD)]},
+    "source": ({"otp16": [(SOURCE_DRIVER, "Vbad SL 0 1\n" + SOURCE_DRIVER)]}, r":\d+: vbad is a source other than"),
+    "resistor_fields": ({"otp16": [(SOURCE_DRIVER, "R1 BL VSS 1k 2k\n" + SOURCE_DRIVER)]},
                         r":\d+: r1 is not of the form NAME NODE NODE VALUE"),
-    "fuse_three_terminals": ({"otp16": [(HOLD, "X9 SL BL VSS sky130_fd_pr__res_generic_po w=1 l=1\n"
-                                         + HOLD)]},
+    "fuse_three_terminals": ({"otp16": [(SOURCE_DRIVER, "X9 SL BL VSS sky130_fd_pr__res_generic_po w=1 l=1\n"
+                                         + SOURCE_DRIVER)]},
                              r":\d+: x9 has 3 terminals, not 2"),
-    "nmos_three_terminals": ({"otp16": [(HOLD, "XMN0 BL BL_PCG VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5")]},
-                             r":\d+: xmn0 has 3 terminals, not 4"),
+    "nmos_three_terminals": ({"bl_sense": [(HOLD, "XMN0 BL BL_PCG VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5")]},
+                             r":\d+: xsense_xmn0 has 3 terminals, not 4"),
 }
 
 RC_FAULTS = {
@@ -487,7 +488,7 @@ def test_write_bad_ohms(tmp_path, ohms):
 
 
 def test_write_name_taken(tmp_path):
-    text = schematic(edits={"otp16": [(HOLD, HOLD + "\nXMN9 fuse3_anode BL_PCG VSS VSS "
+    text = schematic(edits={"otp16": [(SOURCE_DRIVER, SOURCE_DRIVER + "\nXMN9 fuse3_anode BL_PCG VSS VSS "
                                        "sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5")]})
     macro = netlist.read(saved(tmp_path, text), "otp16")
     with pytest.raises(NetlistError, match="node fuse3_anode already exists"):

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -26,8 +27,19 @@ TROUBLE = re.compile(r"error|fail|singular|timestep too small|aborted|no such ve
 PLACEHOLDER = re.compile(r"@(\w+)@")
 
 
+# The sign-off gives ngspice the kit's settings through SPICE_USERINIT_DIR.
+# A run outside it gets the same settings in its own folder, so its
+# figures agree with the sign-off's.
+KIT_INIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue", "set num_threads=1"]
+
+
 class BenchError(Exception):
     pass
+
+
+def spice_init(folder):
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (Path(folder) / ".spiceinit").write_text("\n".join(KIT_INIT) + "\n")
 
 
 # ------------------------------------------------------------------
@@ -77,6 +89,7 @@ def run_ngspice(deck, folder, expected):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
+    spice_init(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
@@ -274,6 +287,230 @@ def access_figures(values):
 
 
 # ------------------------------------------------------------------
+# Interactive ngspice
+# ------------------------------------------------------------------
+
+DONE = "@@done"
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+QUIET = re.compile(r"^(?:|Doing analysis at TEMP = .*|Using (?:SPARSE|KLU) .*"
+                   r"|No\. of Data Rows : \d+|Reference value : .*"
+                   r"|Note: .*(?:gmin|[Ss]ource) step.*|Trying gmin = .*|Supplies reduced to .*)$")
+
+
+class Session:
+    """One ngspice process in pipe mode, given commands and read back between them.
+
+    Each batch of commands ends with an echo of a marker, so the reply of a
+    batch is every line up to the marker. ngspice runs on after most errors,
+    so every line of a reply must be a measure or a known quiet line.
+    """
+
+    def __init__(self, deck, folder, program="ngspice"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck)
+        spice_init(self.folder)
+        self.log = open(self.folder / "ngspice.out", "w")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen([program, "-p", "deck.sp"], cwd=self.folder,
+                                            env=environment, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            text=True, bufsize=1)
+        except FileNotFoundError as error:
+            self.log.close()
+            raise BenchError(f"{program} is not on the path") from error
+        except OSError as error:
+            self.log.close()
+            raise BenchError(f"{program} does not start: {error.strerror or error}") from error
+        try:
+            loading = self.reply(["set num_threads=1"])
+            for number, line in enumerate(loading, 1):
+                if TROUBLE.search(line):
+                    raise BenchError(f"ngspice while loading, line {number}: {line.strip()}")
+        except BenchError:
+            self.close()
+            raise
+
+    def reply(self, commands):
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {DONE}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError) as error:
+            raise BenchError("ngspice stopped taking commands") from error
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended before {DONE}, see {self.folder / 'ngspice.out'}")
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == DONE:
+                return lines
+            lines.append(line)
+
+    def measure(self, commands, expected):
+        """Values of the m_* vectors that the commands print, each expected one exactly once."""
+        values = {}
+        for line in self.reply(commands):
+            if PROMPT.match(line):
+                continue
+            stripped = line.strip()
+            if TROUBLE.search(stripped):
+                raise BenchError(f"ngspice: {stripped}")
+            if stripped.startswith("m_"):
+                match = MEASURE.match(stripped)
+                if not match:
+                    raise BenchError(f"ngspice line not understood: {stripped}")
+                if match.group(1) in values:
+                    raise BenchError(f"measure {match.group(1)} printed twice")
+                values[match.group(1)] = float(match.group(2))
+                continue
+            if not QUIET.match(stripped):
+                raise BenchError(f"ngspice line not understood: {stripped}")
+        absent = [name for name in expected if name not in values]
+        if absent:
+            raise BenchError(f"ngspice printed no value for {', '.join(absent)}")
+        extra = sorted(set(values) - set(expected))
+        if extra:
+            raise BenchError(f"ngspice printed unexpected measures {', '.join(extra)}")
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            self.process.stdout.read()
+            self.process.wait()
+        self.process.stdout.close()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+# ------------------------------------------------------------------
+# Trip bench
+# ------------------------------------------------------------------
+
+# Static reads of bits 0 and 15 with the latch transparent. The fuse of
+# the selected bit is swept in the macro under test, and the same macro
+# with every fuse as drawn sits beside it for the read current.
+TRIP_BITS = (0, 15)
+TRIP_LOW = 100.0
+TRIP_HIGH = 1e6
+TRIP_TOLERANCE = 0.01
+TRIP_STEPS = 40
+
+
+def bisect_log(reads_high, low, high, tolerance=TRIP_TOLERANCE, steps=TRIP_STEPS):
+    """Bracket (below, above, rising) of the one change of reads_high(ohms) between
+    low and high, halved on log R until above / below is within 1 + tolerance."""
+    if not 0 < low < high:
+        raise BenchError(f"search range {low!r} to {high!r} is not increasing and positive")
+    at_low, at_high = reads_high(low), reads_high(high)
+    if at_low == at_high:
+        state = "high" if at_low else "low"
+        raise BenchError(f"no crossing between {low:g} and {high:g} ohm, the output is {state} at both")
+    for _ in range(steps):
+        if high / low <= 1 + tolerance:
+            break
+        middle = math.sqrt(low * high)
+        if reads_high(middle) == at_low:
+            low = middle
+        else:
+            high = middle
+    if high / low > 1 + tolerance:
+        raise BenchError(f"no bracket within {tolerance:.0%} after {steps} steps")
+    return low, high, at_high
+
+
+def trip_deck(setting, cell):
+    macro = netlist.read(setting.netlist, cell)
+    swept = setting.folder / "swept.spice"
+    drawn = setting.folder / "drawn.spice"
+    netlist.write(macro, swept, {bit: 1e3 for bit in TRIP_BITS})
+    netlist.write(macro, drawn, subckt=f"{cell}_drawn")
+    ports = [{"vss": "0", "output": "output"}.get(port, port) for port in macro.ports]
+    drawn_ports = [{"output": "output_drawn"}.get(port, port) for port in ports]
+    sources = [f"V{port:<8} {port:<8} 0 0" for port in macro.ports
+               if port not in ("vdd", "vss", "output")]
+    return render(BENCHES / "trip.sp", {
+        "title": "Static read trip of the selected fuse",
+        "header": setting.header.resolve(),
+        "swept": swept.resolve(),
+        "drawn": drawn.resolve(),
+        "dut": f"Xdut   {' '.join(ports)} {cell}",
+        "reference": f"Xdrawn {' '.join(drawn_ports)} {cell}_drawn",
+        "sources": "\n".join(sources),
+    })
+
+
+def select(bit, mode, vdd):
+    """Control outputs of a static read of one bit, the latch transparent."""
+    loads = {"normal": "load_n", "test": "load_t"}
+    if mode not in loads:
+        raise BenchError(f"no read mode {mode!r}")
+    on = {f"werp{bit}", "wlen_rd", loads[mode]}
+    names = [f"werp{other}" for other in range(BITS)] + ["wlen_rd", "load_n", "load_t"]
+    return [f"alter v{name} dc = {vdd!r}" if name in on else f"alter v{name} dc = 0"
+            for name in names]
+
+
+def trip_search(session, bit, mode, vdd):
+    """Trip resistance of one bit in one mode and the bit-line voltage there."""
+    session.measure(select(bit, mode, vdd), [])
+    levels = {}
+
+    def reads_high(ohms):
+        values = session.measure([f"alter r.xdut.rfuse{bit} = {ohms!r}", "op",
+                                  "let m_output = v(output)", "let m_bl = v(xdut.bl)",
+                                  "print m_output m_bl"], ["m_output", "m_bl"])
+        levels[ohms] = values["m_bl"]
+        return values["m_output"] > vdd / 2
+
+    below, above, rising = bisect_log(reads_high, TRIP_LOW, TRIP_HIGH)
+    if not rising:
+        raise BenchError(f"bit {bit}, {mode} read: OUTPUT is high below the trip and low above it")
+    return math.sqrt(below * above), (levels[below] + levels[above]) / 2
+
+
+def read_current(session, bit, vdd):
+    """Current of the drawn fuse in a normal read, positive from the cell node to SL."""
+    session.measure(select(bit, "normal", vdd), [])
+    values = session.measure(["op", f"let m_fuse = -i(v.xdrawn.vfuse{bit})", "print m_fuse"],
+                             ["m_fuse"])
+    if not values["m_fuse"] > 0:
+        raise BenchError(f"bit {bit}: read current of {values['m_fuse']:.3e} A does not flow "
+                         f"from the cell node to SL")
+    return values["m_fuse"]
+
+
+def trip_run(setting, cell, program="ngspice"):
+    """Figures of the trip bench, bit 0 first."""
+    deck = trip_deck(setting, cell)
+    figures = []
+    with Session(deck, setting.folder / "trip", program) as session:
+        vdd = session.measure(["let m_vdd = @vsupply[dc]", "print m_vdd"], ["m_vdd"])["m_vdd"]
+        if not vdd > 0:
+            raise BenchError(f"supply of {vdd!r} V")
+        for bit in TRIP_BITS:
+            normal, level = trip_search(session, bit, "normal", vdd)
+            test, _ = trip_search(session, bit, "test", vdd)
+            current = read_current(session, bit, vdd)
+            figures += [("r_trip_normal_kohm", normal / 1e3), ("r_trip_test_kohm", test / 1e3),
+                        ("trip_ratio", test / normal), ("i_read_ua", current * 1e6),
+                        ("v_m_v", level)]
+    return figures
+
+
+# ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
@@ -286,16 +523,19 @@ BENCH_TABLE = {
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes.bench",
                                      description="Run one command bench under signoff.")
-    parser.add_argument("bench", choices=sorted(BENCH_TABLE))
+    parser.add_argument("bench", choices=sorted([*BENCH_TABLE, "trip"]))
     parser.add_argument("--cell", default="otp16")
     args = parser.parse_args(argv)
 
-    make_deck, figures_of = BENCH_TABLE[args.bench]
     try:
         setting = setting_from_environment()
-        deck, expected = make_deck(setting, args.cell)
-        values = run_ngspice(deck, setting.folder / args.bench, expected)
-        figures = figures_of(values)
+        if args.bench == "trip":
+            figures = trip_run(setting, args.cell)
+        else:
+            make_deck, figures_of = BENCH_TABLE[args.bench]
+            deck, expected = make_deck(setting, args.cell)
+            values = run_ngspice(deck, setting.folder / args.bench, expected)
+            figures = figures_of(values)
     except (BenchError, netlist.NetlistError) as error:
         print(f"BENCH FAIL {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -359,8 +359,10 @@ def checked_ohms(ohms):
     return {bit: float(value) for bit, value in ohms.items()}
 
 
-def write(netlist, path, ohms=None):
+def write(netlist, path, ohms=None, subckt=None):
     """Flat copy with an ammeter at every fuse and the fuses in ohms (bit -> ohms) replaced.
+
+    The copy is written as .subckt subckt, the top cell's name by default.
 
     Each finger of the source-line PMOS also gets an ammeter vsource<n> at
     its supply-side diffusion, positive for current into the PMOS. Placed
@@ -384,9 +386,12 @@ def write(netlist, path, ohms=None):
         if f"vsource{index}" in names or f"source{index}_supply" in taken:
             raise NetlistError(f"{netlist.path}: vsource{index} or source{index}_supply already exists")
 
+    subckt = subckt or netlist.top
+    if not re.fullmatch(r"[A-Za-z_]\w*", subckt):
+        raise NetlistError(f"{subckt!r} is not a subcircuit name")
     ports = list(netlist.ports)
     lines = [f"* {netlist.top}, flat, written by wakes.netlist from {netlist.path}",
-             " ".join([".subckt", netlist.top, *ports[:PORTS_A_LINE]])]
+             " ".join([".subckt", subckt, *ports[:PORTS_A_LINE]])]
     lines += ["+ " + " ".join(ports[start:start + PORTS_A_LINE])
               for start in range(PORTS_A_LINE, len(ports), PORTS_A_LINE)]
 
@@ -411,7 +416,7 @@ def write(netlist, path, ohms=None):
             nodes = list(element.nodes)
             nodes[fuse.sl_pin] = anode
             lines.append(Element(element.name, tuple(nodes), element.tail, element.where).line())
-    lines.append(f".ends {netlist.top}")
+    lines.append(f".ends {subckt}")
 
     try:
         Path(path).write_text("\n".join(lines) + "\n")

@@ -18,7 +18,7 @@ from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[2]
 OUT    = Path(__file__).with_name("otp16_rc.spice")
-CELLS  = ["efuse_bit", "wl_driver", "sl_driver", "otp16"]
+CELLS  = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 TOP    = "otp16"
 BIT    = "efuse_bit"
 SEED   = 16

@@ -1,0 +1,21 @@
+@title@
+
+* ------------------------------------------------------------------
+* trip.sp
+* Static reads of the macro, template of wakes.bench
+* ------------------------------------------------------------------
+
+.include @header@
+.include @swept@
+.include @drawn@
+
+* supply
+Vsupply vdd 0 {vdd}
+
+@dut@
+@reference@
+
+* control inputs, all at 0 V until the bench sets a read
+@sources@
+
+.end

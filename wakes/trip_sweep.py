@@ -1,0 +1,194 @@
+# ------------------------------------------------------------------
+# trip_sweep.py
+# Second simulation of the trip bench figures
+# ------------------------------------------------------------------
+"""Trip, bit-line switching voltage and read current by other means.
+
+The trip and V_M come from a plain DC sweep of the bit 0 fuse in one
+batch run, read where OUTPUT crosses half the supply, instead of the
+bisection of the trip bench. The read current is the current of MP0
+alone at full gate drive with the supply across it, because in a normal
+read of an unblown cell MP0 is the only source of the bit-line current
+and the bit line sits within a few tens of millivolts of VSS. The check
+compares them with the sign-off figures at the typical corner.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from wakes import bench, kit, netlist
+from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text
+
+CORNER = "tt"
+TEMP = 27.0
+BIT = 0
+CELL = "otp16"
+CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# The sweep runs over 0.4 to 2.5 times the bench trip in steps of 1 %,
+# so a trip off by a factor of 2 still falls inside it.
+SWEEP_LOW = 0.4
+SWEEP_HIGH = 2.5
+SWEEP_STEP = 0.01
+
+# Limits on bench over second less 1. The bench brackets each trip to
+# 1 %, and MP0 alone sees the whole supply where the cell leaves it a
+# few tens of millivolts less.
+FIGURES = {"r_trip_normal_kohm": 0.02, "trip_ratio": 0.03, "v_m_v": 0.03, "i_read_ua": 0.05}
+
+
+# ------------------------------------------------------------------
+# Drawn sizes
+# ------------------------------------------------------------------
+
+def load_size(cell_dir, name="XMP0"):
+    """(w, l) of the strong load in bl_sense."""
+    text = read_text(Path(cell_dir) / "bl_sense.spice")
+    match = re.search(rf"^{name}\s+BL\s+\S+\s+VDD\s+VDD\s+{PFET}\s+w=({NUMBER})\s+l=({NUMBER})\s*$",
+                      text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise CheckError(f"{cell_dir}/bl_sense.spice: no {name} from VDD to BL with plain w and l")
+    return float(match.group(1)), float(match.group(2))
+
+
+# ------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------
+
+def sweep_deck(header, flat, ports, vdd, guess_ohms, load):
+    """DC sweep of the fuse of bit 0 around guess_ohms, with load the enabled load pin."""
+    sources = []
+    for port in ports:
+        if port in ("vdd", "vss", "output"):
+            continue
+        level = vdd if port in (f"werp{BIT}", "wlen_rd", load) else 0
+        sources.append(f"V{port:<8} {port:<8} 0 {level!r}")
+    low, high, step = (factor * guess_ohms for factor in (SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP))
+    half = f"{vdd / 2!r}"
+    lines = ["Trip by a DC sweep of the selected fuse", header, f".include {flat}",
+             f"Vsupply vdd 0 {vdd!r}",
+             "Xdut " + " ".join({"vss": "0"}.get(port, port) for port in ports) + f" {CELL}",
+             *sources, ".control",
+             f"dc r.xdut.rfuse{BIT} {low:.6g} {high:.6g} {step:.6g}",
+             f"meas dc m_rise when v(output)={half} rise=1",
+             f"meas dc m_level find v(xdut.bl) when v(output)={half} rise=1",
+             "let m_start = v(output)[0]", "let m_end = v(output)[length(v(output)) - 1]",
+             "print m_start m_end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_deck(header, vdd, size):
+    width, length = size
+    lines = ["Strong load at full gate drive", header, f"Vsupply vdd 0 {vdd!r}",
+             "Vbl bl 0 0", f"XMP0 bl 0 vdd vdd {PFET} w={width:g} l={length:g}",
+             ".control", "op", "let m_load = i(vbl)", "print m_load", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(header, flat, ports, vdd, guess_ohms, load, folder):
+    """(trip, V_M) where OUTPUT first rises through half the supply."""
+    deck = sweep_deck(header, flat, ports, vdd, guess_ohms, load)
+    try:
+        values = bench.run_ngspice(deck, folder, ["m_rise", "m_level", "m_start", "m_end"])
+    except bench.BenchError as error:
+        raise CheckError(f"sweep with {load} failed: {error}") from error
+    if not (values["m_start"] < vdd / 2 < values["m_end"]):
+        raise CheckError(f"sweep with {load}: OUTPUT goes from {values['m_start']:.3g} V "
+                         f"to {values['m_end']:.3g} V, not from low to high")
+    return values["m_rise"], values["m_level"]
+
+
+def read_point(limits):
+    """Process and supply of the compared point: the typical corner at 27 C and
+    the highest supply of the normal-trip row."""
+    spec = read_limits(limits)
+    corners = {corner.get("name"): corner for corner in spec.get("corner", [])}
+    rows = [row for row in spec.get("spec", []) if row.get("name") == "trip_normal"]
+    if CORNER not in corners or len(rows) != 1:
+        raise CheckError(f"{limits}: no corner {CORNER} or no row trip_normal")
+    at = rows[0].get("at", {})
+    supplies = numbers(at.get("vdd", []), f"{limits}: vdd of trip_normal")
+    temps = numbers(at.get("temp", []), f"{limits}: temp of trip_normal")
+    process = corners[CORNER].get("process")
+    if TEMP not in temps or process not in kit.PROCESSES:
+        raise CheckError(f"{limits}: trip_normal is not run at {TEMP:g} C, or {CORNER} "
+                         f"has no known process")
+    return process, max(supplies)
+
+
+def compare(limits, cell_dir, folder):
+    """Rows of (figure, bench, second, error) at the compared point."""
+    process, vdd = read_point(limits)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(process) + f".temp {TEMP:g}\n.param vdd={vdd!r}\n")
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join(read_text(Path(cell_dir) / f"{name}.spice") for name in CELL_FILES))
+
+    try:
+        figures = bench.trip_run(bench.Setting(cells, header, folder), CELL)
+        macro = netlist.read(cells, CELL)
+        flat = folder / "swept_once.spice"
+        netlist.write(macro, flat, {BIT: 1e3})
+    except (bench.BenchError, netlist.NetlistError) as error:
+        raise CheckError(f"trip bench at {CORNER}, {vdd:g} V, {TEMP:g} C failed: {error}") from error
+    first = {}
+    for name, value in figures:
+        first.setdefault(name, value)
+    missing = [name for name in ["r_trip_normal_kohm", "r_trip_test_kohm", *FIGURES]
+               if name not in first]
+    missing = list(dict.fromkeys(missing))
+    if missing:
+        raise CheckError(f"trip bench printed no {', '.join(missing)}")
+
+    text = header.read_text()
+    normal, level = sweep(text, flat.resolve(), macro.ports, vdd,
+                          first["r_trip_normal_kohm"] * 1e3, "load_n", folder / "sweep_normal")
+    test, _ = sweep(text, flat.resolve(), macro.ports, vdd,
+                    first["r_trip_test_kohm"] * 1e3, "load_t", folder / "sweep_test")
+    try:
+        load = bench.run_ngspice(device_deck(text, vdd, load_size(cell_dir)), folder / "load",
+                                 ["m_load"])["m_load"]
+    except bench.BenchError as error:
+        raise CheckError(f"load operating point failed: {error}") from error
+    second = {"r_trip_normal_kohm": normal / 1e3, "trip_ratio": test / normal,
+              "v_m_v": level, "i_read_ua": load * 1e6}
+    return process, vdd, [(name, first[name], second[name], first[name] / second[name] - 1)
+                          for name in FIGURES]
+
+
+def past_limit(rows):
+    """Figures whose error is past its limit or not a number."""
+    return [name for name, _, _, error in rows if not abs(error) <= FIGURES[name]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wakes.trip_sweep")
+    parser.add_argument("--limits", default="signoff/otp16.limits.toml")
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--folder", default="build/trip_sweep")
+    args = parser.parse_args(argv)
+
+    try:
+        process, vdd, rows = compare(args.limits, args.cells, args.folder)
+    except (CheckError, kit.KitError) as error:
+        print(f"TRIP-SWEEP FAIL {error}")
+        return 1
+    print(f"{'figure':22}{'bench':>11}{'second':>11}{'error':>9}{'limit':>8}")
+    for name, first, second, error in rows:
+        print(f"{name:22}{first:11.4g}{second:11.4g}{error * 100:8.2f}%{FIGURES[name] * 100:7.1f}%")
+    failed = past_limit(rows)
+    place = f"{CORNER} {vdd:g} V {TEMP:g} C"
+    if failed:
+        print(f"TRIP-SWEEP FAIL {', '.join(failed)} past the limit at {place}")
+        return 1
+    print(f"TRIP-SWEEP PASS every figure within its limit at {place}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
