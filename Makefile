@@ -14,7 +14,7 @@ CONFIG  := signoff/otp16.toml
 CONTROL := $(BUILD)/rtl/otp_ctrl.so
 
 .PHONY: all layout rtl test check check-fuse-well check-fuse-hand check-program-hand check-trip-sweep signoff kit clean \
-        study-crossings study-devices study-program
+        study-crossings study-devices study-mismatch study-program study-sense-standby
 
 all: layout rtl $(PACKAGES)
 
@@ -106,6 +106,19 @@ study-crossings: layout rtl $(PACKAGES)
 study-devices: layout
 	for corner in tt ss ff sf fs; do \
 	    signoff sim studies/devices.toml devices --corner $$corner || exit 1; \
+	done
+
+# Mismatch spread of the trip with more samples than the sign-off draws,
+# at the corners of the highest and the lowest trip.
+study-mismatch: $(PACKAGES)
+	for corner in sf ss ff; do \
+	    signoff sim $(CONFIG) trip --corner $$corner --schematic --samples 40 || exit 1; \
+	done
+
+study-sense-standby:
+	for corner in tt ss ff sf fs; do \
+	    signoff sim studies/sense_standby.toml sense_standby --corner $$corner \
+	        --at vdd=1.98,5.0 --at temp=125 || exit 1; \
 	done
 
 study-program: $(PACKAGES)

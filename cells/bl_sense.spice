@@ -37,8 +37,8 @@ XMPI  SO    BL     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5
 XMNS  SO    ND     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2
 
 * restoring inverter
-XMPD  D     SO     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5
-XMND1 D     SO     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
+XMPV  D     SO     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5
+XMNV  D     SO     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
 
 * latch enable
 XMPE  SAE   SAENB  VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5
@@ -57,7 +57,7 @@ XMNF1 NF2   LNB    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
 * output buffer, outside the latch loop
 XMPB1 OB    LN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5
 XMNB1 OB    LN     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
-XMPB2 OUTPUT OB    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=6   l=0.5
-XMNB2 OUTPUT OB    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5
+XMPB2 OUTPUT OB    VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5
+XMNB2 OUTPUT OB    VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5
 
 .ends bl_sense

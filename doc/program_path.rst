@@ -17,9 +17,10 @@ NMOS MN1 to VSS. The read word lines stay low, and BL is held at VSS,
 so an unselected cell sees only leakage through its fuse.
 
 The schematic cells/otp16.spice contains the parts listed below. The
-sense path (bl_sense) is not drawn yet. Until it is, the bit-line hold
-MN0 sits in otp16 itself and the pins LOAD_N, LOAD_T, SAENB and OUTPUT
-connect to nothing inside the macro.
+results of this description (section 3) were taken at commit ef2751f,
+before the sense path was drawn, when the bit-line hold MN0 sat in
+otp16 itself. The sense path and its results are described in
+doc/bl_sense.rst.
 
 =================== ============= ===============================================
 Instance            Cell          Purpose
@@ -29,7 +30,7 @@ Xbit0 to Xbit15     efuse_bit     bit cells on SL and BL
 Xrowrep             wl_driver     replica RWL driver, word select tied to VDD
 Xbitrep             efuse_bit     load of the replica, SL and BL on VSS
 Xsl                 sl_driver     SL to VDD under PGM_EN, to VSS otherwise
-XMN0                nfet 2/0.5 um BL to VSS while BL_PCG is high
+Xsense              bl_sense      BL hold, loads, latch and OUTPUT buffer
 =================== ============= ===============================================
 
 The replica row is a copy of a real row whose RWL_REP rises with the

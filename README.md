@@ -12,19 +12,24 @@ for PMICs (section II).
 Two commands build and check everything from a fresh clone:
 
 ```
-make          # every layout from its Magic script, and the control model
+make          # the Python environment, every layout from its Magic
+              # script, and the control model
 make check    # unit and RTL tests, the fuse-well check, the sign-off
               # and the hand calculations
 ```
 
-Both need `PDK_ROOT` pointing at a folder that holds sky130A, and Magic,
-ngspice (with its vlnggen script), Verilator, Icarus Verilog and KLayout
-on the path. `make` compiles rtl/otp_ctrl.v with Verilator into
-build/rtl/otp_ctrl.so, which the benches load into ngspice through
-d_cosim. The schematics in cells/ are sources and are not generated
-yet. The tests use pytest and the klayout Python module.
-`make study-devices`, `make study-program` and `make study-crossings`
-run the studies quoted in doc/ and are not part of CI.
+Both need `PDK_ROOT` pointing at a folder that holds sky130A, and
+Python 3.11 as `python3`, Magic, ngspice (with its vlnggen script),
+Verilator, Icarus Verilog and KLayout on the path. `make` creates a
+virtual environment in .venv from pyproject.toml (pytest and the
+klayout module, fetched from PyPI), and every Python step, the sign-off
+benches among them, runs from it. It also compiles rtl/otp_ctrl.v with
+Verilator into build/rtl/otp_ctrl.so, which the benches load into
+ngspice through d_cosim. The schematics in cells/ are sources and are
+not generated yet. `make study-devices`, `make study-program`,
+`make study-crossings`, `make study-mismatch` and
+`make study-sense-standby` run the studies quoted in doc/ and are not
+part of CI.
 
 ## Sign-off
 
@@ -44,7 +49,7 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| wakes/ | Python package: bench driver, netlist reader, fuse-well check and hand calculations |
+| wakes/ | Python package: bench driver, netlist reader, fuse-well check, hand calculations and the second simulation of the trip |
 | rtl/ | control logic of the macro |
 | cells/ | SPICE schematics |
 | layout/ | Magic Tcl scripts that draw each cell into build/layout |
