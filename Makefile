@@ -108,11 +108,14 @@ study-devices: layout
 	    signoff sim studies/devices.toml devices --corner $$corner || exit 1; \
 	done
 
-# Mismatch spread of the trip with more samples than the sign-off draws,
-# at the corners of the highest and the lowest trip.
+# Mismatch spread of the trip with more samples than the sign-off draws.
+# Each run empties its spec folder, so the values of each corner are
+# kept under build/study.
 study-mismatch: $(PACKAGES)
-	for corner in sf ss ff; do \
+	@mkdir -p $(BUILD)/study
+	for corner in tt ss ff sf fs; do \
 	    signoff sim $(CONFIG) trip --corner $$corner --schematic --samples 40 || exit 1; \
+	    cp $(BUILD)/signoff/otp16.sim.trip/spec/values.csv $(BUILD)/study/mismatch_$$corner.csv; \
 	done
 
 study-sense-standby:

@@ -15,8 +15,8 @@ XMPGT GT    LOAD_T VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5
 XMNGT GT    LOAD_T VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
 
 * strong and weak loads
-XMP0  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5
-XMP1  BL    GT     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5
+XMP0  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=0.5
+XMP1  BL    GT     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.3 l=0.5
 
 * replica gate, low while either load is enabled
 XMPRA NRA   LOAD_N VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5
@@ -25,7 +25,7 @@ XMNRA GR    LOAD_N VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
 XMNRB GR    LOAD_T VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
 
 * replica of MP0 into the NMOS diode
-XMPR  ND    GR     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5
+XMPR  ND    GR     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5
 XMND  ND    ND     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2
 
 * The diode is discharged while the loads are off, so the sink
@@ -33,7 +33,7 @@ XMND  ND    ND     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2
 XMNDO ND    GR     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5
 
 * threshold stage
-XMPI  SO    BL     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5
+XMPI  SO    BL     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=0.5
 XMNS  SO    ND     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2
 
 * restoring inverter
