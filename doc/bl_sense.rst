@@ -61,13 +61,13 @@ Device           Type W/L (um)     Function
 XMN0             nfet 2/0.5        BL to VSS while BL_PCG is high
 XMPGN, XMNGN     both 1/0.5        inverter, gate of MP0 at VSS while LOAD_N is high
 XMPGT, XMNGT     both 1/0.5        inverter, gate of MP1 at VSS while LOAD_T is high
-XMP0             pfet 2.4/0.5      strong load
-XMP1             pfet 1.2/0.5      weak load
+XMP0             pfet 2.6/0.5      strong load
+XMP1             pfet 1.3/0.5      weak load
 XMPRA/B, XMNRA/B both 1/0.5        NOR gate, replica gate GR low while a load is on
-XMPR             pfet 0.6/0.5      replica of MP0
+XMPR             pfet 1.2/0.5      replica of MP0
 XMND             nfet 1/2          NMOS diode
 XMNDO            nfet 1/0.5        diode node to VSS while both loads are off
-XMPI             pfet 1.2/0.5      input PMOS, gate on BL
+XMPI             pfet 2.4/0.5      input PMOS, gate on BL
 XMNS             nfet 1/2          sink, mirrors the diode
 XMPV, XMNV       both 1/0.5        restoring inverter, stage output SO to latch input D
 XMPE, XMNE       both 1/0.5        SAE, the inverse of SAENB
@@ -96,23 +96,40 @@ bounds it from above.
 2.2 Latch input stage
 ---------------------
 
-The replica (0.6/0.5 um, a quarter of MP0) and the input PMOS
-(1.2/0.5 um) set V_M. The replica sits with its drain at the diode
-voltage and runs in triode, so it does not copy MP0 exactly, and the
-trip rises with temperature. The sizes first given in the architecture
-(replica 0.45 um, input PMOS 2.0 um) put the upper end of the nominal
-trip near 11 kohm. The present sizes centre the nominal range on the
-window in log terms. The diode and the sink are 1/2 um, long enough
-that their threshold mismatch stays small beside that of the PMOS
-devices. The mismatch spread of section 4.2 leaves room at both edges
-of the window, so no device was enlarged for mismatch.
+The replica (1.2/0.5 um) and the input PMOS (2.4/0.5 um) set V_M. The
+replica sits with its drain at the diode voltage and runs in triode,
+so it does not copy MP0 exactly, and the trip rises with temperature.
+The diode and the sink are 1/2 um, long enough that their threshold
+mismatch stays small beside that of the PMOS devices.
+
+The sizes started from replica 0.6/0.5 um, input PMOS 1.2/0.5 um and
+MP0 2.4/0.5 um, which put the nominal trip at 4.24 to 9.26 kohm
+(`make check` on commit e4de0e6). The mismatch of V_M is nearly the
+same in millivolts at every corner, so the relative spread of the trip
+is largest where V_M is lowest, at 1.62 V and -40 C. With 40 samples
+(`make study-mismatch` on commit bb9be7d) the start sizes gave a sigma
+of 0.904 kohm on a nominal 6.18 kohm (14.6 %) at sf, 1.62 V, -40 C,
+0.765 kohm on 6.76 kohm (11.3 %) at ss, 1.62 V, -40 C and 0.553 kohm
+on 9.26 kohm (6.0 %) at ss, 1.62 V, 125 C. At sf, 1.62 V, -40 C the
+nominal less three sigma was 3.5 kohm, close to the 3 kohm edge.
+
+The replica and the input PMOS were therefore doubled in width, which
+keeps their ratio and halves the variance of their threshold mismatch.
+The larger replica current raises V_M and the trip, so MP0 and MP1 were
+widened by 8 % to bring the nominal range back to 4.43 to 9.26 kohm.
+This raises the highest read current from 128.6 to 139.3 uA (fs,
+1.98 V, -40 C, `make check` on commits e4de0e6 and 4e660fd) and
+doubles the current of the replica and the stage, which no row bounds
+and no bench prints yet. Section 4.2 gives the spread of the present
+sizes.
 
 While both loads are off, the NOR output GR is high. The replica is
 then off, XMNDO holds the diode node at VSS, and the sink is off, so
 the stage output sits at VDD with no current. BL is at VSS in standby
 and in programming, so the input PMOS is on but has no path to VSS. No
 branch of the sense path therefore draws static current in standby or
-in programming, at 1.8 V or at 5.0 V.
+in programming, and only leakage flows at 1.98 V and at 5.0 V
+(section 4.4).
 
 2.3 Latch and output buffer
 ---------------------------
@@ -120,13 +137,14 @@ in programming, at 1.8 V or at 5.0 V.
 The latch is a transmission gate into a cross-coupled pair whose
 feedback inverter is clocked, so the latch input never fights the
 feedback while SAENB is low. OUTPUT is driven by two inverters from
-LN, the second 4/2 um for the 0.3 pF of the pin timing (DR-25). The bit is
-counted at LN, not at OUTPUT, in the pattern bench (DR-27).
+LN, the second 4/2 um for the 0.3 pF of the pin timing (DR-25). The
+pattern bench of step 7 will count changes at LN as well as at OUTPUT
+(DR-27).
 
-Note that in a DC operating point with SAENB high the latch may settle
-at its metastable point and show a crossbar current of some tens of
-microamperes. A standby bench must therefore set the state of the
-latch before it measures (step 7).
+Note that in a DC operating point with SAENB high the latch can settle
+at its metastable point, where both latch inverters draw crossbar
+current. A standby bench must therefore set the state of the latch
+before it measures, as `make study-sense-standby` does (section 4.4).
 
 3 Trip bench
 ============
@@ -171,4 +189,139 @@ cell. The limits are 2 % on the trip, 3 % on the ratio and on V_M, and
 4 Results
 =========
 
-@RESULTS@
+4.1 Corners
+-----------
+
+The results below are from `make check` on a clean clone of commit
+4e660fd, on the otp16 schematic. Bits 0 and 15 gave the same figures
+at every point, because the schematic has no wire resistance. Every
+value meets its row (trip 3 to 12 kohm, ratio at least 1.5, read
+current at most 200 uA).
+
+====== ===== ===== ======= ======= ====== ====== ======
+Corner VDD   Temp  Normal  Test    Ratio  I_read V_M
+       (V)   (C)   (kohm)  (kohm)         (uA)   (V)
+====== ===== ===== ======= ======= ====== ====== ======
+tt     1.62  -40   6.24    11.92   1.91   51.6   0.333
+tt     1.62  27    7.40    14.52   1.96   56.0   0.436
+tt     1.62  125   8.54    17.54   2.05   62.9   0.582
+tt     1.98  -40   4.72    9.43    2.00   116.3  0.560
+tt     1.98  27    5.80    11.70   2.02   112.4  0.672
+tt     1.98  125   7.14    14.79   2.07   111.7  0.833
+ss     1.62  -40   6.82    13.40   1.96   41.2   0.294
+ss     1.62  27    8.02    16.18   2.02   46.2   0.394
+ss     1.62  125   9.26    19.37   2.09   53.5   0.542
+ss     1.98  -40   5.07    10.32   2.04   99.4   0.522
+ss     1.98  27    6.18    12.81   2.07   97.3   0.627
+ss     1.98  125   7.60    16.04   2.11   98.1   0.789
+ff     1.62  -40   5.70    10.70   1.88   62.9   0.372
+ff     1.62  27    6.76    13.04   1.93   66.8   0.475
+ff     1.62  125   7.95    15.89   2.00   73.5   0.628
+ff     1.98  -40   4.43    8.70    1.96   132.5  0.603
+ff     1.98  27    5.40    10.70   1.98   127.8  0.711
+ff     1.98  125   6.70    13.64   2.04   126.4  0.876
+sf     1.62  -40   6.18    11.81   1.91   36.5   0.230
+sf     1.62  27    7.53    14.66   1.95   42.3   0.325
+sf     1.62  125   9.18    18.19   1.98   50.3   0.473
+sf     1.98  -40   4.72    9.43    2.00   94.9   0.450
+sf     1.98  27    5.91    11.81   2.00   93.8   0.558
+sf     1.98  125   7.47    15.19   2.04   95.6   0.719
+fs     1.62  -40   5.50    11.09   2.02   68.8   0.447
+fs     1.62  27    6.18    12.81   2.07   71.5   0.556
+fs     1.62  125   6.88    14.79   2.15   76.7   0.703
+fs     1.98  -40   4.43    9.18    2.07   139.3  0.675
+fs     1.98  27    5.26    10.99   2.09   132.4  0.788
+fs     1.98  125   6.29    13.52   2.15   128.9  0.950
+====== ===== ===== ======= ======= ====== ====== ======
+
+The normal-read trip spans 4.43 kohm (ff and fs, 1.98 V, -40 C) to
+9.26 kohm (ss, 1.62 V, 125 C), a ratio of 2.09 between the ends against
+the 4 that the window allows. The trip rises by 25 to 58 % from -40 to
+125 C, as the replica moves deeper into triode, and falls by 9 to 26 %
+from 1.62 to 1.98 V. The read current is highest at fs, 1.98 V
+and -40 C. `make check-trip-sweep` on the same commit agrees with the
+bench at tt, 1.98 V and 27 C within 0.5 % on the trip, 1.0 % on the
+ratio, 0.5 % on V_M and 0.6 % on the read current.
+
+4.2 Mismatch
+------------
+
+The sign-off runs eight fixed-seed samples at -40 and 125 C at the
+supply of each corner. In `make check` on commit 4e660fd every sample
+meets both rows, with normal-read trips of 4.12 kohm (ff, -40 C) to
+9.96 kohm (ss, 125 C) and a ratio of at least 1.68 (sf, -40 C).
+
+`make study-mismatch` draws 40 samples at the same points. Its results
+on commit 4e660fd are listed below. Low, high and sigma are as the
+sign-off prints them, the mean is that of the 40 samples, and the last
+column is the lowest test-read ratio.
+
+====== ===== ===== ====== ====== ====== ====== ====== ====== ====== ======
+Corner VDD   Temp  Low    High   Mean   Sigma  Sigma  -3 sig +3 sig Ratio
+       (V)   (C)   (kohm) (kohm) (kohm) (kohm) (%)    (kohm) (kohm) low
+====== ===== ===== ====== ====== ====== ====== ====== ====== ====== ======
+tt     1.8   -40   4.68   5.91   5.31   0.273  5.1    4.50   6.13   1.79
+tt     1.8   125   7.14   8.32   7.75   0.246  3.2    7.01   8.48   1.91
+ss     1.62  -40   5.65   8.02   6.84   0.524  7.7    5.27   8.41   1.70
+ss     1.62  125   8.32   10.23  9.30   0.384  4.1    8.15   10.45  1.91
+ff     1.98  -40   4.01   4.80   4.43   0.174  3.9    3.90   4.95   1.83
+ff     1.98  125   6.24   7.14   6.71   0.185  2.8    6.15   7.26   1.91
+sf     1.62  -40   4.89   7.53   6.21   0.607  9.8    4.39   8.03   1.64
+sf     1.62  125   8.09   10.23  9.18   0.455  5.0    7.82   10.55  1.81
+fs     1.98  -40   4.09   4.76   4.44   0.135  3.0    4.04   4.85   1.91
+fs     1.98  125   5.96   6.64   6.31   0.130  2.1    5.92   6.70   2.02
+====== ===== ===== ====== ====== ====== ====== ====== ====== ====== ======
+
+Three sigma about the mean stays inside the window at every point,
+from 3.90 kohm (ff, -40 C) to 10.55 kohm (sf, 125 C), which leaves
+30 % at the lower edge and 13 % at the upper. The spread is widest at
+sf, 1.62 V, -40 C (9.8 %), where V_M is lowest. The lowest ratio of
+all 400 samples is 1.64 (sf, -40 C).
+
+4.3 Corner crossings
+--------------------
+
+The trip bench was also run once outside CI at the corner crossings of
+`make study-crossings` (studies/crossings.toml, commit 4e660fd). Each
+crossing pairs a process corner with the opposite resistor corner,
+supply or temperature, and the trip rows then sweep both supplies and
+three temperatures there, with the eight samples at the crossing's own
+supply. The results are listed below.
+
+=========== ======= ===== ===== ============ ============ ====== ========
+Crossing    Process VDD   res   Normal       Mismatch     Ratio  I_read
+                    (V)         (kohm)       (kohm)       low    (uA)
+=========== ======= ===== ===== ============ ============ ====== ========
+ss_res_low  ss      1.62  low   5.07 - 9.26  5.91 - 9.96  1.75   99.4
+ff_res_high ff      1.62  high  4.43 - 7.95  5.07 - 8.47  1.72   132.5
+sf_res_high sf      1.98  high  4.72 - 9.18  4.31 - 7.88  1.86   95.6
+fs_res_low  fs      1.62  low   4.43 - 6.88  5.12 - 7.20  1.83   139.4
+tt_res_low  tt      1.62  low   4.72 - 8.54  5.45 - 9.18  1.73   116.3
+tt_res_high tt      1.98  high  4.72 - 8.54  4.35 - 7.47  1.88   116.2
+ss_cold     ss      1.98  high  5.07 - 9.26  4.68 - 7.95  1.91   99.4
+=========== ======= ===== ===== ============ ============ ====== ========
+
+Every trip and ratio lies inside the range of the locked corners. Of
+the trip figures, the resistor corner moves only the read current,
+through the drawn fuse, by less than 0.1 uA, and the highest value
+(139.4 uA at fs_res_low) is far below the 200 uA limit. No crossing row
+was therefore added.
+
+4.4 Standby and program levels
+------------------------------
+
+`make study-sense-standby` (studies/sense_standby.sp, commit 4e660fd)
+holds bl_sense at the levels of standby and of a program access
+(BL_PCG and SAENB high, both loads off) at 125 C, with the latch
+holding 0 and 1. Its supply current is at most 10.3 nA at 1.98 V and
+26.1 nA at 5.0 V, both at sf, so no branch conducts beyond leakage.
+The standby row of otp16 is measured by the standby bench (step 7).
+
+5 Not yet run
+=============
+
+The bl_sense layout, the otp16 layout and every row after extraction
+are step 6. The access time, the sense intervals t_sense and
+t_sense_test, the read at 1.1 times the trip and both OUTPUT loads are
+step 7, and the trip equations and the mismatch margin of the sizing
+tool are step 5.

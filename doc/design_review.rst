@@ -21,8 +21,11 @@ DR-17 to DR-19. That review simulated small ngspice decks of stand-in
 drivers, a stand-in output buffer and a stand-in sense path, and
 reasoned from their figures where no circuit exists yet. DR-30 is the
 later finding on the first sense-path sizes in Design review of the
-otp16 plan (Later findings). The figures of the findings and of their
-fixes come from these reviews and readings, not from a project command,
+otp16 plan (Later findings). DR-31 was found by the project's own
+Monte Carlo of the drawn sense path, and DR-32 onwards by the review of
+the sense path as drawn, which ran small ngspice decks of its own. The
+figures of the findings and of their fixes come from these reviews and
+readings, not from a project command,
 unless a command and the commit it ran on are named beside them.
 "Planned, step N" names the step of the order of work in the
 architecture that builds the test, and every such item stands in
@@ -43,7 +46,7 @@ The findings are listed below.
      - The read trip is extreme at sf (12.45 kohm at 1.62 V, -40 C) and fs (2.96 kohm at 1.98 V, -40 C), which the tool did not model.
      - high
      - Tables, equations, refinement and agreement at all five corners and three temperatures. fs runs at 1.98 V, -40 C.
-     - Rows trip_normal and read_current at sf and fs, and the agreement check at five corners: planned, steps 3 and 5.
+     - Rows trip_normal and read_current at every corner, both supplies and three temperatures, met on the schematic in `make check` on commit 4e660fd, with sf at 4.72 to 9.18 kohm and at most 95.6 uA and fs at 4.43 to 6.88 kohm and at most 139.3 uA (doc/bl_sense.rst, 4.1). Agreement check at five corners: planned, step 5.
    * - DR-2
      - A 1 to 4 um read NMOS is a source follower at the trip. At 2 um the trip falls to 1.72 kohm, and a fixed series resistor predicts 40 % high.
      - high
@@ -83,7 +86,7 @@ The findings are listed below.
      - A plain PMOS load spans 3.50 to 11.99 kohm nominal and leaves no room for mismatch.
      - high
      - The latch senses BL through a threshold stage that follows the load overdrive.
-     - Rows trip_normal_mismatch, trip_ratio_mismatch and read_current, and the margin in the sizing report: planned, steps 3 to 5.
+     - The threshold stage of cells/bl_sense.spice puts the nominal trip at 4.43 to 9.26 kohm, and rows trip_normal_mismatch, trip_ratio_mismatch and read_current are met on the schematic (`make check` on commit 4e660fd). The margin in the sizing report: planned, step 5.
    * - DR-10
      - One transient cannot hold a fuse at 200 ohm for programming and at 100 kohm for reading.
      - high
@@ -98,12 +101,12 @@ The findings are listed below.
      - The highest trip moved to 125 C, where no Monte Carlo sample ran (3-sigma point 12.4 kohm at sf, 1.62 V).
      - high
      - Monte Carlo at -40 and 125 C at every corner, and a nominal trip of about 10.5 kohm at the high edge.
-     - Rows trip_normal_mismatch and trip_ratio_mismatch of the locked specification, and the mismatch margin in the sizing report: planned, steps 3 and 5.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch, 8 samples at -40 and 125 C at every corner, met on the schematic from 4.12 to 9.96 kohm (`make check` on commit 4e660fd). `make study-mismatch` on the same commit puts three sigma at no more than 10.55 kohm (sf, 125 C) with 40 samples (doc/bl_sense.rst, 4.2). The mismatch margin in the sizing report: planned, step 5.
    * - DR-13
      - The replica runs in triode at 0.22 to 0.43 V and carries 58 to 92 % of a scaled MP0 current, so an exact copy predicts 14.8 % low.
      - medium
      - V_M is solved with every device at its own operating point on a fine V_DS grid.
-     - Agreement check at five corners printing V_M, and a hand-checked V_M: planned, steps 3 and 5.
+     - The trip bench prints v_m_v, 0.23 to 0.95 V over the corners (doc/bl_sense.rst, 4.1), and `make check-trip-sweep` finds it within 0.5 % of a DC sweep at tt, 1.98 V, 27 C (commit 4e660fd). V_M solved with every device at its own operating point, and the agreement check at five corners printing it: planned, step 5.
    * - DR-14
      - Sizing the latch-side noise source from the stage output counts BL noise twice (17 % wider spread).
      - low
@@ -163,7 +166,7 @@ The findings are listed below.
      - 0.3 pF on the latch itself takes 50 ns to move with the 5 uA sink, and a 1 um latch inverter rises in 16.8 ns and can be restored by the loop.
      - medium
      - A buffer outside the latch loop drives OUTPUT. A 4/2 um buffer rises in 4.9 ns at worst and peaks at 217 uA.
-     - Access bench at sf, 1.62 V, -40 C and fs, 1.98 V, -40 C, and a case that ends the access as soon as the latch switches: planned, step 7.
+     - The 4/2 um output stage is drawn after a 1/0.5 um stage from the latch node, outside the loop, in cells/bl_sense.spice. Access bench at sf, 1.62 V, -40 C and fs, 1.98 V, -40 C, and a case that ends the access as soon as the latch switches: planned, step 7.
    * - DR-26
      - No minimum ACCESS high time and no ACCESS-to-OUTPUT figure, so a short pulse can sample after ACCESS has fallen.
      - low
@@ -188,7 +191,12 @@ The findings are listed below.
      - The first sense-path sizes put the nominal trip at 5.1 to 11.0 kohm, and a 40-sample Monte Carlo at sf, 1.62 V, 125 C reaches 12.04 kohm.
      - high
      - Replica 0.6/0.5 um and input PMOS 1.2/0.5 um, 4.2 to 9.0 kohm nominal.
-     - Rows trip_normal_mismatch and trip_ratio_mismatch on the schematic and after extraction, and the mismatch margin of the sizing report: planned, steps 3 and 5.
+     - At these sizes the nominal trip is 4.24 to 9.26 kohm on the schematic (`make check` on commit e4de0e6), but the spread at -40 C leaves too little room (DR-31). Rows trip_normal_mismatch and trip_ratio_mismatch after extraction, and the mismatch margin of the sizing report: planned, steps 5 and 6.
+   * - DR-31
+     - The mismatch of V_M is nearly constant in millivolts, so the trip spreads most where V_M is lowest. At the DR-30 sizes 40 samples give a sigma of 14.6 % at sf, 1.62 V, -40 C and 11.3 % at ss, 1.62 V, -40 C (`make study-mismatch` on commit bb9be7d), against the 4.4 % taken from 125 C, and the nominal less three sigma reaches 3.5 kohm.
+     - high
+     - Replica 1.2/0.5 um and input PMOS 2.4/0.5 um, with MP0 2.6/0.5 um and MP1 1.3/0.5 um to keep the trip centred. The sizing tool must take the sigma at each temperature, not one figure.
+     - `make study-mismatch` on commit 4e660fd gives 9.8 % at sf, 1.62 V, -40 C, and three sigma stays within 3.90 to 10.55 kohm at every corner (doc/bl_sense.rst, 2.2 and 4.2). Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic. Sigma by temperature in the mismatch margin of the sizing report: planned, step 5.
 
 2 Checked and sound
 ===================

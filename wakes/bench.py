@@ -75,6 +75,11 @@ def parse_measures(output, expected):
         if name in values:
             raise BenchError(f"measure {name} printed twice")
         values[name] = float(match.group(2))
+    return only_expected(values, expected)
+
+
+def only_expected(values, expected):
+    """values, if it holds every expected measure and no other."""
     absent = [name for name in expected if name not in values]
     if absent:
         raise BenchError(f"ngspice printed no value for {', '.join(absent[:4])}"
@@ -368,13 +373,7 @@ class Session:
                 continue
             if not QUIET.match(stripped):
                 raise BenchError(f"ngspice line not understood: {stripped}")
-        absent = [name for name in expected if name not in values]
-        if absent:
-            raise BenchError(f"ngspice printed no value for {', '.join(absent)}")
-        extra = sorted(set(values) - set(expected))
-        if extra:
-            raise BenchError(f"ngspice printed unexpected measures {', '.join(extra)}")
-        return values
+        return only_expected(values, expected)
 
     def close(self):
         if self.process.poll() is None:

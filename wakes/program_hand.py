@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 from wakes import bench, kit
-from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text, row_values
+from wakes.values import NUMBER, CheckError, read_text, row_conditions, row_values
 
 TOLERANCE = 0.05
 ROW = "program_current"
@@ -99,15 +99,7 @@ def hand_current(vpp, drop_program, drop_source):
 # ------------------------------------------------------------------
 
 def spec_points(limits):
-    spec = read_limits(limits)
-    corners = {corner.get("name"): corner for corner in spec.get("corner", [])}
-    rows = [row for row in spec.get("spec", []) if row.get("name") == ROW]
-    if CORNER not in corners or len(rows) != 1:
-        raise CheckError(f"{limits}: no corner {CORNER} or no row {ROW}")
-    at = rows[0].get("at", {})
-    temps = numbers(at.get("temp", []), f"{limits}: temp of {ROW}")
-    vdd = numbers(at.get("vdd", []), f"{limits}: vdd of {ROW}")
-    process = corners[CORNER].get("process")
+    process, vdd, temps = row_conditions(limits, ROW, CORNER)
     if len(vdd) != 1 or process not in kit.PROCESSES:
         raise CheckError(f"{limits}: row {ROW} needs one program supply and a known "
                          f"process at {CORNER}")

@@ -19,7 +19,7 @@ import sys
 from pathlib import Path
 
 from wakes import bench, kit, netlist
-from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text
+from wakes.values import NUMBER, CheckError, read_text, row_conditions
 
 CORNER = "tt"
 TEMP = 27.0
@@ -104,15 +104,7 @@ def sweep(header, flat, ports, vdd, guess_ohms, load, folder):
 def read_point(limits):
     """Process and supply of the compared point: the typical corner at 27 C and
     the highest supply of the normal-trip row."""
-    spec = read_limits(limits)
-    corners = {corner.get("name"): corner for corner in spec.get("corner", [])}
-    rows = [row for row in spec.get("spec", []) if row.get("name") == "trip_normal"]
-    if CORNER not in corners or len(rows) != 1:
-        raise CheckError(f"{limits}: no corner {CORNER} or no row trip_normal")
-    at = rows[0].get("at", {})
-    supplies = numbers(at.get("vdd", []), f"{limits}: vdd of trip_normal")
-    temps = numbers(at.get("temp", []), f"{limits}: temp of trip_normal")
-    process = corners[CORNER].get("process")
+    process, supplies, temps = row_conditions(limits, "trip_normal", CORNER)
     if TEMP not in temps or process not in kit.PROCESSES:
         raise CheckError(f"{limits}: trip_normal is not run at {TEMP:g} C, or {CORNER} "
                          f"has no known process")

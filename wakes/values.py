@@ -64,3 +64,16 @@ def row_values(values_csv, row, place):
             raise CheckError(f"{values_csv}: unreadable value '{line.get('value')}'") from error
         found.append((match.groups(), value))
     return found
+
+
+def row_conditions(limits, row, corner):
+    """Process of a corner and the supplies and temperatures that a row is run at."""
+    spec = read_limits(limits)
+    corners = {entry.get("name"): entry for entry in spec.get("corner", [])}
+    rows = [entry for entry in spec.get("spec", []) if entry.get("name") == row]
+    if corner not in corners or len(rows) != 1:
+        raise CheckError(f"{limits}: no corner {corner} or no row {row}")
+    at = rows[0].get("at", {})
+    temps = numbers(at.get("temp", []), f"{limits}: temp of {row}")
+    supplies = numbers(at.get("vdd", []), f"{limits}: vdd of {row}")
+    return corners[corner].get("process"), supplies, temps
