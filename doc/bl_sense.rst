@@ -118,10 +118,20 @@ keeps their ratio and halves the variance of their threshold mismatch.
 The larger replica current raises V_M and the trip, so MP0 and MP1 were
 widened by 8 % to bring the nominal range back to 4.43 to 9.26 kohm.
 This raises the highest read current from 128.6 to 139.3 uA (fs,
-1.98 V, -40 C, `make check` on commits e4de0e6 and 4e660fd) and
-doubles the current of the replica and the stage, which no row bounds
-and no bench prints yet. Section 4.2 gives the spread of the present
-sizes.
+1.98 V, -40 C, `make check` on commits e4de0e6 and 4e660fd). The
+review of the sense path found the current of the replica, the stage
+and the gates raised from 37.9 to 51.5 uA at ff, 1.98 V, -40 C (DR-35),
+which no row bounds and no bench prints yet.
+
+That review also found that the fixed seeds 1 to N draw the input PMOS
+at 1.5 to 1.9 times its own sigma (DR-32), so the sigma figures above
+and in section 4.2 overstate the spread. From its spaced seeds and a
+linear sensitivity estimate, the sigma at sf, 1.62 V, -40 C is about
+10 % at the start sizes and 6.8 % at the present ones, and the start
+sizes would already have kept three sigma inside the window. The
+present sizes are kept, because the sign-off rows judge these very
+draws and an extracted netlist draws again. The trade of spread
+against read current is left to the sizing tool (step 5).
 
 While both loads are off, the NOR output GR is high. The replica is
 then off, XMNDO holds the diode node at VSS, and the sink is off, so
@@ -272,7 +282,9 @@ fs     1.98  -40   4.09   4.76   4.44   0.135  3.0    4.04   4.85   1.91
 fs     1.98  125   5.96   6.64   6.31   0.130  2.1    5.92   6.70   2.02
 ====== ===== ===== ====== ====== ====== ====== ====== ====== ====== ======
 
-Three sigma about the mean stays inside the window at every point,
+These samples carry the seed bias of section 2.2, so the sigma is an
+upper figure. Three sigma about the mean stays inside the window at
+every point,
 from 3.90 kohm (ff, -40 C) to 10.55 kohm (sf, 125 C), which leaves
 30 % at the lower edge and 13 % at the upper. The spread is widest at
 sf, 1.62 V, -40 C (9.8 %), where V_M is lowest. The lowest ratio of

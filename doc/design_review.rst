@@ -10,10 +10,10 @@ otp16 design reviews
 1 Findings
 ==========
 
-Each finding below came from a review that worked concrete cases
-against the locked specification. DR-1 to DR-16 are from the reviews
-of the first architecture in Design review of the otp16 plan, which
-worked their cases by hand and with small ngspice decks on the kit
+Each finding below came from a review that worked concrete cases against
+the locked specification. DR-1 to DR-16 are from the reviews of the
+first architecture in Design review of the otp16 plan, which worked
+their cases with analytic estimates and small ngspice decks on the kit
 models. DR-17 to DR-19 are cases filed after a second reading of the
 architecture, each entered because it held. DR-20 to DR-29 are from the
 review of the pin timing of doc/otp16.rst (section 2), which answers
@@ -21,15 +21,14 @@ DR-17 to DR-19. That review simulated small ngspice decks of stand-in
 drivers, a stand-in output buffer and a stand-in sense path, and
 reasoned from their figures where no circuit exists yet. DR-30 is the
 later finding on the first sense-path sizes in Design review of the
-otp16 plan (Later findings). DR-31 was found by the project's own
-Monte Carlo of the drawn sense path, and DR-32 onwards by the review of
-the sense path as drawn, which ran small ngspice decks of its own. The
+otp16 plan (Later findings). DR-31 was found by the project's own Monte
+Carlo of the drawn sense path, and DR-32 onwards by the review of the
+sense path as drawn, which ran small ngspice decks of its own. The
 figures of the findings and of their fixes come from these reviews and
-readings, not from a project command,
-unless a command and the commit it ran on are named beside them.
-"Planned, step N" names the step of the order of work in the
-architecture that builds the test, and every such item stands in
-signoff/pending until it is built.
+readings, not from a project command, unless a command and the commit it
+ran on are named beside them. "Planned, step N" names the step of the
+order of work in the architecture that builds the test, and every such
+item stands in signoff/pending until it is built.
 
 The findings are listed below.
 
@@ -193,10 +192,55 @@ The findings are listed below.
      - Replica 0.6/0.5 um and input PMOS 1.2/0.5 um, 4.2 to 9.0 kohm nominal.
      - At these sizes the nominal trip is 4.24 to 9.26 kohm on the schematic (`make check` on commit e4de0e6), but the spread at -40 C leaves too little room (DR-31). Rows trip_normal_mismatch and trip_ratio_mismatch after extraction, and the mismatch margin of the sizing report: planned, steps 5 and 6.
    * - DR-31
-     - The mismatch of V_M is nearly constant in millivolts, so the trip spreads most where V_M is lowest. At the DR-30 sizes 40 samples give a sigma of 14.6 % at sf, 1.62 V, -40 C and 11.3 % at ss, 1.62 V, -40 C (`make study-mismatch` on commit bb9be7d), against the 4.4 % taken from 125 C, and the nominal less three sigma reaches 3.5 kohm.
+     - The mismatch of V_M is nearly constant in millivolts, so the trip spreads most where V_M is lowest. At the DR-30 sizes 40 samples give a sigma of 14.6 % at sf, 1.62 V, -40 C and 11.3 % at ss, 1.62 V, -40 C (`make study-mismatch` on commit bb9be7d, seeds 1 to 40, which overstate it as DR-32 shows), against the 4.4 % taken from 125 C, and the nominal less three sigma reaches 3.5 kohm.
      - high
      - Replica 1.2/0.5 um and input PMOS 2.4/0.5 um, with MP0 2.6/0.5 um and MP1 1.3/0.5 um to keep the trip centred. The sizing tool must take the sigma at each temperature, not one figure.
      - `make study-mismatch` on commit 4e660fd gives 9.8 % at sf, 1.62 V, -40 C, and three sigma stays within 3.90 to 10.55 kohm at every corner (doc/bl_sense.rst, 2.2 and 4.2). Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic. Sigma by temperature in the mismatch margin of the sizing report: planned, step 5.
+   * - DR-32
+     - The fixed seeds 1 to N draw the input PMOS far from its own sigma (1.92 of it over seeds 1 to 8, 1.49 over 1 to 40, 0.97 over 40 spaced seeds), so the sign-off samples and `make study-mismatch` overstate the trip spread. At sf, 1.62 V, -40 C, seeds 1 to 40 give 9.9 % where spaced seeds give 6.65 % and a linear sensitivity estimate 6.84 % (15.0 %, 9.7 % and 10.0 % at the DR-30 sizes).
+     - high
+     - The DR-31 sizes are kept, because the sign-off rows judge exactly these draws and an extracted netlist draws again. The sizing margin is taken from the spread of each device sensitivity times the kit coefficient, at each condition, and a Monte Carlo study with seeds of its own is added.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic (`make check` on commit 4e660fd). Analytic spread in the sizing report and a study with its own seeds: planned, step 5.
+   * - DR-33
+     - The spread of V_M is about 11 to 12 mV at every condition, so the trip spread runs from 2.3 % (fs, -40 C) to 6.8 % (sf, 1.62 V, -40 C), led by the input PMOS and MP0. One figure of 4.4 % does not describe it.
+     - medium
+     - The tool keeps the spread as a table by corner, supply and temperature.
+     - Sigma by condition in the mismatch margin of the sizing report: planned, step 5.
+   * - DR-34
+     - The ratio spread is set by MP0 against MP1 and is 6.6 % at sf, 1.62 V, -40 C, where the mean ratio is 1.89, so three sigma below it is 1.55 against the 1.5 limit.
+     - medium
+     - The tool holds a three-sigma margin on the ratio as well, which sets the area of MP0 and MP1.
+     - Row trip_ratio_mismatch met on the schematic, at least 1.68 (`make check` on commit 4e660fd). Ratio margin in the sizing report: planned, step 5.
+   * - DR-35
+     - An unblown normal read draws up to 183.8 uA from VDD (ff, 1.98 V, -40 C), of which 51.5 uA is the replica, the stage and the gates, against 160.8 and 37.9 uA at the DR-30 sizes. No row bounds it and no bench prints it.
+     - medium
+     - The trip bench prints the VDD current of a read, and the tool trades the spread against it.
+     - Planned, step 5.
+   * - DR-36
+     - A test read of 24 kohm after 200 ohm takes 49.9 ns at sf, 1.62 V, -40 C with 0.3 pF and the nominal control delays, and 52.9 ns at 1.1 times the test trip. Normal reads take 25 to 30 ns.
+     - medium
+     - Whether access_time holds for test reads is settled with the client. t_sense_test is set from the measured settling, or the first output stage is made stronger, and the access bench runs at the longest delays.
+     - Access bench in both read modes at the pin-timing limits: planned, step 7.
+   * - DR-37
+     - SAENB rises as soon as ACCESS falls, and t_access_high is only t_mode + 2 ns, so a short read can end before the latch opens. The latch needs SAENB low for at least 4 ns at 1.1 times the trip (sf, 1.62 V, -40 C).
+     - medium
+     - A minimum read width of t_mode + t_load + t_sense plus the capture time in the pin timing, or a minimum SAENB low time in the control.
+     - Access-bench case with the shortest read ACCESS: planned, step 7 (with DR-26).
+   * - DR-38
+     - The latch keeps a 1.1 times trip bit with t_hold = 0 and loses it only when the loads fall 1 to 2 ns before SAENB rises.
+     - low
+     - t_hold gets a positive minimum in the pin timing. The control gives 5 ns.
+     - Access-bench cases with each end order: planned, step 7 (with DR-4).
+   * - DR-39
+     - When the latch opens at 1.1 times the trip (sf, 1.62 V, -40 C), D dips from 1.62 to 0.61 V, and with SAENB low for 10 ns the transient trip lies 4.1 % above the static one (1.9 % with 40 ns, 0.3 % at ss, 125 C).
+     - low
+     - A stronger PMOS in the restoring inverter, and the 1.1 times trip read at the shortest sense interval.
+     - Access-bench case at 1.1 times the trip: planned, step 7.
+   * - DR-40
+     - RWL_REP of the replica row drives nothing in bl_sense, so the loads are timed by T_LOAD of the control alone.
+     - low
+     - Gate the load enables with RWL_REP in bl_sense, or remove the replica row.
+     - Planned, step 7 (with DR-20 and DR-21).
 
 2 Checked and sound
 ===================
@@ -211,3 +255,13 @@ fall within a few nanoseconds, so 20 ns of WERP hold is ample there. A
 1.62 V, 125 C with 0.5 pF on BL. With a 4/2 um output buffer, the
 buffer, MP0 and the sink together stay near 0.36 mA against the 1 mA
 limit, and the buffer leaks at most 2.5 nA at 1.98 V and 125 C.
+
+The review of the sense path as drawn (commit 4e660fd) also checked the
+following on its own decks and found it sound. At the start of a read
+the diode node settles in 1.2 to 1.9 ns, BL in 3.7 to 8.6 ns and the
+latch input at 1.1 times the trip in 6.0 to 7.2 ns (normal) and 9.2 to
+10.2 ns (test), well inside 20 and 40 ns, with no glitch before SAENB
+falls and one change of LN and OUTPUT in each access. The peak VDD
+current of a read is at most 279 uA (ff, 1.98 V, -40 C, 0.3 pF). At
+the standby and program levels no device of the sense path sees more
+than 5.0 V, and the current is at most 26.1 nA.

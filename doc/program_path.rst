@@ -34,8 +34,9 @@ Xsense              bl_sense      BL hold, loads, latch and OUTPUT buffer
 =================== ============= ===============================================
 
 The replica row is a copy of a real row whose RWL_REP rises with the
-same delay as the selected RWL. It is the timing reference of the
-sense path. Its bit cell has both fuse ends on VSS, so it carries no
+same delay as the selected RWL, drawn as the timing reference of the
+sense path. bl_sense does not use it yet, so the loads are timed by the
+control alone (DR-40). Its bit cell has both fuse ends on VSS, so it carries no
 current and the bench driver finds no fuse in it.
 
 1.1 Word-line driver

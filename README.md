@@ -39,7 +39,10 @@ design machines and not part of this repository (`signoff help`).
 its last line, is signed off. The specification is the locked file
 signoff/otp16.limits.toml. Everything not met or not built yet is listed
 with its reason in signoff/pending, which CI prints. Rows keyed
-`otp16:` are items that fail in a sign-off run. Rows keyed `wakes:` list
+`otp16:` are items that fail in a sign-off run. A row that is met on
+the schematic but has no layout yet is keyed without `*`, so it covers
+only the missing layout, and the same row missed on the schematic fails
+CI. Rows keyed `wakes:` list
 the cells, benches, faults and tool parts that do not exist yet, because
 the sign-off accepts an `otp16:` row only for an item that it runs.
 
