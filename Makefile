@@ -3,15 +3,15 @@
 # Netlists, layouts, tests and sign-off of otp16
 # ------------------------------------------------------------------
 
-VENV    := .venv
-PYTHON  := $(VENV)/bin/python
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
 PACKAGES := $(VENV)/installed
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BUILD   := build
-CELLS   := efuse_bit
-GDS     := $(CELLS:%=$(BUILD)/layout/%.gds)
-CONFIG  := signoff/otp16.toml
-CONTROL := $(BUILD)/rtl/otp_ctrl.so
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD    := build
+CELLS    := efuse_bit
+GDS      := $(CELLS:%=$(BUILD)/layout/%.gds)
+CONFIG   := signoff/otp16.toml
+CONTROL  := $(BUILD)/rtl/otp_ctrl.so
 
 .PHONY: all layout rtl test check check-fuse-well check-fuse-hand check-program-hand check-trip-sweep signoff kit clean \
         study-crossings study-devices study-mismatch study-program study-sense-standby

@@ -587,6 +587,18 @@ def test_session_program_missing(tmp_path):
         bench.Session("* deck\n", tmp_path / "trip", str(tmp_path / "absent"))
 
 
+def test_kit_settings_outside_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    bench.spice_init(tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set ngbehavior=hsa"
+
+
+def test_kit_settings_left_to_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "signoff"))
+    bench.spice_init(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
 def test_session_program_not_executable(tmp_path):
     path = fake_ngspice(tmp_path)
     path.chmod(0o644)

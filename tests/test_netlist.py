@@ -495,6 +495,21 @@ def test_write_name_taken(tmp_path):
         netlist.write(macro, tmp_path / "flat.spice")
 
 
+def test_write_own_subckt_name(tmp_path):
+    macro = netlist.read(RC_CASE, "otp16")
+    netlist.write(macro, tmp_path / "flat.spice", subckt="otp16_drawn")
+    lines = (tmp_path / "flat.spice").read_text().splitlines()
+    assert lines[1].startswith(".subckt otp16_drawn ")
+    assert lines[-1] == ".ends otp16_drawn"
+
+
+@pytest.mark.parametrize("name", ["otp16 drawn", "9otp16", "otp16.drawn"])
+def test_write_bad_subckt_name(tmp_path, name):
+    macro = netlist.read(RC_CASE, "otp16")
+    with pytest.raises(NetlistError, match="is not a subcircuit name"):
+        netlist.write(macro, tmp_path / "flat.spice", subckt=name)
+
+
 def test_write_unwritable(tmp_path):
     macro = netlist.read(RC_CASE, "otp16")
     with pytest.raises(NetlistError, match="No such file"):
