@@ -3,20 +3,27 @@
 # Netlists, layouts, tests and sign-off of otp16
 # ------------------------------------------------------------------
 
-VENV     := .venv
-PYTHON   := $(VENV)/bin/python
-PACKAGES := $(VENV)/installed
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BUILD    := build
-CELLS    := efuse_bit
-GDS      := $(CELLS:%=$(BUILD)/layout/%.gds)
-CONFIG   := signoff/otp16.toml
-CONTROL  := $(BUILD)/rtl/otp_ctrl.so
+VENV      := .venv
+PYTHON    := $(VENV)/bin/python
+PACKAGES  := $(VENV)/installed
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BUILD     := build
+CELLS     := efuse_bit
+GDS       := $(CELLS:%=$(BUILD)/layout/%.gds)
+CONFIG    := signoff/otp16.toml
+CONTROL   := $(BUILD)/rtl/otp_ctrl.so
+SIZES     := design/otp16_sizes.toml
+SCHEMATIC := efuse_bit wl_driver sl_driver bl_sense otp16
+NETLISTS  := $(SCHEMATIC:%=$(BUILD)/cells/%.spice)
+SIZES_TCL := $(BUILD)/layout/otp16_sizes.tcl
+WAKES     := $(VENV)/bin/wakes
+LUT       := $(BUILD)/lut/tables.done
 
-.PHONY: all layout rtl test check check-fuse-well check-fuse-hand check-program-hand check-trip-sweep signoff kit clean \
-        study-crossings study-devices study-mismatch study-program study-sense-standby
+.PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-fuse-hand check-program-hand \
+        check-trip-sweep check-sizes check-agreement signoff kit clean \
+        study-crossings study-devices study-heads study-mismatch study-program study-sense-standby
 
-all: layout rtl $(PACKAGES)
+all: netlists layout rtl lut $(PACKAGES)
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -34,6 +41,38 @@ $(PACKAGES): pyproject.toml
 	@touch $@
 
 # ------------------------------------------------------------------
+# Lookup tables and sizes
+# ------------------------------------------------------------------
+
+lut: $(LUT)
+
+# One ngspice run per process corner, the corners side by side.
+$(LUT): wakes/lut.py | $(PACKAGES) kit
+	$(WAKES) lut --out $(@D)
+	@touch $@
+
+# Writes design/otp16_sizes.toml again. Not part of make or CI, which
+# only check that the committed file is what the sizing gives.
+sizes: $(LUT)
+	$(WAKES) size
+
+bench-lut: | $(PACKAGES) kit
+	$(PYTHON) -m wakes.lut_bench
+
+# ------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------
+
+netlists: $(NETLISTS) $(SIZES_TCL)
+
+# One run writes every netlist and the layout sizes. The environment is
+# order-only, because a copy of the tree with new file times must not
+# rebuild it.
+$(NETLISTS) $(SIZES_TCL) &: $(SIZES) $(wildcard cells/templates/*.spice.j2) cells/otp16.spice \
+                            wakes/cells.py wakes/sizes.py | $(PACKAGES)
+	$(PYTHON) -m wakes.cells --sizes $(SIZES) --out $(BUILD)/cells --tcl $(SIZES_TCL)
+
+# ------------------------------------------------------------------
 # Layouts
 # ------------------------------------------------------------------
 
@@ -41,7 +80,7 @@ layout: $(GDS)
 
 # Magic exits 0 after a Tcl error, so the GDS is removed first and
 # must exist afterwards.
-$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl | kit
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES_TCL) | kit
 	@mkdir -p $(@D)
 	@rm -f $@
 	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
@@ -66,25 +105,32 @@ $(CONTROL): rtl/otp_ctrl.v
 # Checks
 # ------------------------------------------------------------------
 
-test: $(PACKAGES)
+test: netlists rtl $(LUT) $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
+
+check-sizes: $(LUT)
+	$(WAKES) size --check
 
 check-fuse-well: $(GDS) $(PACKAGES)
 	$(PYTHON) -m wakes.fuse_well $(GDS)
 
-signoff: layout rtl $(PACKAGES)
+signoff: netlists layout rtl $(PACKAGES)
 	signoff run $(CONFIG)
 
-check-fuse-hand: $(PACKAGES)
+check-fuse-hand: netlists $(PACKAGES)
 	$(PYTHON) -m wakes.fuse $(BUILD)/signoff/otp16/spec/values.csv
 
-check-program-hand: $(PACKAGES)
+check-program-hand: netlists rtl $(LUT) $(PACKAGES)
 	$(PYTHON) -m wakes.program_hand $(BUILD)/signoff/otp16/spec/values.csv
 
-check-trip-sweep: $(PACKAGES)
+check-trip-sweep: netlists $(PACKAGES)
 	$(PYTHON) -m wakes.trip_sweep
 
-check: layout rtl test check-fuse-well signoff check-fuse-hand check-program-hand check-trip-sweep
+check-agreement: $(LUT)
+	$(WAKES) agree $(BUILD)/signoff/otp16/spec/values.csv
+
+check: layout rtl test check-fuse-well check-sizes signoff check-fuse-hand check-program-hand \
+       check-trip-sweep check-agreement
 
 # ------------------------------------------------------------------
 # Studies, outside CI
@@ -95,7 +141,7 @@ CROSSINGS := ss_res_low ff_res_high sf_res_high fs_res_low tt_res_low tt_res_hig
 # The access bench prints no access time yet, so signoff sim exits 1 on
 # it and its status is not used here.
 
-study-crossings: layout rtl $(PACKAGES)
+study-crossings: netlists layout rtl $(PACKAGES)
 	for corner in $(CROSSINGS); do \
 	    signoff sim studies/crossings.toml fuse --corner $$corner || exit 1; \
 	    signoff sim studies/crossings.toml program --corner $$corner --schematic || exit 1; \
@@ -103,7 +149,13 @@ study-crossings: layout rtl $(PACKAGES)
 	    signoff sim studies/crossings.toml access --corner $$corner --schematic || true; \
 	done
 
-study-devices: layout
+# Wire resistance of the fuse heads in the bit cell, the extracted
+# figure of design/otp16_inputs.toml.
+study-heads: netlists layout $(PACKAGES)
+	signoff extract studies/heads.toml efuse_bit --out $(BUILD)/study/heads --to $(BUILD)/study/heads
+	$(PYTHON) -m wakes.heads $(BUILD)/study/heads/efuse_bit.spice
+
+study-devices: netlists layout
 	for corner in tt ss ff sf fs; do \
 	    signoff sim studies/devices.toml devices --corner $$corner || exit 1; \
 	done
@@ -111,20 +163,20 @@ study-devices: layout
 # Mismatch spread of the trip with more samples than the sign-off draws.
 # Each run empties its spec folder, so the values of each corner are
 # kept under build/study.
-study-mismatch: $(PACKAGES)
+study-mismatch: netlists $(PACKAGES)
 	@mkdir -p $(BUILD)/study
 	for corner in tt ss ff sf fs; do \
 	    signoff sim $(CONFIG) trip --corner $$corner --schematic --samples 40 || exit 1; \
 	    cp $(BUILD)/signoff/otp16.sim.trip/spec/values.csv $(BUILD)/study/mismatch_$$corner.csv; \
 	done
 
-study-sense-standby:
+study-sense-standby: netlists
 	for corner in tt ss ff sf fs; do \
 	    signoff sim studies/sense_standby.toml sense_standby --corner $$corner \
 	        --at vdd=1.98,5.0 --at temp=125 || exit 1; \
 	done
 
-study-program: $(PACKAGES)
+study-program: netlists $(PACKAGES)
 	for corner in tt ss ff sf fs; do \
 	    for temp in 0 125; do \
 	        signoff sim studies/program.toml program_sweep --corner $$corner --at temp=$$temp || exit 1; \

@@ -5,14 +5,30 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# sizes
-set fuse_w        0.8
-set fuse_l        1.65
-set mn1_w         10.0
-set mn1_fingers   6
-set mn2_w         7.5
-set mn2_fingers   2
-set gate_l        0.5
+# sizes from the generated file beside the layout
+set sizes_file [file join $::env(LAYOUT_OUT) otp16_sizes.tcl]
+if {![file exists $sizes_file]} {
+    error "no sizes file $sizes_file, so the layout can't be drawn (make netlists writes it)"
+}
+source $sizes_file
+
+set fuse_w        $sizes(efuse_bit.fuse.w)
+set fuse_l        $sizes(efuse_bit.fuse.l)
+set mn1_w         $sizes(efuse_bit.mn1.w)
+set mn1_l         $sizes(efuse_bit.mn1.l)
+set mn1_fingers   $sizes(efuse_bit.mn1.fingers)
+set mn2_w         $sizes(efuse_bit.mn2.w)
+set mn2_l         $sizes(efuse_bit.mn2.l)
+set mn2_fingers   $sizes(efuse_bit.mn2.fingers)
+
+# The straps, word lines and cell height are drawn for these finger
+# sizes and for two MN2 fingers. Other values stop the script rather
+# than give a cell that fails DRC and LVS.
+foreach {name drawn} {mn1_w 10.0 mn1_l 0.5 mn2_w 7.5 mn2_l 0.5 mn2_fingers 2} {
+    if {[set $name] != $drawn} {
+        error "$name is [set $name] in $sizes_file, but the floorplan is drawn for $drawn only"
+    }
+}
 
 # generator geometry of nfet_g5v0d10v5 at l = 0.5
 set finger_pitch  0.79
@@ -63,9 +79,9 @@ cellname rename (UNNAMED) efuse_bit
 # ------------------------------------------------------------------
 
 device sky130_fd_pr__nfet_g5v0d10v5 $mn1_x $mn1_y \
-    w $mn1_w l $gate_l nf $mn1_fingers guard 0 topc 1 botc 0
+    w $mn1_w l $mn1_l nf $mn1_fingers guard 0 topc 1 botc 0
 device sky130_fd_pr__nfet_g5v0d10v5 $mn2_x $mn2_y \
-    w $mn2_w l $gate_l nf $mn2_fingers guard 0 topc 0 botc 1
+    w $mn2_w l $mn2_l nf $mn2_fingers guard 0 topc 0 botc 1
 
 # substrate ring
 foreach {x0 y0 x1 y1} [list 0 0 $ring_x1 $ring_w \

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from wakes import bench, kit
+from wakes import bench, kit, sizes
 from wakes.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +18,7 @@ RC_CASE = CASES / "otp16_rc.spice"
 CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 CONTROL = ROOT / "build" / "rtl" / "otp_ctrl.so"
 SIGNOFF_NAMES = ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"]
-SOURCE_FINGERS = 30
+SOURCE_FINGERS = sizes.load(ROOT / "design" / "otp16_sizes.toml")["sl_driver"]["mp"]["fingers"]
 
 
 # ------------------------------------------------------------------
@@ -328,7 +328,8 @@ def test_deck_without_control_model_fails(tmp_path, monkeypatch):
         bench.program_deck(setting, "otp16")
 
 
-FUSE_LINE = "XR1   SL  FN   sky130_fd_pr__res_generic_po w=0.8 l=1.65\n"
+FUSE_LINE = re.search(r"^XR1 .*\n", (ROOT / "cells" / "efuse_bit.spice").read_text(),
+                      re.MULTILINE).group(0)
 
 
 @pytest.mark.parametrize("name", ["program", "access"])

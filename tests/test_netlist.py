@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from wakes import netlist
+from wakes import netlist, sizes
 from wakes.netlist import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,12 +101,12 @@ def test_schematic_flat_counts(tmp_path):
     macro = netlist.read(saved(tmp_path, schematic()), "otp16")
     assert macro.ports[:3] == ("vdd", "vss", "werp0")
     assert len(macro.ports) == 25
-    # 17 rows of 12, 17 bits of 9, the SL driver with 42 and the sense path with 32
-    assert len(macro.elements) == 17 * 12 + 17 * 9 + 42 + 32
-    assert Counter(netlist.kind(element) for element in macro.elements) == {"device": 431}
+    # 17 rows of 12, 17 bits of 13, the SL driver with 71 and the sense path with 32
+    assert len(macro.elements) == 17 * 12 + 17 * 13 + 71 + 32
+    assert Counter(netlist.kind(element) for element in macro.elements) == {"device": 528}
     names = {element.name for element in macro.elements}
-    assert {"xbit3_xmn1f", "xrow15_xmnr3", "xsl_xmp30", "xsense_xmn0", "xbitrep_xr1"} <= names
-    bit3 = next(element for element in macro.elements if element.name == "xbit3_xmn2a")
+    assert {"xbit3_xmn1_6", "xrow15_xmnr3", "xsl_xmp_30", "xsense_xmn0", "xbitrep_xr1"} <= names
+    bit3 = next(element for element in macro.elements if element.name == "xbit3_xmn2_1")
     assert bit3.nodes == ("bl", "rwl3", "xbit3_fn", "vss")
 
 
@@ -157,7 +157,7 @@ def test_rc_nets():
     macro = netlist.read(RC_CASE, "otp16")
     grouped = netlist.nets(macro)
     kinds = Counter(netlist.kind(element) for element in macro.elements)
-    assert kinds["device"] == 431
+    assert kinds["device"] == 528
     assert kinds["tie"] == 17
     assert kinds["resistor"] == 0
     assert kinds["wire"] > 400 and kinds["capacitor"] > 100
@@ -405,7 +405,7 @@ def element_lines(path):
             if line and line[0] not in "*.+"]
 
 
-SOURCE_FINGERS = 30
+SOURCE_FINGERS = sizes.load(ROOT / "design" / "otp16_sizes.toml")["sl_driver"]["mp"]["fingers"]
 
 
 @pytest.mark.parametrize("form", ["schematic", "rc"])

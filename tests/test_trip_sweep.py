@@ -166,7 +166,7 @@ def test_bench_figures_off_by_two_fail(tmp_path, monkeypatch, capsys):
         return [(name, value * 2 if name == "r_trip_normal_kohm" else value)
                 for name, value in real(setting, cell, program)]
     monkeypatch.setattr(bench, "trip_run", doubled)
-    code = trip_sweep.main(["--folder", str(tmp_path / "run")])
+    code = trip_sweep.main(["--cells", str(CELLS), "--folder", str(tmp_path / "run")])
     out = capsys.readouterr().out
     assert code == 1
     assert "TRIP-SWEEP FAIL" in out.splitlines()[-1]
@@ -174,13 +174,13 @@ def test_bench_figures_off_by_two_fail(tmp_path, monkeypatch, capsys):
 
 def test_bench_figure_missing_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(bench, "trip_run", lambda setting, cell: [("r_trip_normal_kohm", 6.0)])
-    code = trip_sweep.main(["--folder", str(tmp_path / "run")])
+    code = trip_sweep.main(["--cells", str(CELLS), "--folder", str(tmp_path / "run")])
     assert code == 1
     assert "printed no r_trip_test_kohm, trip_ratio, v_m_v, i_read_ua" in capsys.readouterr().out
 
 
 def test_check_passes_on_the_cells(tmp_path, capsys):
-    code = trip_sweep.main(["--folder", str(tmp_path / "run")])
+    code = trip_sweep.main(["--cells", str(CELLS), "--folder", str(tmp_path / "run")])
     out = capsys.readouterr().out
     assert code == 0, out
     assert out.splitlines()[-1].startswith("TRIP-SWEEP PASS")

@@ -120,7 +120,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes.fuse")
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--limits", default="signoff/otp16.limits.toml")
-    parser.add_argument("--schematic", default="cells/efuse_bit.spice")
+    parser.add_argument("--schematic", default="build/cells/efuse_bit.spice")
     args = parser.parse_args(argv)
 
     try:

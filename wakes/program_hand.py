@@ -7,25 +7,37 @@
 I = VPP / (R_route + R_fuse + R_MN1 + R_SL), with each transistor taken
 as the on-resistance that a single-device operating point gives at
 15 mA and a gate drive of VPP less the routing drop. The check
-compares it with the program bench figures at the typical corner.
+compares it with the sign-off program figures at the typical corner.
+
+At 27 C, which the sign-off does not run, the program bench is run once
+on the schematic and both the hand figure and the sizing tool's
+prediction are compared with it.
 """
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
 
-from wakes import bench, kit
+from wakes import agree, bench, kit, lut, netlist, size, sizes
 from wakes.values import NUMBER, CheckError, read_text, row_conditions, row_values
 
-TOLERANCE = 0.05
-ROW = "program_current"
-CORNER = "tt"
-R_ROUTE = 10.0
-R_FUSE = 200.0
-I_BIAS = 15e-3
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+# The budget reads about 1 % high. The limit stays below the 4.6 % that
+# separates 0 and 125 C at tt, so a swap of the two is caught.
+TOLERANCE      = 0.025
+TOOL_TOLERANCE = agree.PROGRAM_TOLERANCE
+ROW            = "program_current"
+CORNER         = "tt"
+SPOT_TEMP      = 27.0
+CELL           = "otp16"
+CELL_FILES     = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
+R_ROUTE        = 10.0
+R_FUSE         = 200.0
+I_BIAS         = 15e-3
+NFET           = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET           = "sky130_fd_pr__pfet_g5v0d10v5"
+SIZED          = {"program": ("efuse_bit", "mn1"), "source": ("sl_driver", "mp")}
 DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\s+(.*)$",
                     re.MULTILINE | re.IGNORECASE)
 
@@ -135,32 +147,145 @@ def compare(values_csv, limits, cell_dir, folder):
     for temp in temps:
         drop_program, drop_source = device_drops(process, temp, vgs, devices, folder)
         hand = hand_current(vpp, drop_program, drop_source) * 1e3
-        for bench in figures[temp]:
-            rows.append((temp, bench, hand, bench / hand - 1))
+        for figure in figures[temp]:
+            rows.append((temp, figure, hand, figure / hand - 1))
     return rows
+
+
+# ------------------------------------------------------------------
+# Bench, hand and tool at 27 C
+# ------------------------------------------------------------------
+
+def sized_cells(sizes_path, cell_dir, devices):
+    """The sizes file, if the netlists draw its MN1 and SL PMOS."""
+    try:
+        cells = sizes.load(sizes_path)
+    except sizes.SizesError as error:
+        raise CheckError(str(error)) from error
+    for name, (cell, device) in SIZED.items():
+        entry = cells[cell][device]
+        if sorted(devices[name]) != [(entry["w"], entry["l"])] * entry["fingers"]:
+            raise CheckError(f"{cell_dir} does not draw {cell} {device} as {sizes_path} gives it "
+                             f"({entry['fingers']} x {entry['w']:g}/{entry['l']:g} um); "
+                             f"run make netlists")
+    return cells
+
+
+def tool_current(cells, process, vpp, lut_dir):
+    """Program current of the schematic, without fuse heads, from the lookup tables."""
+    condition = size.Condition(CORNER, process, "typical", vpp, SPOT_TEMP)
+    try:
+        table = lut.load(lut_dir, process, SPOT_TEMP)
+        rows = size.predictions(cells, [condition], {(process, SPOT_TEMP): table})
+    except (lut.LutError, size.SizeError, ValueError) as error:
+        raise CheckError(f"tool prediction at {CORNER} {SPOT_TEMP:g} C failed: {error}") from error
+    return rows[0]["schematic"]
+
+
+def bench_currents(process, vpp, cell_dir, folder):
+    """(bit, i_fuse_ma) of each programmed bit from one run of the program bench."""
+    folder = Path(folder) / f"bench_{process}_{SPOT_TEMP:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(process) + f".temp {SPOT_TEMP:g}\n.param vdd={vpp!r}\n")
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join(read_text(Path(cell_dir) / f"{name}.spice") for name in CELL_FILES))
+
+    try:
+        deck, expected = bench.program_deck(bench.Setting(cells, header, folder), CELL)
+        figures = bench.program_figures(bench.run_ngspice(deck, folder, expected))
+    except (bench.BenchError, netlist.NetlistError) as error:
+        raise CheckError(f"program bench at {CORNER} {vpp:g} V {SPOT_TEMP:g} C failed: "
+                         f"{error}") from error
+    currents = [value for name, value in figures if name == "i_fuse_ma"]
+    bits = [bit for bit, _ in bench.PROGRAM_ACCESSES]
+    if len(currents) != len(bits):
+        raise CheckError(f"program bench gave {len(currents)} fuse currents for bits {bits}")
+    return list(zip(bits, currents))
+
+
+def compare_spot(limits, cell_dir, sizes_path, lut_dir, folder):
+    """Supply and rows of (bit, bench, hand, hand error, tool, tool error) at 27 C.
+
+    Each error is that of the figure against the bench, as the sizing tool
+    states its agreement.
+    """
+    process, vpp, _ = spec_points(limits)
+    devices = path_devices(cell_dir)
+    cells = sized_cells(sizes_path, cell_dir, devices)
+    tool = tool_current(cells, process, vpp, lut_dir) * 1e3
+    drop_program, drop_source = device_drops(process, SPOT_TEMP, vpp - R_ROUTE * I_BIAS,
+                                             devices, folder)
+    hand = hand_current(vpp, drop_program, drop_source) * 1e3
+    rows = []
+    for bit, figure in bench_currents(process, vpp, cell_dir, folder):
+        rows.append((bit, figure, hand, hand / figure - 1, tool, tool / figure - 1))
+    return vpp, rows
+
+
+# ------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------
+
+def largest(rows, column):
+    """Row with the largest error in `column`, an error that is not a number counting as largest."""
+    return max(rows, key=lambda row: math.inf if math.isnan(row[column]) else abs(row[column]))
+
+
+def verdict(passed):
+    return "PASS" if passed else "FAIL"
+
+
+def signoff_report(args):
+    try:
+        rows = compare(args.values, args.limits, args.cells, args.folder)
+    except (CheckError, kit.KitError) as error:
+        print(f"PROGRAM-HAND FAIL {error}")
+        return False
+    print(f"{'corner':8}{'temp':>8}{'bench':>10}{'hand':>10}{'error':>9}")
+    for temp, figure, hand, error in rows:
+        print(f"{CORNER:8}{temp:8.0f}{figure:10.3f}{hand:10.3f}{error * 100:8.2f}%")
+    worst = largest(rows, 3)
+    passed = abs(worst[3]) <= TOLERANCE
+    print(f"PROGRAM-HAND {verdict(passed)} largest error {worst[3] * 100:.2f} % at {CORNER} "
+          f"{worst[0]:.0f} C, limit {TOLERANCE * 100:.1f} %")
+    return passed
+
+
+def spot_report(args):
+    try:
+        vpp, rows = compare_spot(args.limits, args.cells, args.sizes, args.lut, args.folder)
+    except (CheckError, kit.KitError) as error:
+        print(f"PROGRAM-HAND FAIL {error}")
+        return False
+    print(f"{'corner':8}{'temp':>8}{'bit':>5}{'bench':>10}{'hand':>10}{'error':>9}"
+          f"{'tool':>10}{'error':>9}")
+    for bit, figure, hand, hand_error, tool, tool_error in rows:
+        print(f"{CORNER:8}{SPOT_TEMP:8.0f}{bit:5d}{figure:10.3f}{hand:10.3f}{hand_error * 100:8.2f}%"
+              f"{tool:10.3f}{tool_error * 100:8.2f}%")
+    hand_worst, tool_worst = largest(rows, 3), largest(rows, 5)
+    passed = abs(hand_worst[3]) <= TOLERANCE and abs(tool_worst[5]) <= TOOL_TOLERANCE
+    print(f"PROGRAM-HAND {verdict(passed)} at {CORNER} {vpp:g} V {SPOT_TEMP:.0f} C, "
+          f"largest hand error {hand_worst[3] * 100:.2f} % at bit {hand_worst[0]} "
+          f"(limit {TOLERANCE * 100:.1f} %), largest tool error {tool_worst[5] * 100:.2f} % "
+          f"at bit {tool_worst[0]} (limit {TOOL_TOLERANCE * 100:.1f} %)")
+    return passed
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes.program_hand")
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--limits", default="signoff/otp16.limits.toml")
-    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--cells", default="build/cells")
+    parser.add_argument("--sizes", default="design/otp16_sizes.toml")
+    parser.add_argument("--lut", default="build/lut")
     parser.add_argument("--folder", default="build/hand")
     args = parser.parse_args(argv)
 
-    try:
-        rows = compare(args.values, args.limits, args.cells, args.folder)
-    except (CheckError, kit.KitError) as error:
-        print(f"PROGRAM-HAND FAIL {error}")
-        return 1
-    print(f"{'corner':8}{'temp':>8}{'bench':>10}{'hand':>10}{'error':>9}")
-    for temp, bench, hand, error in rows:
-        print(f"{CORNER:8}{temp:8.0f}{bench:10.3f}{hand:10.3f}{error * 100:8.2f}%")
-    worst = max(rows, key=lambda row: abs(row[3]))
-    verdict = "PASS" if abs(worst[3]) <= TOLERANCE else "FAIL"
-    print(f"PROGRAM-HAND {verdict} largest error {worst[3] * 100:.2f} % at {CORNER} "
-          f"{worst[0]:.0f} C, limit {TOLERANCE * 100:.1f} %")
-    return 0 if verdict == "PASS" else 1
+    signoff = signoff_report(args)
+    print()
+    spot = spot_report(args)
+    return 0 if signoff and spot else 1
 
 
 if __name__ == "__main__":

@@ -161,7 +161,7 @@ def past_limit(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes.trip_sweep")
     parser.add_argument("--limits", default="signoff/otp16.limits.toml")
-    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--cells", default="build/cells")
     parser.add_argument("--folder", default="build/trip_sweep")
     args = parser.parse_args(argv)
 

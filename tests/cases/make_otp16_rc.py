@@ -23,6 +23,7 @@ TOP    = "otp16"
 BIT    = "efuse_bit"
 SEED   = 16
 PIECES = 3
+POWER  = ("VDD", "VSS")
 
 
 def read_cells():
@@ -97,8 +98,12 @@ def main(argv):
         rng.shuffle(places)
         for order, (index, pin) in enumerate(places):
             devices[index][1][pin] = pieces[net][order % count]
+        # The program current flows in the supplies, SL and each FN, so their
+        # pieces stay low-ohmic as in a real extraction.
+        highest = 2 if net in POWER or net == "SL" or net.endswith("_fn") else 900
         wires.append((net, hub, number(rng, 0.05, 2)))
-        wires += [(hub, piece, number(rng, 1, 900)) for piece in pieces[net]]
+        wires += [(hub, piece, number(rng, 1 if highest > 2 else 0.05, highest))
+                  for piece in pieces[net]]
         if count > 1:
             wires.append((pieces[net][0], pieces[net][-1], number(rng, 1, 900)))
 

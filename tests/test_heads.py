@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------
+# test_heads.py
+# Fuse head resistance of an extracted bit cell
+# ------------------------------------------------------------------
+
+import pytest
+
+from wakes import heads
+
+EXTRACTED = """* efuse_bit, extracted by Magic
+.subckt efuse_bit SL WWL RWL BL VSS
+X0 VSS__label3xt1 WWL__label4xt2 fn__label0xt5 VSS__label3xt0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+X10 fn__label0xt9 SL__label1xt0 sky130_fd_pr__res_generic_po w=0.8 l=1.65
+Rw0 SL SL__label1xt0 27.5173
+Rw1 fn__label0xn4 fn__label0xt9 20.0
+Rw2 fn fn__label0xn4
++ 7.25
+Rw3 fn fn__label0xt5 3.0
+.ends efuse_bit
+"""
+
+
+def saved(tmp_path, text):
+    path = tmp_path / "efuse_bit.spice"
+    path.write_text(text)
+    return path
+
+
+def test_heads_follow_the_wire_chain(tmp_path):
+    found = heads.heads(saved(tmp_path, EXTRACTED))
+    assert found[0] == ("fn", pytest.approx(27.25))
+    assert found[1] == ("SL", pytest.approx(27.5173))
+
+
+def test_printed_sum(tmp_path, capsys):
+    assert heads.main([str(saved(tmp_path, EXTRACTED))]) == 0
+    assert "both heads    54.77 ohm" in capsys.readouterr().out
+
+
+def test_branching_chain_fails(tmp_path):
+    text = EXTRACTED.replace("Rw3 fn fn__label0xt5 3.0", "Rw3 fn__label0xn4 fn__label0xt5 3.0")
+    with pytest.raises(heads.HeadsError, match="2 wires from fn__label0xn4"):
+        heads.heads(saved(tmp_path, text))
+
+
+def test_no_fuse_and_two_fuses_fail(tmp_path):
+    no_fuse = EXTRACTED.replace("sky130_fd_pr__res_generic_po", "sky130_fd_pr__res_high_po")
+    with pytest.raises(heads.HeadsError, match="0 fuses"):
+        heads.heads(saved(tmp_path, no_fuse))
+    two = EXTRACTED.replace("Rw0", "X11 fn SL sky130_fd_pr__res_generic_po w=0.8 l=1.65\nRw0")
+    with pytest.raises(heads.HeadsError, match="2 fuses"):
+        heads.heads(saved(tmp_path, two))
+
+
+def test_garbled_wire_and_missing_file_fail(tmp_path, capsys):
+    with pytest.raises(heads.HeadsError, match="unreadable wire"):
+        heads.heads(saved(tmp_path, EXTRACTED.replace("27.5173", "27.5x")))
+    assert heads.main([str(tmp_path / "none.spice")]) == 1
+    assert "HEADS FAIL" in capsys.readouterr().out

@@ -1,0 +1,332 @@
+# ------------------------------------------------------------------
+# test_size.py
+# Program-path equations, sizing and the sizes file
+# ------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wakes import kit, lut, size, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+INPUTS = ROOT / "design" / "otp16_inputs.toml"
+LIMITS = ROOT / "signoff" / "otp16.limits.toml"
+GRID = lut.Grid(vgs=((0.0, 5.0, 0.5),), vds=((0.0, 5.0, 0.25),), vsb=(0.0, 1.0),
+                lengths=(0.5, 2.0), temps=(27,))
+
+
+def needs_kit():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the sky130A figures can't be found")
+
+
+# ------------------------------------------------------------------
+# Ohmic tables
+# ------------------------------------------------------------------
+
+def ohmic(folder, corner="tt", temp=27, nfet_ohm_um=3000.0, pfet_ohm_um=7000.0):
+    """Archive in which each device is a resistor of the given ohm times um."""
+    length, bulk, drain, gate = np.meshgrid(GRID.axis("lengths"), GRID.axis("vsb"),
+                                            GRID.axis("vds"), GRID.axis("vgs"), indexing="ij")
+    arrays = {(device, param): np.full(length.shape, 1e-15)
+              for device in lut.DEVICES for param in lut.PARAMS}
+    arrays["nfet", "id"] = drain / nfet_ohm_um
+    arrays["pfet", "id"] = drain / pfet_ohm_um
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    lut.save_archive(Path(folder) / lut.archive_name(corner, temp), arrays, GRID, kit.KIT, corner, temp)
+    return lut.load(folder, corner, temp)
+
+
+def test_drop_is_current_times_resistance(tmp_path):
+    table = ohmic(tmp_path)
+    assert size.drop(table, "nfet", 60, 0.5, 4.8, 0.015) == pytest.approx(0.015 * 3000 / 60, rel=1e-5)
+
+
+def test_drop_past_the_table_fails(tmp_path):
+    table = ohmic(tmp_path)
+    with pytest.raises(size.SizeError, match="can't carry"):
+        size.drop(table, "nfet", 1, 0.5, 4.8, 0.015)
+
+
+def test_path_current_equals_series_budget(tmp_path):
+    table = ohmic(tmp_path)
+    path = size.Path_(mn1_width=60, sl_width=300, length=0.5, series_ohms=235.0, route_ohms=10.0)
+    expected = 5.0 / (10 + 235 + 3000 / 60 + 7000 / 300)
+    assert size.path_current(table, 5.0, path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_least_sl_width_meets_the_target_exactly(tmp_path):
+    table = ohmic(tmp_path)
+    width = size.least_sl_width(table, 5.0, 0.0165, 80, 0.5, 253.0, 10.0)
+    left = 5.0 - 0.0165 * (10 + 253 + 3000 / 80)
+    assert width == pytest.approx(0.0165 * 7000 / left, rel=1e-5)
+    path = size.Path_(80, width, 0.5, 253.0, 10.0)
+    assert size.path_current(table, 5.0, path) == pytest.approx(0.0165, rel=1e-5)
+
+
+def test_least_sl_width_without_voltage_left(tmp_path):
+    table = ohmic(tmp_path)
+    assert size.least_sl_width(table, 5.0, 0.0165, 10, 0.5, 253.0, 10.0) is None
+
+
+# ------------------------------------------------------------------
+# Finger counts
+# ------------------------------------------------------------------
+
+PROGRAM = {"margin": 0.1, "finger_width": 10.0, "length": 0.5, "mn1_fingers": [3, 12],
+           "sl_fingers": [1, 100],
+           "heads": {"gap": 0.6, "head_width": 3.2, "extracted": 1.0,
+                     "cathode": {"rcp1": 54}, "anode": {"rcp1": 54}}}
+CELLS_FUSE = {"efuse_bit": {"fuse": {"w": 0.8, "l": 1.65, "fingers": 1}}}
+
+
+def two_conditions(tmp_path, first, second):
+    """Two corners whose nfet resistances are given, in this order."""
+    tables = {("tt", 27.0): ohmic(tmp_path / "a", nfet_ohm_um=first),
+              ("ss", 27.0): ohmic(tmp_path / "b", "ss", nfet_ohm_um=second)}
+    conditions = [size.Condition("tt", "tt", "typical", 5.0, 27.0),
+                  size.Condition("ss", "ss", "typical", 5.0, 27.0)]
+    return tables, conditions
+
+
+def brute_force(tables, conditions, target, heads):
+    best = None
+    for mn1 in range(3, 13):
+        for sl in range(1, 101):
+            currents = [size.path_current(tables[c.process, c.temp], c.vpp,
+                                          size.Path_(mn1 * 10, sl * 10, 0.5, 200 + heads, 10.0))
+                        for c in conditions]
+            if min(currents) >= target:
+                area = (16 * mn1 + sl) * 5.0
+                best = min(best or (area, mn1, sl), (area, mn1, sl))
+                break
+    return best
+
+
+@pytest.mark.parametrize("first, second", [(3000.0, 3600.0), (3600.0, 3000.0)])
+def test_sizing_takes_the_worst_condition_in_either_order(tmp_path, first, second):
+    needs_kit()
+    tables, conditions = two_conditions(tmp_path, first, second)
+    result = size.size_program({**CELLS_FUSE, "program": PROGRAM}, conditions, 0.015, tables)
+    heads = result["heads"]["typical", 27.0]
+    assert (result["area"], result["mn1_fingers"], result["sl_fingers"]) == \
+        brute_force(tables, conditions, 0.0165, heads)
+
+    # One SL finger fewer misses the target at the worse corner.
+    worse = conditions[0] if first > second else conditions[1]
+    table = tables[worse.process, worse.temp]
+    short = size.Path_(result["mn1_fingers"] * 10, (result["sl_fingers"] - 1) * 10, 0.5,
+                       200 + heads, 10.0)
+    assert size.path_current(table, 5.0, short) < 0.0165
+
+
+def test_sizing_fails_when_no_count_reaches_the_target(tmp_path):
+    needs_kit()
+    tables, conditions = two_conditions(tmp_path, 3000.0, 3000.0)
+    program = dict(PROGRAM, mn1_fingers=[3, 3], sl_fingers=[1, 2])
+    with pytest.raises(size.SizeError, match="no finger counts in range reach 16.50 mA"):
+        size.size_program({**CELLS_FUSE, "program": program}, conditions, 0.015, tables)
+
+
+# ------------------------------------------------------------------
+# Fuse heads
+# ------------------------------------------------------------------
+
+def test_kit_contact_figures():
+    needs_kit()
+    assert size.kit_resistances("typical")["sw_rcp1"] == pytest.approx(145.0)
+    assert size.kit_resistances("high")["sw_rcp1"] == pytest.approx(229.0)
+    assert size.kit_resistances("low")["sw_rcp1"] == pytest.approx(61.0)
+
+
+def test_head_resistance_by_hand():
+    needs_kit()
+    heads = {"gap": 0.6, "head_width": 3.2,
+             "cathode": {"rcp1": 54, "rcl1": 40, "rcvia": 40},
+             "anode": {"rcp1": 54, "rcl1": 40, "rcvia": 40, "rcvia2": 24}}
+    figures = size.kit_resistances("typical")
+    hand = (2 * (145.0 / 54 + 9.3 / 40 + 4.5 / 40) + 3.41 / 24
+            + 2 * figures["sw_rp1"] * 0.6 / 2.0)
+    assert figures["sw_rp1"] == pytest.approx(48.2)
+    assert size.contact_estimate(heads, 0.8, "typical") == pytest.approx(hand, rel=1e-9)
+
+
+@pytest.mark.parametrize("extracted, larger", [(54.8, "extracted"), (1.0, "contacts")])
+def test_heads_take_the_larger_figure_at_corner_and_temperature(extracted, larger):
+    needs_kit()
+    heads = {"gap": 0.6, "head_width": 3.2, "extracted": extracted,
+             "cathode": {"rcp1": 54, "rcl1": 40, "rcvia": 40},
+             "anode": {"rcp1": 54, "rcl1": 40, "rcvia": 40, "rcvia2": 24}}
+    warm = 1 + 8.916e-4 * 98 + 8.443e-7 * 98 ** 2
+    if larger == "extracted":
+        hand = 54.8 * (48.2 + 7.4) / 48.2 * warm
+    else:
+        hand = size.contact_estimate(heads, 0.8, "high") * warm
+    assert size.head_ohms(heads, 0.8, "high", 125.0) == pytest.approx(hand, rel=1e-6)
+    assert size.head_ohms(heads, 0.8, "typical", 27.0) == \
+        pytest.approx(max(extracted, size.contact_estimate(heads, 0.8, "typical")), rel=1e-9)
+
+
+def test_head_contacts_must_be_counts():
+    needs_kit()
+    heads = {"gap": 0.6, "head_width": 3.2, "extracted": 54.8,
+             "cathode": {"rcp1": 0}, "anode": {"rcp1": 54}}
+    with pytest.raises(size.SizeError, match="positive count"):
+        size.head_ohms(heads, 0.8, "typical", 27.0)
+    heads["cathode"] = {"nothing": 5}
+    with pytest.raises(size.SizeError, match="no figure sw_nothing"):
+        size.head_ohms(heads, 0.8, "typical", 27.0)
+
+
+def test_head_geometry_is_that_of_the_layout():
+    script = (ROOT / "layout" / "efuse_bit.tcl").read_text()
+    drawn = {name: float(value) for name, value in
+             re.findall(r"^set\s+(head_half|cont_gap)\s+([0-9.]+)", script, re.MULTILINE)}
+    _, program = size.read_inputs(INPUTS)
+    assert program["heads"]["gap"] == drawn["cont_gap"]
+    assert program["heads"]["head_width"] == 2 * drawn["head_half"]
+
+
+# ------------------------------------------------------------------
+# Inputs and limits
+# ------------------------------------------------------------------
+
+def test_program_conditions_of_the_limits():
+    limit, conditions = size.program_conditions(LIMITS)
+    assert limit == pytest.approx(0.015)
+    assert {(c.corner, c.temp, c.vpp) for c in conditions} == \
+        {(corner, temp, 5.0) for corner in ("tt", "ss", "ff", "sf", "fs") for temp in (0.0, 125.0)}
+    assert {c.corner: c.res for c in conditions}["sf"] == "low"
+
+
+def test_limits_without_the_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace('name   = "program_current"', 'name   = "other"'))
+    with pytest.raises(size.SizeError, match="no single row program_current"):
+        size.program_conditions(path)
+
+
+def edited_inputs(tmp_path, old, new):
+    path = tmp_path / "inputs.toml"
+    text = INPUTS.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("margin       = 0.05", "margin       = -0.1", "out of range"),
+    ("margin       = 0.05", "margin       = \"ten\"", "margin must be a number"),
+    ("mn1_fingers  = [3, 16]", "mn1_fingers  = [16, 3]", "least, most"),
+    ("sl_fingers   = [1, 120]", "", "sl_fingers is missing"),
+    ("extracted  = 54.8", "", "program.heads needs"),
+    ("extracted  = 54.8", "extracted  = 0", "program.heads needs"),
+    ("gap        = 0.6", "gaps       = 0.6", "program.heads needs"),
+    ("length       = 0.5", "length       = 0.5\nspare        = 1", "unknown key program.spare"),
+    ("[program", "[programme", "no \\[program\\] table"),
+])
+def test_bad_inputs(tmp_path, old, new, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.read_inputs(edited_inputs(tmp_path, old, new))
+
+
+def test_missing_and_garbled_inputs(tmp_path):
+    with pytest.raises(size.SizeError, match="No such file"):
+        size.read_inputs(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[program\nmargin = ")
+    with pytest.raises(size.SizeError, match="unreadable"):
+        size.read_inputs(garbled)
+
+
+# ------------------------------------------------------------------
+# Report and command line
+# ------------------------------------------------------------------
+
+def report_rows(halved):
+    condition = size.Condition("ss", "ss", "high", 5.0, 125.0)
+    other = size.Condition("tt", "tt", "typical", 5.0, 0.0)
+    return [{"condition": condition, "schematic": 0.019, "drawn": 0.0166, "halved": halved,
+             "drawn_halved": 0.0141, "unselected": 1e-8},
+            {"condition": other, "schematic": 0.020, "drawn": 0.0170, "halved": 0.0180,
+             "drawn_halved": 0.0150, "unselected": 1e-9}]
+
+
+@pytest.mark.parametrize("halved, words", [(0.01499, "below the limit"), (0.01501, "still above")])
+def test_report_judges_the_halved_design_at_the_limit(halved, words):
+    sized = {"efuse_bit": {"mn1": {"w": 10.0, "l": 0.5, "fingers": 8}},
+             "sl_driver": {"mp": {"w": 10.0, "l": 0.5, "fingers": 48}}}
+    result = {"area": 880.0, "target": 0.0165, "heads": {("high", 125.0): 69.2}}
+    text = size.report(result, report_rows(halved), 0.015, sized)
+    assert words in text and "least drawn current 16.60 mA at ss 125 C" in text
+
+
+def test_report_picks_the_least_in_either_order():
+    sized = {"efuse_bit": {"mn1": {"w": 10.0, "l": 0.5, "fingers": 8}},
+             "sl_driver": {"mp": {"w": 10.0, "l": 0.5, "fingers": 48}}}
+    result = {"area": 880.0, "target": 0.0165, "heads": {("high", 125.0): 69.2}}
+    rows = report_rows(0.016)
+    for order in (rows, rows[::-1]):
+        text = size.report(result, order, 0.015, sized)
+        assert "least drawn current 16.60 mA at ss 125 C" in text
+        assert "MN1 halved: least 16.00 mA at ss 125 C" in text
+
+
+def test_check_of_the_sizes_file(monkeypatch, tmp_path, capsys):
+    needs_kit()
+    committed = tmp_path / "sizes.toml"
+    shutil.copy(ROOT / "design" / "otp16_sizes.toml", committed)
+    lut_folder = ROOT / "build" / "lut"
+    if not (lut_folder / "ss_125C.npz").exists():
+        pytest.fail("build/lut has no tables; run `make` first")
+    args = ["--out", str(committed), "--lut", str(lut_folder), "--report", str(tmp_path / "report.txt"),
+            "--inputs", str(INPUTS), "--limits", str(LIMITS)]
+    assert size.main(args + ["--check"]) == 0, capsys.readouterr().out
+    text = committed.read_text()
+    fingers = re.search(r"^mn1\s*=.*fingers = (\d+)", text, re.MULTILINE).group(1)
+    committed.write_text(text.replace(f"fingers = {fingers}", f"fingers = {int(fingers) + 1}", 1))
+    assert size.main(args + ["--check"]) == 1
+    assert "differs from the sizing" in capsys.readouterr().out
+
+
+def test_missing_tables_fail(tmp_path, capsys):
+    needs_kit()
+    args = ["--out", str(tmp_path / "sizes.toml"), "--lut", str(tmp_path / "none"),
+            "--report", str(tmp_path / "report.txt")]
+    assert size.main(args) == 1
+    assert "no such archive" in capsys.readouterr().out
+    assert not (tmp_path / "sizes.toml").exists()
+
+
+# ------------------------------------------------------------------
+# Unselected cell against a direct operating point
+# ------------------------------------------------------------------
+
+def test_unselected_current_against_ngspice(tmp_path):
+    needs_kit()
+    table_path = ROOT / "build" / "lut" / lut.archive_name("ss", 125)
+    if not table_path.exists():
+        pytest.fail("build/lut has no tables; run `make` first")
+    table = lut.Table(table_path)
+    predicted = size.unselected_current(table, 4.8, 80.0, 15.0, 0.5)
+
+    lines = ["Unselected cell", kit.header("ss").rstrip(), ".temp 125", "Vfn fn 0 4.8"]
+    lines += [f"XMN1_{k} fn 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5" for k in range(8)]
+    lines += [f"XMN2_{k} fn 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=7.5 l=0.5" for k in range(2)]
+    lines += [".control", "set num_threads=1", "op", "print -i(vfn)", ".endc", ".end"]
+    (tmp_path / "cell.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", "cell.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    found = re.search(r"-i\(vfn\)\s*=\s*(\S+)", result.stdout)
+    assert result.returncode == 0 and found, result.stdout[-500:]
+
+    # Junction leakage is not part of the channel current of the tables.
+    assert predicted == pytest.approx(float(found.group(1)), rel=0.10)

@@ -25,8 +25,14 @@ virtual environment in .venv from pyproject.toml (pytest and the
 klayout module, fetched from PyPI), and every Python step, the sign-off
 benches among them, runs from it. It also compiles rtl/otp_ctrl.v with
 Verilator into build/rtl/otp_ctrl.so, which the benches load into
-ngspice through d_cosim. The schematics in cells/ are sources and are
-not generated yet. `make study-devices`, `make study-program`,
+ngspice through d_cosim. `make netlists` generates the schematics of
+efuse_bit, wl_driver, sl_driver and bl_sense from the device sizes in
+design/otp16_sizes.toml and the templates in cells/templates, writes
+them with a copy of cells/otp16.spice into build/cells, where the
+sign-off reads them, and writes the layout sizes that the Magic scripts
+read. The copies committed in cells/ must equal the generated ones, and
+a device of several fingers gets one instance per finger (XMN1_1 to
+XMN1_6). `make study-devices`, `make study-program`,
 `make study-crossings`, `make study-mismatch` and
 `make study-sense-standby` run the studies quoted in doc/ and are not
 part of CI.
@@ -52,9 +58,10 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| wakes/ | Python package: bench driver, netlist reader, fuse-well check, hand calculations and the second simulation of the trip |
+| wakes/ | Python package: bench driver, netlist reader, sizes file and cell generator, fuse-well check, hand calculations and the second simulation of the trip |
 | rtl/ | control logic of the macro |
-| cells/ | SPICE schematics |
+| cells/ | SPICE schematics, generated from the templates in cells/templates except otp16.spice |
+| design/ | device sizes of each cell (design/otp16_sizes.toml) |
 | layout/ | Magic Tcl scripts that draw each cell into build/layout |
 | benches/ | ngspice decks and deck templates |
 | signoff/ | sign-off configuration, locked limits, pending list |
