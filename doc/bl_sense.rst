@@ -260,6 +260,11 @@ The sign-off runs eight fixed-seed samples at -40 and 125 C at the
 supply of each corner. In `make check` on commit 4e660fd every sample
 meets both rows, with normal-read trips of 4.12 kohm (ff, -40 C) to
 9.96 kohm (ss, 125 C) and a ratio of at least 1.68 (sf, -40 C).
+The larger MN1 and SL PMOS of commit 4ec74c6 moved the mismatch draws
+of the sense path although its sizes did not change, most likely
+because the samples are drawn in the order of the netlist. `make check` on that commit
+gives 4.24 kohm (ff, -40 C) to 9.87 kohm (ss, 125 C) and a ratio of at
+least 1.73 (sf, -40 C).
 
 `make study-mismatch` draws 40 samples at the same points. Its results
 on commit 4e660fd are listed below. Low, high and sigma are as the

@@ -22,8 +22,11 @@ drivers, a stand-in output buffer and a stand-in sense path, and
 reasoned from their figures where no circuit exists yet. DR-30 is the
 later finding on the first sense-path sizes in Design review of the
 otp16 plan (Later findings). DR-31 was found by the project's own Monte
-Carlo of the drawn sense path, and DR-32 onwards by the review of the
-sense path as drawn, which ran small ngspice decks of its own. The
+Carlo of the drawn sense path, DR-32 to DR-40 by the review of the
+sense path as drawn, and DR-41 to DR-45 by the review of the program
+path as sized by the tool (8 and 48 fingers, before the fix of DR-41).
+Both reviews ran small ngspice decks of their own, and the second also
+an rc extraction of efuse_bit and a 2-D mesh of one fuse head. The
 figures of the findings and of their fixes come from these reviews and
 readings, not from a project command, unless a command and the commit it
 ran on are named beside them. "Planned, step N" names the step of the
@@ -74,8 +77,8 @@ The findings are listed below.
    * - DR-7
      - Halving an 80 um MN1 beside a 125 um SL PMOS lowers the program current by only 13 %, and by less with a larger PMOS.
      - medium
-     - MN1 is 60 um beside a 300 um SL PMOS, so MN1 takes the larger share of the drop (0.89 V against 0.42 V at ss, 125 C). `make study-program` at commit ef2751f gives these drops and 13.13 to 13.88 mA at 125 C with MN1 halved, below the limit at every corner (doc/program_path.rst, 2.2).
-     - Fault program_nmos_halved and the sizing report: planned, step 4.
+     - `wakes size` chooses the least gate area of 16 MN1 and one SL PMOS, which gives MN1 the larger share of the drop (0.69 V against 0.28 V at ss, 125 C in the review of DR-41, at the 8/48 finger sizes). The sizing report prints the program current with MN1 halved, on the schematic and with the fuse heads. At the sizes of commit 4ec74c6 (MN1 100 um, SL PMOS 590 um) the halved design gives 17.40 mA at ss, 125 C on the schematic (tool and program bench agree), because the schematic has no fuse heads, and the tool predicts 14.25 mA with the heads. The fault is therefore a listed miss on the schematic, and the margin is kept.
+     - Fault program_nmos_halved in `signoff run` (not caught on the schematic, pending row otp16:faults:program_nmos_halved) and the sizing report of `make check-sizes`, both on commit 4ec74c6. Caught only after extraction: planned, step 6.
    * - DR-8
      - The first bench plan costs about 85 minutes on 2 cores against 25.
      - high
@@ -241,6 +244,31 @@ The findings are listed below.
      - low
      - Gate the load enables with RWL_REP in bl_sense, or remove the replica row.
      - Planned, step 7 (with DR-20 and DR-21).
+   * - DR-41
+     - The fuse heads were counted from their contact counts and the poly gap alone, 27.8 to 43.6 ohm for both heads. An rc extraction of efuse_bit gives 27.5 and 27.3 ohm (54.8 ohm), and a 2-D poly mesh of one head 34.2 ohm at the nominal sheet. With the extracted heads the 8/48 finger sizes gave 15.72 mA at ss, 125 C, not the 16.51 mA predicted.
+     - high
+     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of the plan. The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the layout of step 6.
+     - Unit tests of the head figures in tests/test_size.py and of the extraction reader in tests/test_heads.py. Program current on the rc extraction of otp16: planned, step 6.
+   * - DR-42
+     - program_nmos_halved is not caught on the schematic, because the sizing holds fuse heads that the schematic lacks.
+     - medium
+     - Listed as a miss in signoff/pending with the simulated and predicted currents, and DR-7 corrected. The margin is not reduced.
+     - Faults check of `signoff run` on commit 4ec74c6. Faults on the extracted otp16: planned, step 6.
+   * - DR-43
+     - The agreement check predicts the schematic without heads, so figures from an extracted otp16 would be compared against the wrong prediction (about 20 % apart).
+     - medium
+     - `wakes agree` refuses program_current figures that were not measured on the schematic. Predictions with the extracted heads: planned, step 6.
+     - Test test_extracted_figures_are_refused in tests/test_agree.py.
+   * - DR-44
+     - At the start of a program pulse the VDD current peaks at 33.3 mA (ss, 125 C) to 44.3 mA (ff, -40 C) for about 1 ns, against 19 to 21 mA DC, from the SL charge and the SL PMOS conducting against the hold NMOS.
+     - low
+     - The tester supply requirement is stated in the datasheet.
+     - Pattern bench printing the peak: planned, step 7. Datasheet: planned, step 10.
+   * - DR-45
+     - An operating point of otp16 in standby can put the latch at its metastable point (LN and LNB near 0.9 V), drawing 20 to 45 uA at 1.98 V and 125 C.
+     - low
+     - The standby bench starts from a latch state set by a read or by a node set, as `make study-sense-standby` does.
+     - Standby bench at both latch states: planned, step 7.
 
 2 Checked and sound
 ===================
@@ -265,3 +293,15 @@ falls and one change of LN and OUTPUT in each access. The peak VDD
 current of a read is at most 279 uA (ff, 1.98 V, -40 C, 0.3 pF). At
 the standby and program levels no device of the sense path sees more
 than 5.0 V, and the current is at most 26.1 nA.
+
+The review of the program path as sized by the tool (MN1 80 um, SL PMOS
+480 um) also checked the following on its own decks and found it sound.
+GATE falls below 10 % about 0.5 ns after PGM_EN, and the fuse current
+settles to 0.2 % within 1 ns of that at ss, 125 C, so the 130 ns pulse
+of the program bench and the 100 ns pulse of the pattern bench are
+ample. At the end of an access the fuse current falls below 1 % within
+1.6 ns. The SL PMOS leaks at most 4.7 nA in standby at 1.98 V and
+125 C. MN1 leaks at most 22.7 nA onto FN in a read, 0.06 % of the least
+read current. WWL, GATE and SL do not switch in a read, so the late-PE
+peak current stays at 0.254 mA. The tool matched the program bench to
+0.01 % at all ten program conditions.

@@ -23,8 +23,8 @@ The devices are listed below.
 Device   Kit device                     Size                         Terminals
 ======== ============================== ============================ =========
 XR1      sky130_fd_pr__res_generic_po   W 0.8 um, L 1.65 um          SL, FN
-XMN1a-f  sky130_fd_pr__nfet_g5v0d10v5   6 fingers of 10/0.5 um       FN, WWL, VSS
-XMN2a-b  sky130_fd_pr__nfet_g5v0d10v5   2 fingers of 7.5/0.5 um      BL, RWL, FN
+XMN1_n   sky130_fd_pr__nfet_g5v0d10v5   10 fingers of 10/0.5 um      FN, WWL, VSS
+XMN2_n   sky130_fd_pr__nfet_g5v0d10v5   2 fingers of 7.5/0.5 um      BL, RWL, FN
 ======== ============================== ============================ =========
 
 The ports are listed below, in the order of the schematic.
@@ -67,22 +67,24 @@ values above are those it prints in `make check` at commit c5d0c81.
 ----------------
 
 In a program access the selected fuse is modelled as 200 ohm with
-10 ohm of routing in series, so 15 mA drops 3.15 V of the 5.0 V supply
-and leaves 1.85 V for MN1, the fuse heads and the SL PMOS. Each head
-holds 54 poly contacts at 152 ohm each (252 ohm in the high corner), or
-2.8 to 4.7 ohm a head, which is 0.08 to 0.14 V for both heads at 15 mA.
+10 ohm of routing in series, so 15 mA drops 3.15 V of the 5.0 V supply.
+The rest is shared by the fuse heads, MN1 and the SL PMOS. Each head
+holds 54 poly contacts, 40 local-interconnect contacts and 40 vias
+(and 24 via2 on the anode), but most of its resistance is the poly
+between the contacts and the link, where the current spreads from the
+0.8 um link into the 3.2 um head. The rc extraction of the cell
+(`make study-heads` on commit 4ec74c6) gives 27.52 ohm on the SL side
+and 27.30 ohm on the FN side, and the sizing scales that figure to the
+corner and temperature, 46.7 to 69.2 ohm for both heads (DR-41).
 
-MN1 is 60 um, the low end of the 60 to 80 um range. At 15 mA it drops
-0.70 V at ss and 125 C (46.8 ohm) and 0.50 V at tt and 27 C, which leaves
-about 1.0 V (67 ohm) for the SL PMOS at ss. The source-line driver is
-sized against that figure. The lower width puts a larger share of the
-drop into MN1, which is repeated in every cell. It also makes the
-program current follow MN1: with the rest of the path at the 15 mA
-edge, halving MN1 adds about 47 ohm to the 333 ohm path and lowers the
-current to about 13.1 mA, 12 % below the limit. The program bench on
-otp16 replaces this estimate, and `make study-program` at commit
-ef2751f (doc/program_path.rst, 2.2) gives 13.13 mA at ss, 125 C with
-the drawn source-line driver.
+MN1 is sized by `wakes size` (doc/sizing.rst) at ten fingers of 10 um,
+above the 60 to 80 um of the plan, because the heads take about 1 V of
+the supply at ss and 125 C. The layout script reads the finger count
+from the sizes file and refuses any other finger size than 10/0.5 um.
+DRC and LVS of the cell were run clean with MN1 at 1 to 14, 16, 20 and
+24 fingers (`signoff run signoff/otp16.toml --only drc,lvs` on sizes
+files outside the repository, on the working tree before commit
+4ec74c6).
 
 2.3 Read NMOS
 -------------

@@ -17,10 +17,10 @@ NMOS MN1 to VSS. The read word lines stay low, and BL is held at VSS,
 so an unselected cell sees only leakage through its fuse.
 
 The schematic cells/otp16.spice contains the parts listed below. The
-results of this description (section 3) were taken at commit ef2751f,
-before the sense path was drawn, when the bit-line hold MN0 sat in
-otp16 itself. The sense path and its results are described in
-doc/bl_sense.rst.
+sizes of MN1 and of the SL PMOS are chosen by the sizing tool
+(doc/sizing.rst), and every cell except otp16 is generated from
+design/otp16_sizes.toml. The sense path and its results are described
+in doc/bl_sense.rst.
 
 =================== ============= ===============================================
 Instance            Cell          Purpose
@@ -59,7 +59,7 @@ XMPR3      pfet  1         RWL inverter pull-up
 XMNR3      nfet  1         RWL inverter pull-down
 ========== ===== ========= =================================
 
-WWL drives the six MN1 fingers of one cell (60 um of gate). In a
+WWL drives the ten MN1 fingers of one cell (100 um of gate). In a
 program access there is no timing limit, so the 4 um pull-up only has
 to settle WWL well inside the 100 ns pulse of the pattern bench. The
 RWL inverter is kept at 1 um, because RWL is the only row line that
@@ -69,7 +69,7 @@ switches in a read and its charge is drawn from VDD.
 ----------------------
 
 sl_driver buffers PGM_EN through three inverters onto GATE, which
-drives a 300 um PMOS from VDD to SL and a 40 um NMOS from SL to VSS.
+drives a 590 um PMOS from VDD to SL and a 40 um NMOS from SL to VSS.
 While PGM_EN is low, GATE is at VDD, the PMOS is off and the NMOS holds
 SL at VSS. The read current of the selected cell returns through that
 NMOS, so it is made wide enough to add little to the read trip. The
@@ -82,10 +82,10 @@ XMPB1      pfet  2                   buffer stage 1
 XMNB1      nfet  1                   buffer stage 1
 XMPB2      pfet  8                   buffer stage 2
 XMNB2      nfet  4                   buffer stage 2
-XMPB3a/b   pfet  2 x 16              buffer stage 3, drives GATE
-XMNB3a/b   nfet  2 x 8               buffer stage 3, drives GATE
-XMP1-30    pfet  30 x 10             SL PMOS
-XMN1-4     nfet  4 x 10              SL hold to VSS
+XMPB3_1/2  pfet  2 x 16              buffer stage 3, drives GATE
+XMNB3_1/2  nfet  2 x 8               buffer stage 3, drives GATE
+XMP_1-59   pfet  59 x 10             SL PMOS
+XMN_1-4    nfet  4 x 10              SL hold to VSS
 ========== ===== =================== ==============================
 
 2 Sizing
@@ -96,65 +96,33 @@ XMN1-4     nfet  4 x 10              SL hold to VSS
 
 The program_current row models the selected fuse as 200 ohm with
 10 ohm of routing in series with VDD, at 5.0 V. At 15 mA these drop
-3.15 V, which leaves 1.85 V for the SL PMOS and MN1 together. Both
-transistors conduct in deep triode with about 4.85 V of gate drive, so
-each acts as a resistor. MN1 is repeated in every cell and the PMOS
-exists once, so the smallest total area gives MN1 the larger share of
-the drop (DR-7). MN1 stays at six fingers of 10 um (60 um), the low
-end of its range, as sized in doc/efuse_bit.rst (2.2).
+3.15 V. The drawn fuse heads add 46.7 to 69.2 ohm over the corners and
+temperatures (doc/sizing.rst, 3.2), which leaves about 0.8 V for the
+SL PMOS and MN1 together at ss, 125 C. Both transistors conduct in deep
+triode with about 4.8 V of gate drive. MN1 is repeated in every cell
+and the PMOS exists once, so the least total area gives MN1 the larger
+share of the drop (DR-7). `wakes size` chooses ten MN1 fingers of
+10 um and 59 SL PMOS fingers of 10 um for 15.75 mA, 5 % above the
+limit, at ss, 125 C with the heads. With MN1 halved it predicts
+17.40 mA on the schematic and 14.25 mA with the heads, so the fault
+program_nmos_halved is not caught until otp16 is extracted (DR-42).
 
-The PMOS width was chosen from `make study-program` (studies/program.sp,
-run at commit ef2751f), which replaces the SL PMOS by 30 stand-in fingers of width wf and
-solves the path at each corner. The table below gives the current at
-125 C, where every corner is lowest. The run with wf = 10 um equals the
-drawn sl_driver on its own copy of the path to the printed digits.
+The earlier hand sizing of MN1 at 60 um and the SL PMOS at 300 um
+came from `make study-program` (studies/program.sp), which sweeps a
+stand-in SL PMOS on its own copy of the path. It counted no fuse heads.
 
-====== ======== ======== ======== ======== ========
-Corner wf 4 um  wf 5 um  wf 7 um  wf 10 um wf 14 um
-====== ======== ======== ======== ======== ========
-tt     15.59    16.29    17.10    17.75    18.18
-ss     15.33    16.05    16.89    17.55    17.99
-ff     15.85    16.52    17.31    17.94    18.36
-sf     15.56    16.29    17.15    17.82    18.27
-fs     15.61    16.27    17.05    17.66    18.07
-====== ======== ======== ======== ======== ========
-
-Values are in mA. At 300 um the PMOS drops 0.42 V and MN1 0.89 V at
-ss and 125 C, which leaves 17.55 mA, 17 % above the limit. The margin
-is held on purpose, because the extracted otp16 will add the column
-wiring and the fuse heads to the path (section 4).
-
-2.2 Program NMOS halved
------------------------
-
-The same study repeats each point with MN1 at six fingers of 5 um.
-With the drawn 300 um PMOS the program current falls to the values
-below, so a halved MN1 misses the 15 mA limit at 125 C at every corner
-and still meets it at 0 C. The fault program_nmos_halved (planted with
-the sizes file, step 4) is therefore expected to be caught by the
-125 C points of program_current.
-
-====== ======== ========
-Corner 0 C      125 C
-====== ======== ========
-tt     16.03    13.51
-ss     15.72    13.13
-ff     16.31    13.88
-sf     16.26    13.83
-fs     15.75    13.15
-====== ======== ========
-
-2.3 Hand calculation
+2.2 Hand calculation
 --------------------
 
 wakes.program_hand treats the path as a series budget,
 I = VPP / (R_route + R_fuse + R_MN1 + R_SL), where each transistor is
 the resistance that a single-device operating point gives at 15 mA and
-4.85 V of gate drive (VPP less the routing drop at 15 mA). At tt and
-27 C it takes the drawn finger sizes from cells/efuse_bit.spice and
-cells/sl_driver.spice. The budget neglects that both resistances rise
-a little with current, so it reads about 1 % high. `make check` runs it
-against the program bench at tt (section 3).
+4.85 V of gate drive (VPP less the routing drop at 15 mA). It takes the
+drawn finger sizes from the netlists in build/cells. The budget
+neglects that both resistances rise a little with current, so it reads
+about 0.5 % high. `make check` runs it against the program bench of
+the sign-off at tt, 0 and 125 C, and at tt, 27 C against a program
+bench of its own and the tool's prediction (section 3).
 
 3 Verification
 ==============
@@ -167,42 +135,41 @@ current of each fuse is read 125 ns into the access, and the bench
 fails unless the selected current has settled to 0.2 % since 100 ns.
 The largest current through the other 15 fuses is i_unselected_ua.
 
-The results below are from `make check` through .ci/run on a clean
-clone of commit ef2751f. All rows are measured on the schematic.
+The results below are from `make check` on commit 4ec74c6 (the
+sign-off run and the checks after it). All rows are measured on the
+schematic.
 
 ======================= ============================================================ ========
 Check                   Result                                                       Status
 ======================= ============================================================ ========
-program_current         17.55 to 19.38 mA over 5 corners at 0 and 125 C, least at    met
+program_current         20.03 to 21.21 mA over 5 corners at 0 and 125 C, least at    met
                         ss, 125 C
-unselected_fuse_current at most 0.355 uA (ff, 125 C)                                 stretch
-peak_current, late PE   at most 0.129 mA (fs, 1.98 V, -40 C), no PGM_EN pulse        met
-pgm_en_unregistered     peak_current reaches 9.22 mA at ff, 1.98 V, -40 C            caught
-hand calculation        19.40 and 17.93 mA at tt, 0 and 125 C, bench 0.84 % and      pass
-                        1.03 % lower
+unselected_fuse_current at most 0.149 uA (sf, 0 C)                                   stretch
+peak_current, late PE   at most 0.254 mA (fs, 1.98 V, -40 C), no PGM_EN pulse        met
+pgm_en_unregistered     caught by peak_current                                       caught
+program_nmos_halved     17.40 mA at ss, 125 C, above the limit                       not caught
+hand calculation        0.40 and 0.62 % above the bench at tt, 0 and 125 C, and      pass
+                        0.44 % at 27 C, limit 2.5 %
+tool                    equal to the bench within 0.005 % at all ten conditions,     pass
+                        limit 10 %
 ======================= ============================================================ ========
 
 The program and access benches were also run once outside CI at the
 corner crossings of `make study-crossings` (studies/crossings.toml,
-commit ef2751f), where each process corner meets the opposite resistor
-corner. The program current stays at 17.55 mA or more and the late-PE
-peak current at 0.129 mA or less, the same extremes as the locked
+commit 4ec74c6), where each process corner meets the opposite resistor
+corner. The program current stays at 20.03 mA or more and the late-PE
+peak current at 0.254 mA or less, the same extremes as the locked
 corners, because both benches replace or bypass every passive that the
 resistor corner moves.
 
 The unselected current is read from the transient and still holds the
-settling of the cell nodes, which moves it between 0.01 and 0.35 uA
-from corner to corner. It is a bound, not a leakage figure.
+settling of the cell nodes, so it is a bound, not a leakage figure. The
+tool predicts the DC leakage at 0.0001 to 0.112 uA (doc/sizing.rst).
 
 4 Open items
 ============
 
-The rows are measured on the schematic only. The rc extraction of
-efuse_bit alone (`signoff extract` at commit c5d0c81, from a
-configuration outside the repository that sets parasitics = "rc" on
-the cell) puts about
-27 ohm between each fuse head and its port, where the contact count of
-doc/efuse_bit.rst (2.2) gives 2.8 to 4.7 ohm. If the extracted macro
-keeps that figure, the two heads add about 55 ohm to the path, enough
-to take the ss, 125 C current below 15 mA. This is checked when the
-otp16 layout is extracted (step 6).
+The rows are measured on the schematic only, which has no fuse heads.
+The program current of the extracted otp16, with its heads and column
+wiring, is checked in step 6, where program_nmos_halved is expected to
+be caught.

@@ -21,19 +21,33 @@ make check    # unit and RTL tests, the fuse-well check, the sign-off
 Both need `PDK_ROOT` pointing at a folder that holds sky130A, and
 Python 3.11 as `python3`, Magic, ngspice (with its vlnggen script),
 Verilator, Icarus Verilog and KLayout on the path. `make` creates a
-virtual environment in .venv from pyproject.toml (pytest and the
-klayout module, fetched from PyPI), and every Python step, the sign-off
-benches among them, runs from it. It also compiles rtl/otp_ctrl.v with
-Verilator into build/rtl/otp_ctrl.so, which the benches load into
-ngspice through d_cosim. `make netlists` generates the schematics of
-efuse_bit, wl_driver, sl_driver and bl_sense from the device sizes in
-design/otp16_sizes.toml and the templates in cells/templates, writes
-them with a copy of cells/otp16.spice into build/cells, where the
-sign-off reads them, and writes the layout sizes that the Magic scripts
-read. The copies committed in cells/ must equal the generated ones, and
-a device of several fingers gets one instance per finger (XMN1_1 to
-XMN1_6). `make study-devices`, `make study-program`,
-`make study-crossings`, `make study-mismatch` and
+virtual environment in .venv from pyproject.toml (numpy, scipy, jinja2,
+pytest and the klayout module, fetched from PyPI), and every Python
+step, the sign-off benches among them, runs from it. It installs the
+`wakes` command there. `make` then builds:
+
+- the lookup tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five
+  corners and four temperatures in build/lut (`wakes lut`, about a
+  minute on two cores),
+- the schematics of efuse_bit, wl_driver, sl_driver and bl_sense in
+  build/cells, generated from design/otp16_sizes.toml and the templates
+  in cells/templates with a copy of cells/otp16.spice (`wakes cells`),
+  and the layout sizes that the Magic scripts read,
+- every layout from its Magic script, and
+- the control model build/rtl/otp_ctrl.so, compiled from rtl/otp_ctrl.v
+  with Verilator, which the benches load into ngspice through d_cosim.
+
+The sizes file is written by `wakes size` (`make sizes`) from
+design/otp16_inputs.toml and the tables, and is committed. `make check`
+fails if it differs from what the sizing gives, and the sign-off fails
+if the committed cells/*.spice differ from the generated ones. A device
+of several fingers gets one instance per finger (XMN1_1 to XMN1_10).
+The tool is described in doc/sizing.rst. `make bench-lut` prints the
+build time of a reduced table both with one model load and with one
+ngspice run per point.
+
+`make study-devices`, `make study-program`, `make study-crossings`,
+`make study-heads`, `make study-mismatch` and
 `make study-sense-standby` run the studies quoted in doc/ and are not
 part of CI.
 
@@ -58,10 +72,10 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| wakes/ | Python package: bench driver, netlist reader, sizes file and cell generator, fuse-well check, hand calculations and the second simulation of the trip |
+| wakes/ | Python package: lookup tables, sizing, sizes file and cell generator, agreement check, bench driver, netlist reader, fuse-well check, hand calculations and the second simulation of the trip |
 | rtl/ | control logic of the macro |
 | cells/ | SPICE schematics, generated from the templates in cells/templates except otp16.spice |
-| design/ | device sizes of each cell (design/otp16_sizes.toml) |
+| design/ | sizing inputs (otp16_inputs.toml) and the generated device sizes (otp16_sizes.toml) |
 | layout/ | Magic Tcl scripts that draw each cell into build/layout |
 | benches/ | ngspice decks and deck templates |
 | signoff/ | sign-off configuration, locked limits, pending list |
