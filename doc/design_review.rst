@@ -247,7 +247,7 @@ The findings are listed below.
    * - DR-41
      - The fuse heads were counted from their contact counts and the poly gap alone, 27.8 to 43.6 ohm for both heads. An rc extraction of efuse_bit gives 27.5 and 27.3 ohm (54.8 ohm), and a 2-D poly mesh of one head 34.2 ohm at the nominal sheet. With the extracted heads the 8/48 finger sizes gave 15.72 mA at ss, 125 C, not the 16.51 mA predicted.
      - high
-     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of the plan. The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the layout of step 6.
+     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of WAKES architecture (section 2.1). The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the layout of step 6.
      - Unit tests of the head figures in tests/test_size.py and of the extraction reader in tests/test_heads.py. Program current on the rc extraction of otp16: planned, step 6.
    * - DR-42
      - program_nmos_halved is not caught on the schematic, because the sizing holds fuse heads that the schematic lacks.

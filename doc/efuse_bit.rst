@@ -77,9 +77,9 @@ between the contacts and the link, where the current spreads from the
 and 27.30 ohm on the FN side, and the sizing scales that figure to the
 corner and temperature, 46.7 to 69.2 ohm for both heads (DR-41).
 
-MN1 is sized by `wakes size` (doc/sizing.rst) at ten fingers of 10 um,
-above the 60 to 80 um of the plan, because the heads take about 1 V of
-the supply at ss and 125 C. The layout script reads the finger count
+MN1 is sized by `wakes size` (doc/sizing.rst) at ten fingers of
+10 um, above the 60 to 80 um of WAKES architecture (section 2.1),
+because the heads take about 1 V of the supply at ss and 125 C. The layout script reads the finger count
 from the sizes file and refuses any other finger size than 10/0.5 um.
 DRC and LVS of the cell were run clean with MN1 at 1 to 14, 16, 20 and
 24 fingers (`signoff run signoff/otp16.toml --only drc,lvs` on sizes

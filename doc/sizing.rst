@@ -48,8 +48,8 @@ wakes agree    compare the predicted program current with the sign-off figures
 
 One ngspice process per process corner loads the models once and runs
 every sweep of that corner at -40, 0, 27 and 125 C. The 0 C point is
-added to the three temperatures of the plan because program_current is
-specified there. Each sweep is a nested DC sweep of VDS and VGS at one
+added to the three temperatures of WAKES architecture (section 5.1),
+because program_current is specified there. Each sweep is a nested DC sweep of VDS and VGS at one
 VSB, with three lengths of each device in parallel on the same nodes,
 written to one binary raw file. The corners run side by side, one run
 folder each. The grid is given below. Voltages of the pfet are
