@@ -21,7 +21,7 @@ import sys
 from pathlib import Path
 
 from wakes import agree, bench, kit, lut, netlist, size, sizes
-from wakes.values import NUMBER, CheckError, read_text, row_conditions, row_values
+from wakes.values import NUMBER, CheckError, local_setting, read_text, row_conditions, row_values
 
 # The budget reads about 1 % high. The limit stays below the 4.6 % that
 # separates 0 and 125 C at tt, so a swap of the two is caught.
@@ -31,7 +31,6 @@ ROW            = "program_current"
 CORNER         = "tt"
 SPOT_TEMP      = 27.0
 CELL           = "otp16"
-CELL_FILES     = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 R_ROUTE        = 10.0
 R_FUSE         = 200.0
 I_BIAS         = 15e-3
@@ -185,14 +184,10 @@ def tool_current(cells, process, vpp, lut_dir):
 def bench_currents(process, vpp, cell_dir, folder):
     """(bit, i_fuse_ma) of each programmed bit from one run of the program bench."""
     folder = Path(folder) / f"bench_{process}_{SPOT_TEMP:g}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.header(process) + f".temp {SPOT_TEMP:g}\n.param vdd={vpp!r}\n")
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join(read_text(Path(cell_dir) / f"{name}.spice") for name in CELL_FILES))
+    setting = local_setting(process, SPOT_TEMP, vpp, cell_dir, folder)
 
     try:
-        deck, expected = bench.program_deck(bench.Setting(cells, header, folder), CELL)
+        deck, expected = bench.program_deck(setting, CELL)
         figures = bench.program_figures(bench.run_ngspice(deck, folder, expected))
     except (bench.BenchError, netlist.NetlistError) as error:
         raise CheckError(f"program bench at {CORNER} {vpp:g} V {SPOT_TEMP:g} C failed: "

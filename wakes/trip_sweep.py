@@ -19,13 +19,12 @@ import sys
 from pathlib import Path
 
 from wakes import bench, kit, netlist
-from wakes.values import NUMBER, CheckError, read_text, row_conditions
+from wakes.values import NUMBER, CheckError, local_setting, read_text, row_conditions
 
 CORNER = "tt"
 TEMP = 27.0
 BIT = 0
 CELL = "otp16"
-CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 # The sweep runs over 0.4 to 2.5 times the bench trip in steps of 1 %,
@@ -115,14 +114,11 @@ def compare(limits, cell_dir, folder):
     """Rows of (figure, bench, second, error) at the compared point."""
     process, vdd = read_point(limits)
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(kit.header(process) + f".temp {TEMP:g}\n.param vdd={vdd!r}\n")
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join(read_text(Path(cell_dir) / f"{name}.spice") for name in CELL_FILES))
+    setting = local_setting(process, TEMP, vdd, cell_dir, folder)
+    header, cells = setting.header, setting.netlist
 
     try:
-        figures = bench.trip_run(bench.Setting(cells, header, folder), CELL)
+        figures = bench.trip_run(setting, CELL)
         macro = netlist.read(cells, CELL)
         flat = folder / "swept_once.spice"
         netlist.write(macro, flat, {BIT: 1e3})

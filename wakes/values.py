@@ -8,9 +8,14 @@ import re
 import tomllib
 from pathlib import Path
 
+from wakes import bench, kit
+
 
 class CheckError(Exception):
     pass
+
+
+CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 
 
 NUMBER = r"-?\d+(?:\.\d+)?"
@@ -77,3 +82,15 @@ def row_conditions(limits, row, corner):
     temps = numbers(at.get("temp", []), f"{limits}: temp of {row}")
     supplies = numbers(at.get("vdd", []), f"{limits}: vdd of {row}")
     return corners[corner].get("process"), supplies, temps
+
+
+def local_setting(process, temp, vdd, cell_dir, folder):
+    """Bench setting for a run outside the sign-off: the kit at one corner,
+    the temperature and supply, and every cell netlist in one file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(process) + f".temp {temp:g}\n.param vdd={vdd!r}\n")
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join(read_text(Path(cell_dir) / f"{name}.spice") for name in CELL_FILES))
+    return bench.Setting(cells, header, folder)
