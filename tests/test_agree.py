@@ -77,6 +77,17 @@ def test_largest_error_in_either_order(monkeypatch, offline, tmp_path, capsys, o
     assert f"largest error -7.00 % at {order[1]} 0 C" in out
 
 
+# Rows run tt, ss, ff, sf and fs, each at 0 and then 125 C.
+@pytest.mark.parametrize("place", [("tt", 0.0), ("ss", 125.0), ("fs", 125.0)],
+                         ids=["first", "middle", "last"])
+def test_value_not_a_number_fails(monkeypatch, offline, tmp_path, capsys, place):
+    monkeypatch.setattr(agree.size, "predictions", fake_predictions())
+    code, out = run(tmp_path, capsys, values_csv(tmp_path, special={place: "nan"}))
+    assert code == 1
+    assert out.splitlines()[-1].startswith(f"AGREE FAIL program current, largest error nan % "
+                                           f"at {place[0]} {place[1]:.0f} C")
+
+
 def test_missing_condition_fails(monkeypatch, offline, tmp_path, capsys):
     monkeypatch.setattr(agree.size, "predictions", fake_predictions())
     code, out = run(tmp_path, capsys, values_csv(tmp_path, skip=[("ff", 125.0)]))

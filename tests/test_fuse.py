@@ -102,6 +102,16 @@ def test_largest_error_in_both_orders(tmp_path, capsys, order):
     assert f"largest error -0.80 % at {place} C" in out
 
 
+# Rows are compared in the order ff, fs, sf, ss, tt, each at -40 and then 125 C.
+@pytest.mark.parametrize("where", ["ff temp=-40", "sf temp=125", "tt temp=125"],
+                         ids=["first", "middle", "last"])
+def test_value_not_a_number_fails(tmp_path, capsys, where):
+    code, out = run(capsys, rewritten(tmp_path, {where: lambda value: "nan"}))
+    assert code == 1
+    place = where.replace(" temp=", " ")
+    assert out.splitlines()[-1].startswith(f"FUSE-HAND FAIL largest error nan % at {place} C")
+
+
 def test_missing_row_fails(tmp_path, capsys):
     lines = VALUES.read_text().splitlines()
     path = tmp_path / "values.csv"

@@ -8,7 +8,7 @@ import csv
 import sys
 
 from wakes import kit, lut, size, sizes
-from wakes.values import NUMBER, CheckError, row_values
+from wakes.values import NUMBER, CheckError, largest, row_values
 
 PROGRAM_TOLERANCE = 0.10
 
@@ -84,7 +84,7 @@ def main(argv=None):
     print(f"{'figure':18}{'corner':8}{'temp':>6}{'bench':>10}{'tool':>10}{'error':>9}")
     for corner, temp, bench, tool, error in rows:
         print(f"{'program current':18}{corner:8}{temp:6.0f}{bench:10.3f}{tool:10.3f}{error * 100:8.2f}%")
-    worst = max(rows, key=lambda row: abs(row[4]))
+    worst = largest(rows, 4)
     verdict = "PASS" if abs(worst[4]) <= PROGRAM_TOLERANCE else "FAIL"
     print(f"AGREE {verdict} program current, largest error {worst[4] * 100:.2f} % at {worst[0]} "
           f"{worst[1]:.0f} C, limit {PROGRAM_TOLERANCE * 100:.0f} %")

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from wakes import kit
-from wakes.values import NUMBER, CheckError, numbers, read_limits, read_text, row_values
+from wakes.values import NUMBER, CheckError, largest, numbers, read_limits, read_text, row_values
 
 TOLERANCE = 0.01
 TNOM_C = 27.0
@@ -131,7 +131,7 @@ def main(argv=None):
     print(f"{'corner':8}{'temp':>8}{'bench':>10}{'hand':>10}{'error':>9}")
     for name, temp, bench, hand, error in rows:
         print(f"{name:8}{temp:8.0f}{bench:10.2f}{hand:10.2f}{error * 100:8.2f}%")
-    worst = max(rows, key=lambda row: abs(row[4]))
+    worst = largest(rows, 4)
     verdict = "PASS" if abs(worst[4]) <= TOLERANCE else "FAIL"
     print(f"FUSE-HAND {verdict} largest error {worst[4] * 100:.2f} % at {worst[0]} "
           f"{worst[1]:.0f} C, limit {TOLERANCE * 100:.1f} %")

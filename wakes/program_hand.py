@@ -15,13 +15,13 @@ prediction are compared with it.
 """
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 from wakes import agree, bench, kit, lut, netlist, size, sizes
-from wakes.values import NUMBER, CheckError, local_setting, read_text, row_conditions, row_values
+from wakes.values import (NUMBER, CheckError, largest, local_setting, read_text, row_conditions,
+                          row_values)
 
 # The budget reads about 1 % high. The limit stays below the 4.6 % that
 # separates 0 and 125 C at tt, so a swap of the two is caught.
@@ -221,11 +221,6 @@ def compare_spot(limits, cell_dir, sizes_path, lut_dir, folder):
 # ------------------------------------------------------------------
 # Reports
 # ------------------------------------------------------------------
-
-def largest(rows, column):
-    """Row with the largest error in `column`, an error that is not a number counting as largest."""
-    return max(rows, key=lambda row: math.inf if math.isnan(row[column]) else abs(row[column]))
-
 
 def verdict(passed):
     return "PASS" if passed else "FAIL"

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import csv
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -44,6 +45,11 @@ def numbers(values, what):
                          for value in values):
         raise CheckError(f"{what} is not a number or a list of numbers: {values!r}")
     return [float(value) for value in values]
+
+
+def largest(rows, column):
+    """Row with the largest magnitude in `column`, a value that is not a number counting as largest."""
+    return max(rows, key=lambda row: math.inf if math.isnan(row[column]) else abs(row[column]))
 
 
 def row_values(values_csv, row, place):
