@@ -222,14 +222,25 @@ def test_access_figures_scaling():
     assert [value for _, value in figures] == pytest.approx([0.7554, 0.586])
 
 
-def test_access_negative_source_current_clipped():
-    figures = dict(bench.access_figures({"m_supply_peak": -7.554e-4, "m_source_peak": -2.0e-9}))
+def test_access_negative_source_current_fails():
+    with pytest.raises(BenchError, match="source-line PMOS current of -2.000e-09 A"):
+        bench.access_figures({"m_supply_peak": -7.554e-4, "m_source_peak": -2.0e-9})
+
+
+@pytest.mark.parametrize("peak", [1.0e-6, 0.0])
+def test_access_supply_current_of_wrong_sign_fails(peak):
+    with pytest.raises(BenchError, match="supply delivers no current"):
+        bench.access_figures({"m_supply_peak": peak, "m_source_peak": 5.86e-7})
+
+
+def test_access_both_signs_wrong_fails():
+    with pytest.raises(BenchError):
+        bench.access_figures({"m_supply_peak": 2e-3, "m_source_peak": -5e-3})
+
+
+def test_access_zero_source_current_passes():
+    figures = dict(bench.access_figures({"m_supply_peak": -7.554e-4, "m_source_peak": 0.0}))
     assert figures["i_source_peak_ua"] == 0.0
-
-
-def test_access_positive_supply_current_clipped():
-    figures = dict(bench.access_figures({"m_supply_peak": 1.0e-6, "m_source_peak": 5.86e-7}))
-    assert figures["i_vdd_peak_ma"] == 0.0
 
 
 # ------------------------------------------------------------------

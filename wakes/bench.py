@@ -287,8 +287,14 @@ def access_deck(setting, cell):
 
 def access_figures(values):
     """Peak supply current of the access and the largest source-line PMOS current."""
-    return [("i_vdd_peak_ma", max(-values["m_supply_peak"], 0.0) * 1e3),
-            ("i_source_peak_ua", max(values["m_source_peak"], 0.0) * 1e6)]
+    # Vsupply reads the current that it delivers as negative.
+    delivered = -values["m_supply_peak"]
+    if not delivered > 0:
+        raise BenchError(f"supply delivers no current in the access (peak {delivered:.3e} A)")
+    if not values["m_source_peak"] >= 0:
+        raise BenchError(f"source-line PMOS current of {values['m_source_peak']:.3e} A flows "
+                         f"from SL into the supply")
+    return [("i_vdd_peak_ma", delivered * 1e3), ("i_source_peak_ua", values["m_source_peak"] * 1e6)]
 
 
 # ------------------------------------------------------------------
