@@ -3,10 +3,16 @@
 # Icarus cases for the otp16 access sequencer
 # ------------------------------------------------------------------
 
+import re
+import shutil
+import subprocess
+
 import pytest
 
 import rtl_tools
-from rtl_tools import RTL, TESTBENCH, RtlError
+from rtl_tools import ROOT, RTL, TESTBENCH, RtlError
+
+FAULT_PATCH = ROOT / "tests" / "faults" / "pgm_en_unregistered.patch"
 
 CASES  = 56
 FINISH = "tb_otp_ctrl.v:900: $finish called at 9628012 (1ps)"
@@ -49,6 +55,18 @@ def test_combinational_pgm_en_is_caught(tmp_path):
     assert "ERROR pe_late_normal_read: PGM_EN has 2 edges, expected 0" in output
     assert "ERROR pe_setup_to_read:" in output
     assert "PASS" not in output
+
+
+def test_fault_patch_leaves_the_decode_as_only_driver(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(RTL, copy / "rtl" / RTL.name)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULT_PATCH)], cwd=copy, check=True)
+    code = [line.split("//")[0] for line in (copy / "rtl" / RTL.name).read_text().splitlines()]
+    drivers = [line.strip() for line in code if re.search(r"\bPGM_EN\s*=", line)]
+    assert drivers == ["always @(ACCESS or PE) PGM_EN = ACCESS & ~PE;"]
+    output = rtl_tools.icarus([TESTBENCH, copy / "rtl" / RTL.name], tmp_path / "run")
+    assert "ERROR pe_late_normal_read: PGM_EN has 2 edges, expected 0" in output
 
 
 def test_unknown_case_fails(tmp_path):
