@@ -10,7 +10,7 @@
 .include @drawn@
 
 * supply
-Vsupply vdd 0 {vdd}
+@supply@
 
 @dut@
 @reference@

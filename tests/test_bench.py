@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from wakes import bench, kit, sizes
+from wakes import bench, kit, lut, size, sizes
 from wakes.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,21 +144,34 @@ SELECTED = [19.2366e-3, 19.2368e-3]
 LEAK = -3.08e-7
 
 
-def program_values(selected=SELECTED, early=None, unselected=None):
-    """Measures of both accesses, every unselected fuse at LEAK unless given."""
+def transient_values(selected=SELECTED, early=None):
+    """Measures of the program transient, early and final current of each access."""
+    values = {}
+    for index, _ in enumerate(bench.PROGRAM_ACCESSES):
+        values[f"m_early_{index}"] = (early or selected)[index]
+        values[f"m_final_{index}"] = selected[index]
+    return values
+
+
+def static_values(selected=SELECTED, unselected=None):
+    """Measures of the operating point, every unselected fuse at LEAK unless given."""
     values = {}
     for index, (bit, _) in enumerate(bench.PROGRAM_ACCESSES):
-        values[f"m_early_{index}"] = (early or selected)[index]
         for other in range(bench.BITS):
-            values[f"m_final_{index}_{other}"] = LEAK
-        values[f"m_final_{index}_{bit}"] = selected[index]
-        values.update((f"m_final_{index}_{other}", current)
+            values[f"m_static_{index}_{other}"] = LEAK
+        values[f"m_static_{index}_{bit}"] = selected[index]
+        values.update((f"m_static_{index}_{other}", current)
                       for other, current in ((unselected or {}).get(index) or {}).items())
     return values
 
 
+def figures_of(transient=None, static=None):
+    currents = bench.program_currents(transient or transient_values())
+    return bench.program_figures(currents, static or static_values())
+
+
 def test_program_figures_scaling():
-    figures = bench.program_figures(program_values())
+    figures = figures_of()
     assert [name for name, _ in figures] == ["i_fuse_ma", "i_unselected_ua"] * 2
     assert [value for _, value in figures] == pytest.approx([19.2366, 0.308, 19.2368, 0.308])
 
@@ -178,7 +191,7 @@ def test_largest_unselected_current(index, place, current):
     first, last = OTHERS[index]
     loud, quiet = (first, last) if place == 0 else (last, first)
     unselected = {index: {loud: current, quiet: 2.5e-6}}
-    figures = bench.program_figures(program_values(unselected=unselected))
+    figures = figures_of(static=static_values(unselected=unselected))
     largest = [value for name, value in figures if name == "i_unselected_ua"]
     assert largest[index] == pytest.approx(4.5)
     assert largest[1 - index] == pytest.approx(0.308)
@@ -187,7 +200,7 @@ def test_largest_unselected_current(index, place, current):
 @pytest.mark.parametrize("offset", [bench.SETTLE_TOLERANCE - 1e-4, -(bench.SETTLE_TOLERANCE - 1e-4)])
 def test_settled_just_inside_passes(offset):
     early = [SELECTED[0], SELECTED[1] * (1 + offset)]
-    figures = bench.program_figures(program_values(early=early))
+    figures = figures_of(transient_values(early=early))
     assert figures[2][1] == pytest.approx(19.2368)
 
 
@@ -198,7 +211,7 @@ def test_not_settled_fails(index, offset):
     early[index] *= 1 + offset
     bit = bench.PROGRAM_ACCESSES[index][0]
     with pytest.raises(BenchError, match=f"bit {bit}: current not settled"):
-        bench.program_figures(program_values(early=early))
+        bench.program_currents(transient_values(early=early))
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-3])
@@ -208,7 +221,24 @@ def test_no_program_current_fails(index, current):
     selected[index] = current
     bit = bench.PROGRAM_ACCESSES[index][0]
     with pytest.raises(BenchError, match=f"bit {bit}: no program current"):
-        bench.program_figures(program_values(selected=selected))
+        bench.program_currents(transient_values(selected=selected))
+
+
+@pytest.mark.parametrize("offset", [bench.SETTLE_TOLERANCE - 1e-4, -(bench.SETTLE_TOLERANCE - 1e-4)])
+def test_operating_point_just_inside_the_transient_passes(offset):
+    static = [SELECTED[0] * (1 + offset), SELECTED[1]]
+    figures = figures_of(static=static_values(selected=static))
+    assert figures[0][1] == pytest.approx(19.2366)
+
+
+@pytest.mark.parametrize("offset", [bench.SETTLE_TOLERANCE + 1e-4, -(bench.SETTLE_TOLERANCE + 1e-4)])
+@pytest.mark.parametrize("index", [0, 1])
+def test_operating_point_off_the_transient_fails(index, offset):
+    static = list(SELECTED)
+    static[index] *= 1 + offset
+    bit = bench.PROGRAM_ACCESSES[index][0]
+    with pytest.raises(BenchError, match=f"bit {bit}: operating point gives"):
+        figures_of(static=static_values(selected=static))
 
 
 # ------------------------------------------------------------------
@@ -311,13 +341,53 @@ def test_program_deck(tmp_path, dummy_control, form):
     setting = setting_for(tmp_path, netlist_source(tmp_path, form))
     deck, expected = bench.program_deck(setting, "otp16")
     blown = assert_deck(deck, expected, setting, dummy_control)
-    assert sorted(expected) == sorted([f"m_early_{index}" for index in range(2)] +
-                                      [f"m_final_{index}_{bit}" for index in range(2)
-                                       for bit in range(bench.BITS)])
+    assert sorted(expected) == ["m_early_0", "m_early_1", "m_final_0", "m_final_1"]
     assert sorted(fields[0] for fields in blown) == ["rfuse0", "rfuse15"]
     assert all(float(fields[3]) == 200.0 and len(fields) == 4 for fields in blown)
-    assert "Rroute  vpp vdd 10" in deck
+    assert "Vsupply vpp 0 {vdd}\nRroute  vpp vdd 10\n" in deck
     assert re.search(r"^Xdut vdd 0 werp0 ", deck, re.MULTILINE)
+
+
+@pytest.mark.parametrize("form", ["schematic", "rc"])
+def test_static_deck(tmp_path, dummy_control, form):
+    setting = setting_for(tmp_path, netlist_source(tmp_path, form))
+    bench.program_deck(setting, "otp16")
+    deck, expected = bench.static_deck(setting, "otp16")
+    assert not bench.PLACEHOLDER.search(deck)
+    assert f".include {(setting.folder / 'dut.spice').resolve()}" in deck
+    assert sorted(expected) == sorted(f"m_static_{index}_{other}" for index in range(2)
+                                      for other in range(bench.BITS))
+    for name in expected:
+        assert re.search(rf"^let {name} = i\(v\.xdut{name[9]}\.vfuse{name[11:]}\)$", deck,
+                         re.MULTILINE), name
+        assert f" {name}" in deck.splitlines()[deck.splitlines().index("op") + 1 + len(expected)]
+
+    for index, bit in enumerate((0, 15)):
+        assert f"Vsupply{index} vpp{index} 0 {{vdd}}\nRroute{index}  vpp{index} vdd{index} 10\n" in deck
+        assert re.search(rf"^Xdut{index} vdd{index} 0 werp0_{index} .* output{index} otp16$", deck,
+                         re.MULTILINE)
+        words = dict(re.findall(rf"^Vwerp(\d+)_{index} werp\d+_{index} 0 (\S+)$", deck, re.MULTILINE))
+        assert words == {str(other): "{vdd}" if other == bit else "0" for other in range(bench.BITS)}
+        assert f"v(xdut{index}.xsense_ln)=0" in deck
+    levels = dict(re.findall(r"^V(\w+)\s+\w+\s+0 (\S+)$", deck, re.MULTILINE))
+    assert {port: levels[port] for port in bench.PROGRAM_LEVELS} == \
+        {port: str(level) for port, level in bench.PROGRAM_LEVELS.items()}
+    assert bench.PROGRAM_LEVELS == {"pgm_en": "{vdd}", "wlen_rd": 0, "load_n": 0, "load_t": 0,
+                                    "bl_pcg": "{vdd}", "saenb": "{vdd}"}
+
+
+def test_static_deck_without_latch_net_fails(tmp_path, dummy_control):
+    source = schematic(tmp_path, [(" LN ", " LQ ")])
+    setting = setting_for(tmp_path, source)
+    bench.program_deck(setting, "otp16")
+    with pytest.raises(BenchError, match="no latch net xsense_ln"):
+        bench.static_deck(setting, "otp16")
+
+
+def test_static_deck_without_transient_fails(tmp_path):
+    setting = setting_for(tmp_path, schematic(tmp_path))
+    with pytest.raises(BenchError, match="dut.spice is missing"):
+        bench.static_deck(setting, "otp16")
 
 
 @pytest.mark.parametrize("form", ["schematic", "rc"])
@@ -330,6 +400,8 @@ def test_access_deck(tmp_path, dummy_control, form):
     total = " + ".join(f"i(v.xdut.vsource{index})" for index in range(SOURCE_FINGERS))
     assert f"let source_current = {total}\n" in deck
     assert "tran 20p 140n 0 20p" in deck
+    assert "Vsupply vpp 0 {vdd}\nRroute  vpp vdd 10\n" in deck
+    assert re.search(r"^Xdut vdd 0 werp0 ", deck, re.MULTILINE)
 
 
 def test_deck_without_control_model_fails(tmp_path, monkeypatch):
@@ -371,12 +443,23 @@ def test_main_wrong_cell(tmp_path, monkeypatch, capsys, dummy_control):
 # ngspice run
 # ------------------------------------------------------------------
 
+def tool_program(temp):
+    """Tool figures (i_fuse_ma, i_unselected_ua) of the schematic at tt, 5.0 V."""
+    table = lut.load(ROOT / "build" / "lut", "tt", temp)
+    condition = size.Condition("tt", "tt", "typical", 5.0, temp)
+    row = size.predictions(sizes.load(ROOT / "design" / "otp16_sizes.toml"), [condition],
+                           {("tt", temp): table})[0]
+    return row["schematic"] * 1e3, row["unselected"] * 1e6
+
+
+# At 125 C the unselected leakage is large enough to compare with the
+# tool's tables. Both tool figures are independent of the bench.
 def test_program_bench_runs(tmp_path, monkeypatch, capsys):
     if not CONTROL.is_file():
         pytest.fail(f"{CONTROL} is missing; build it with make rtl")
     monkeypatch.setattr(bench, "CONTROL_MODEL", CONTROL)
     header = tmp_path / "header.spice"
-    header.write_text(kit.header("tt") + ".temp 27\n.param vdd=5.0\n")
+    header.write_text(kit.header("tt") + ".temp 125\n.param vdd=5.0\n")
     folder = tmp_path / "run"
     folder.mkdir()
     signoff_environment(monkeypatch, bench.Setting(schematic(tmp_path), header, folder))
@@ -386,13 +469,17 @@ def test_program_bench_runs(tmp_path, monkeypatch, capsys):
     assert code == 0, captured.err
     figures = [re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in captured.out.splitlines()]
     assert [name for name, _ in figures] == ["i_fuse_ma", "i_unselected_ua"] * 2
+    selected, unselected = tool_program(125.0)
     for name, value in figures:
         if name == "i_fuse_ma":
-            assert 15 < float(value) < 25, captured.out
+            assert float(value) == pytest.approx(selected, rel=0.01), captured.out
         else:
-            assert 0 <= float(value) < 10, captured.out
-    assert (folder / "program" / "deck.sp").is_file()
-    assert "m_final_1_15" in (folder / "program" / "ngspice.out").read_text()
+            assert float(value) == pytest.approx(unselected, rel=0.1), captured.out
+    assert "m_final_1" in (folder / "program" / "ngspice.out").read_text()
+    static = (folder / "program_op" / "ngspice.out").read_text()
+    leak = max(abs(float(value)) for name, value in
+               re.findall(r"^(m_static_1_\d+) = (\S+)$", static, re.MULTILINE) if name != "m_static_1_15")
+    assert figures[3][1] == f"{leak * 1e6:.6g}"
 
 
 # ------------------------------------------------------------------
@@ -580,6 +667,33 @@ def test_session_faults(tmp_path, name):
             session.measure(["print m_x"], ["m_x"])
 
 
+class FixedSession:
+    """Stands in for ngspice, every print answered with the same values."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def measure(self, commands, expected):
+        return {name: self.values[name] for name in expected}
+
+
+@pytest.mark.parametrize("current", [0.0, -5.6e-5], ids=["zero", "reversed"])
+def test_read_current_of_wrong_sign_fails(current):
+    with pytest.raises(BenchError, match="bit 15: read current of .* does not flow"):
+        bench.read_current(FixedSession({"m_fuse": current}), 15, 1.8)
+
+
+def test_read_current_passes():
+    assert bench.read_current(FixedSession({"m_fuse": 5.6e-5}), 0, 1.8) == 5.6e-5
+
+
+@pytest.mark.parametrize("vdd", ["0", "-1.8"])
+def test_trip_run_without_supply_fails(tmp_path, vdd):
+    setting = setting_for(tmp_path, schematic(tmp_path))
+    with pytest.raises(BenchError, match=f"supply of {float(vdd)!r} V"):
+        bench.trip_run(setting, "otp16", fake_ngspice(tmp_path, f"m_vdd = {vdd}"))
+
+
 def test_session_reply_passes(tmp_path):
     reply = "\n".join(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
                        "ngspice 12 -> print m_x", "m_x = 1.250000e-03", "No. of Data Rows : 1"])
@@ -630,8 +744,16 @@ def test_trip_bench_runs(tmp_path, monkeypatch, capsys):
     assert code == 0, captured.err
     figures = [re.fullmatch(r"(\w+) = (\S+)", line).groups() for line in captured.out.splitlines()]
     assert [name for name, _ in figures] == TRIP_NAMES * 2
-    for start in (0, len(TRIP_NAMES)):
-        normal, test, ratio = (float(value) for _, value in figures[start:start + 3])
-        assert 3 < normal < 12, captured.out
-        assert ratio == pytest.approx(test / normal, rel=1e-4)
+    # The test-read trip is the normal-read trip times the load ratio.
+    loads = sizes.load(ROOT / "design" / "otp16_sizes.toml")["bl_sense"]
+    load_ratio = loads["mp0"]["w"] / loads["mp1"]["w"]
+    bits = [dict((name, float(value)) for name, value in figures[start:start + len(TRIP_NAMES)])
+            for start in (0, len(TRIP_NAMES))]
+    for bit in bits:
+        assert bit["r_trip_test_kohm"] > bit["r_trip_normal_kohm"] > 0, captured.out
+        assert bit["trip_ratio"] == pytest.approx(bit["r_trip_test_kohm"] / bit["r_trip_normal_kohm"],
+                                                  rel=1e-4)
+        assert bit["trip_ratio"] == pytest.approx(load_ratio, rel=0.25), captured.out
+        assert 0 < bit["v_m_v"] < 1.8 and bit["i_read_ua"] > 0, captured.out
+    assert bits[1]["r_trip_normal_kohm"] == pytest.approx(bits[0]["r_trip_normal_kohm"], rel=0.01)
     assert (folder / "trip" / "deck.sp").is_file()

@@ -205,9 +205,14 @@ def test_agreeing_run_passes(tmp_path, capsys):
     assert (tmp_path / "hand" / "devices_tt_125" / "deck.sp").is_file()
 
 
+# The transistors only add to the routing and the fuse, and both lose
+# drive when hot.
+BOUND_MA = 5.0 / (program_hand.R_ROUTE + program_hand.R_FUSE) * 1e3
+
+
 def test_hand_figures_are_plausible(hand):
     assert set(hand) == {0.0, 125.0}
-    assert 15 < hand[125.0] < hand[0.0] < 25
+    assert 0 < hand[125.0] < hand[0.0] < BOUND_MA
 
 
 @pytest.mark.parametrize("error", [TOLERANCE - 0.001, -TOLERANCE + 0.001])
@@ -439,7 +444,7 @@ def agreeing(tmp_path, hand):
 
 
 def test_tool_figure_is_plausible():
-    assert 15 < tool_figure() < 25
+    assert 0 < tool_figure() < BOUND_MA
 
 
 def test_hand_and_tool_agree(hand_spot):
@@ -576,13 +581,12 @@ def test_sizes_other_than_drawn_fail(tmp_path, capsys, agreeing, cell, device):
 # Bench output
 # ------------------------------------------------------------------
 
-def bench_reply(bit0, bit15, early=None, other=1e-7):
-    """ngspice output of the program bench with the given selected currents in A."""
+def bench_reply(bit0, bit15, early=None):
+    """ngspice output of the program transient with the given selected currents in A."""
     lines = []
-    for index, (bit, current) in enumerate(zip(BITS, [bit0, bit15])):
+    for index, current in enumerate([bit0, bit15]):
         lines.append(f"m_early_{index} = {current if early is None else early!r}")
-        lines += [f"m_final_{index}_{other_bit} = {current if other_bit == bit else other!r}"
-                  for other_bit in range(bench.BITS)]
+        lines.append(f"m_final_{index} = {current!r}")
     return "\n".join(lines) + "\n"
 
 
@@ -674,7 +678,7 @@ def test_bench_at_27_agrees(tmp_path, capsys, agreeing, monkeypatch):
     assert code == 0, out
     assert spot_line(out).startswith("PROGRAM-HAND PASS at tt 5 V 27 C")
     folder = tmp_path / "hand" / "bench_tt_27"
-    assert "m_final_1_15" in (folder / "ngspice.out").read_text()
+    assert "m_final_1" in (folder / "ngspice.out").read_text()
     assert sorted(path.name for path in (tmp_path / "hand").iterdir()) == \
         ["bench_tt_27", "devices_tt_0", "devices_tt_125", "devices_tt_27"]
 

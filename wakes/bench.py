@@ -140,9 +140,9 @@ def control_model():
     return CONTROL_MODEL
 
 
-def dut_line(ports, cell, tied):
+def dut_line(ports, cell, tied, name="Xdut"):
     nodes = [tied.get(port, port) for port in ports]
-    return f"Xdut {' '.join(nodes)} {cell}"
+    return f"{name} {' '.join(nodes)} {cell}"
 
 
 def prepare(setting, cell, blown, tied):
@@ -152,6 +152,15 @@ def prepare(setting, cell, blown, tied):
     dut = setting.folder / "dut.spice"
     netlist.write(macro, dut, blown)
     return dut, dut_line(macro.ports, cell, tied), len(netlist.source_fingers(macro))
+
+
+# Every bench feeds VDD through the 10 ohm routing of the specification.
+ROUTE_OHMS = 10.0
+
+
+def supply(suffix=""):
+    return (f"Vsupply{suffix} vpp{suffix} 0 {{vdd}}\n"
+            f"Rroute{suffix}  vpp{suffix} vdd{suffix} {ROUTE_OHMS:g}")
 
 
 def pwl(points):
@@ -186,7 +195,12 @@ PROGRAM_PULSE = 130.0
 PROGRAM_EARLY = 100.0
 PROGRAM_FINAL = 125.0
 PROGRAM_FUSE_OHMS = 200.0
-PROGRAM_ROUTE_OHMS = 10.0
+
+# Control outputs of a program access, held at their levels for the
+# operating point of the unselected fuses.
+PROGRAM_LEVELS = {"pgm_en": "{vdd}", "wlen_rd": 0, "load_n": 0, "load_t": 0,
+                  "bl_pcg": "{vdd}", "saenb": "{vdd}"}
+LATCH_NET = "xsense_ln"
 
 
 def program_deck(setting, cell):
@@ -202,16 +216,15 @@ def program_deck(setting, cell):
         words[bit] = (start - 5, end + 15)
         measures.append(f"meas tran m_early_{index} find {fuse_current(bit)} "
                         f"at={start + PROGRAM_EARLY:g}n")
-        for other in range(BITS):
-            measures.append(f"meas tran m_final_{index}_{other} find {fuse_current(other)} "
-                            f"at={start + PROGRAM_FINAL:g}n")
+        measures.append(f"meas tran m_final_{index} find {fuse_current(bit)} "
+                        f"at={start + PROGRAM_FINAL:g}n")
     stop = PROGRAM_ACCESSES[-1][1] + PROGRAM_PULSE + 30
 
     deck = render(BENCHES / "program.sp", {
         "title": "Program current of the selected fuse",
         "header": setting.header.resolve(),
         "netlist": dut.resolve(),
-        "supply": f"Vsupply vpp 0 {{vdd}}\nRroute  vpp vdd {PROGRAM_ROUTE_OHMS:g}",
+        "supply": supply(),
         "dut": instance,
         "control": control_model(),
         "words": word_sources(words),
@@ -225,21 +238,84 @@ def program_deck(setting, cell):
     return deck, expected
 
 
-def program_figures(values):
-    """i_fuse_ma and i_unselected_ua of each programmed bit."""
+def program_currents(values):
+    """Settled current of each programmed fuse in the transient, bit 0 first."""
+    currents = []
+    for index, (bit, _) in enumerate(PROGRAM_ACCESSES):
+        final, early = values[f"m_final_{index}"], values[f"m_early_{index}"]
+        if not final > 0:
+            raise BenchError(f"bit {bit}: no program current ({final:.3e} A)")
+        if not abs(final - early) <= SETTLE_TOLERANCE * abs(final):
+            raise BenchError(f"bit {bit}: current not settled ({early:.4e} A, then {final:.4e} A)")
+        currents.append(final)
+    return currents
+
+
+def latch_node(macro):
+    """A node of the latch net, which the operating point starts from a set state."""
+    pieces = netlist.nets(macro).get(LATCH_NET)
+    if not pieces:
+        raise BenchError(f"{macro.path}: no latch net {LATCH_NET} to start the operating point from")
+    return LATCH_NET if LATCH_NET in pieces else sorted(pieces)[0]
+
+
+def static_deck(setting, cell):
+    """Operating point of a program access of each programmed bit, one copy of the
+    macro for each, with the control outputs held at their program levels."""
+    macro = netlist.read(setting.netlist, cell)
+    dut = setting.folder / "dut.spice"
+    if not dut.is_file():
+        raise BenchError(f"{dut} is missing; the program transient writes it")
+    latch = latch_node(macro)
+    lines, nodesets, measures = [], [], []
+    for index, (bit, _) in enumerate(PROGRAM_ACCESSES):
+        tied = {"vdd": f"vdd{index}", "vss": "0", "output": f"output{index}",
+                **{f"werp{other}": f"werp{other}_{index}" for other in range(BITS)}}
+        lines += [supply(index), dut_line(macro.ports, cell, tied, f"Xdut{index}"),
+                  f"Rout{index} output{index} 0 1g"]
+        lines += [f"Vwerp{other}_{index} werp{other}_{index} 0 {'{vdd}' if other == bit else 0}"
+                  for other in range(BITS)]
+        nodesets.append(f"v(xdut{index}.{latch})=0")
+        measures += [f"let m_static_{index}_{other} = i(v.xdut{index}.vfuse{other})"
+                     for other in range(BITS)]
+    unknown = sorted(set(PROGRAM_LEVELS) - set(macro.ports))
+    if unknown:
+        raise BenchError(f"{cell} has no port {', '.join(unknown)}")
+    lines += [f"V{port:<8} {port:<8} 0 {level}" for port, level in PROGRAM_LEVELS.items()]
+    deck = render(BENCHES / "program_op.sp", {
+        "title": "Program access at its operating point",
+        "header": setting.header.resolve(),
+        "netlist": dut.resolve(),
+        "circuit": "\n".join(lines),
+        "nodeset": " ".join(nodesets),
+        "measures": "\n".join(measures),
+        "print": "print " + " ".join(name.split()[1] for name in measures),
+    })
+    return deck, [line.split()[1] for line in measures]
+
+
+def program_figures(currents, static):
+    """i_fuse_ma from the transient and i_unselected_ua from the operating point,
+    for each programmed bit. The selected current of the operating point must
+    equal the settled transient, or the two are not the same access."""
     figures = []
     for index, (bit, _) in enumerate(PROGRAM_ACCESSES):
-        final = values[f"m_final_{index}_{bit}"]
-        early = values[f"m_early_{index}"]
-        if final <= 0:
-            raise BenchError(f"bit {bit}: no program current ({final:.3e} A)")
-        if abs(final - early) > SETTLE_TOLERANCE * abs(final):
-            raise BenchError(f"bit {bit}: current not settled ({early:.4e} A, then {final:.4e} A)")
-        unselected = max(abs(values[f"m_final_{index}_{other}"])
+        selected = static[f"m_static_{index}_{bit}"]
+        if not abs(selected - currents[index]) <= SETTLE_TOLERANCE * abs(currents[index]):
+            raise BenchError(f"bit {bit}: operating point gives {selected:.4e} A, the transient "
+                             f"{currents[index]:.4e} A")
+        unselected = max(abs(static[f"m_static_{index}_{other}"])
                          for other in range(BITS) if other != bit)
-        figures.append(("i_fuse_ma", final * 1e3))
+        figures.append(("i_fuse_ma", currents[index] * 1e3))
         figures.append(("i_unselected_ua", unselected * 1e6))
     return figures
+
+
+def program_run(setting, cell):
+    deck, expected = program_deck(setting, cell)
+    currents = program_currents(run_ngspice(deck, setting.folder / "program", expected))
+    deck, expected = static_deck(setting, cell)
+    return program_figures(currents, run_ngspice(deck, setting.folder / "program_op", expected))
 
 
 # ------------------------------------------------------------------
@@ -272,7 +348,7 @@ def access_deck(setting, cell):
         "title": "Read access with a late PE",
         "header": setting.header.resolve(),
         "netlist": dut.resolve(),
-        "supply": "Vsupply vdd 0 {vdd}",
+        "supply": supply(),
         "dut": instance,
         "control": control_model(),
         "words": word_sources({LATE_BIT: (start - 5, end + 15)}),
@@ -451,6 +527,7 @@ def trip_deck(setting, cell):
         "header": setting.header.resolve(),
         "swept": swept.resolve(),
         "drawn": drawn.resolve(),
+        "supply": supply(),
         "dut": f"Xdut   {' '.join(ports)} {cell}",
         "reference": f"Xdrawn {' '.join(drawn_ports)} {cell}_drawn",
         "sources": "\n".join(sources),
@@ -520,22 +597,25 @@ def trip_run(setting, cell, program="ngspice"):
 # ------------------------------------------------------------------
 
 BENCH_TABLE = {
-    "program": (program_deck, program_figures),
     "access": (access_deck, access_figures),
+}
+RUNS = {
+    "program": program_run,
+    "trip": trip_run,
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes.bench",
                                      description="Run one command bench under signoff.")
-    parser.add_argument("bench", choices=sorted([*BENCH_TABLE, "trip"]))
+    parser.add_argument("bench", choices=sorted([*BENCH_TABLE, *RUNS]))
     parser.add_argument("--cell", default="otp16")
     args = parser.parse_args(argv)
 
     try:
         setting = setting_from_environment()
-        if args.bench == "trip":
-            figures = trip_run(setting, args.cell)
+        if args.bench in RUNS:
+            figures = RUNS[args.bench](setting, args.cell)
         else:
             make_deck, figures_of = BENCH_TABLE[args.bench]
             deck, expected = make_deck(setting, args.cell)

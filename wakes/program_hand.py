@@ -186,17 +186,17 @@ def bench_currents(process, vpp, cell_dir, folder):
     folder = Path(folder) / f"bench_{process}_{SPOT_TEMP:g}"
     setting = local_setting(process, SPOT_TEMP, vpp, cell_dir, folder)
 
+    # The program transient alone gives the fuse currents.
     try:
         deck, expected = bench.program_deck(setting, CELL)
-        figures = bench.program_figures(bench.run_ngspice(deck, folder, expected))
+        currents = bench.program_currents(bench.run_ngspice(deck, folder, expected))
     except (bench.BenchError, netlist.NetlistError) as error:
         raise CheckError(f"program bench at {CORNER} {vpp:g} V {SPOT_TEMP:g} C failed: "
                          f"{error}") from error
-    currents = [value for name, value in figures if name == "i_fuse_ma"]
     bits = [bit for bit, _ in bench.PROGRAM_ACCESSES]
     if len(currents) != len(bits):
         raise CheckError(f"program bench gave {len(currents)} fuse currents for bits {bits}")
-    return list(zip(bits, currents))
+    return [(bit, current * 1e3) for bit, current in zip(bits, currents)]
 
 
 def compare_spot(limits, cell_dir, sizes_path, lut_dir, folder):

@@ -221,7 +221,7 @@ def size_program(inputs, conditions, limit, tables, kit_name=kit.KIT):
     heads = {(condition.res, condition.temp):
              head_ohms(program["heads"], link, condition.res, condition.temp, kit_name)
              for condition in conditions}
-    fuse, route = bench.PROGRAM_FUSE_OHMS, bench.PROGRAM_ROUTE_OHMS
+    fuse, route = bench.PROGRAM_FUSE_OHMS, bench.ROUTE_OHMS
     choices = []
     for mn1_fingers in range(program["mn1_fingers"][0], program["mn1_fingers"][1] + 1):
         widths = []
@@ -256,7 +256,7 @@ def predictions(cells, conditions, tables, heads=None):
         raise SizeError("MN1 and the SL PMOS must share one length")
     widths = {"mn1": mn1["w"] * mn1.get("fingers", 1), "sl": sl["w"] * sl.get("fingers", 1),
               "mn2": mn2["w"] * mn2.get("fingers", 1)}
-    fuse, route = bench.PROGRAM_FUSE_OHMS, bench.PROGRAM_ROUTE_OHMS
+    fuse, route = bench.PROGRAM_FUSE_OHMS, bench.ROUTE_OHMS
     rows = []
     for condition in conditions:
         table = tables[condition.process, condition.temp]
