@@ -124,7 +124,7 @@ check-program-hand: netlists rtl $(LUT) $(PACKAGES)
 	$(PYTHON) -m wakes.program_hand $(BUILD)/signoff/otp16/spec/values.csv
 
 check-trip-sweep: netlists $(PACKAGES)
-	$(PYTHON) -m wakes.trip_sweep
+	$(PYTHON) -m wakes.trip_sweep $(BUILD)/signoff/otp16/spec/values.csv
 
 check-agreement: $(LUT)
 	$(WAKES) agree $(BUILD)/signoff/otp16/spec/values.csv

@@ -3,6 +3,7 @@
 # Cases for the second simulation of the trip figures
 # ------------------------------------------------------------------
 
+import re
 import shutil
 from pathlib import Path
 
@@ -149,39 +150,135 @@ def test_sweep_deck_drives_the_read():
     ports = ["vdd", "vss", "werp0", "werp1", "wlen_rd", "load_n", "load_t", "bl_pcg", "output"]
     deck = trip_sweep.sweep_deck("* header", "flat.spice", ports, 1.98, 5e3, "load_t")
     levels = {line.split()[1]: line.split()[3] for line in deck.splitlines() if line.startswith("V")}
-    assert levels == {"vdd": "1.98", "werp0": "1.98", "werp1": "0", "wlen_rd": "1.98",
+    assert "Rroute vpp vdd 10\n" in deck
+    assert levels == {"vpp": "1.98", "werp0": "1.98", "werp1": "0", "wlen_rd": "1.98",
                       "load_n": "0", "load_t": "1.98", "bl_pcg": "0"}
     assert "dc r.xdut.rfuse0 2000 12500 50" in deck
     assert "Xdut vdd 0 werp0 werp1 wlen_rd load_n load_t bl_pcg output otp16" in deck
 
 
 # ------------------------------------------------------------------
+# Recorded figures
+# ------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+VALUES = CASES / "trip_values.csv"
+RUNS = CASES / "trip_runs"
+POINT = "tt temp=27 vdd=1.98"
+LOG = RUNS / "tt_temp_27_vdd_1.98" / "command.log"
+
+
+def values_with(tmp_path, row, change):
+    """The recorded values with change applied to the value of row at the point."""
+    lines = VALUES.read_text().splitlines()
+    changed = []
+    for line in lines:
+        fields = line.split(",")
+        if fields[0] == row and fields[1] == POINT:
+            line = change(fields)
+        if line is not None:
+            changed.append(line)
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(changed) + "\n")
+    return path
+
+
+def scaled(factor):
+    return lambda fields: ",".join([*fields[:2], repr(float(fields[2]) * factor), *fields[3:]])
+
+
+def runs_with(tmp_path, text):
+    folder = tmp_path / "runs" / LOG.parent.name
+    folder.mkdir(parents=True)
+    (folder / LOG.name).write_text(text)
+    return folder.parent
+
+
+def test_recorded_figures():
+    figures = trip_sweep.recorded(VALUES, RUNS, 1.98)
+    assert sorted(figures) == sorted(FIGURES)
+    log = dict(re.findall(r"^(\w+) = (\S+)$", LOG.read_text(), re.MULTILINE))
+    assert figures["r_trip_normal_kohm"][0] == float(log["r_trip_normal_kohm"])
+    assert figures["trip_ratio"][0] == float(log["trip_ratio"])
+    assert figures["i_read_ua"][0] == float(log["i_read_ua"])
+    assert figures["v_m_v"] == [float(log["v_m_v"])] * 2
+
+
+@pytest.mark.parametrize("row", ["trip_normal", "trip_ratio", "read_current"])
+def test_recorded_row_missing_fails(tmp_path, row):
+    with pytest.raises(CheckError, match=f"no {row} value at tt 27 C 1.98 V"):
+        trip_sweep.recorded(values_with(tmp_path, row, lambda fields: None), RUNS, 1.98)
+
+
+def test_recorded_value_garbled_fails(tmp_path):
+    path = values_with(tmp_path, "trip_ratio", lambda fields: ",".join([*fields[:2], "two", *fields[3:]]))
+    with pytest.raises(CheckError, match="unreadable value 'two'"):
+        trip_sweep.recorded(path, RUNS, 1.98)
+
+
+def test_recorded_after_extraction_fails(tmp_path):
+    path = values_with(tmp_path, "trip_normal", lambda fields: ",".join([*fields[:4], "extracted"]))
+    with pytest.raises(CheckError, match="measured on extracted, not on the schematic"):
+        trip_sweep.recorded(path, RUNS, 1.98)
+
+
+def test_recorded_values_missing_fails(tmp_path):
+    with pytest.raises(CheckError, match="No such file"):
+        trip_sweep.recorded(tmp_path / "values.csv", RUNS, 1.98)
+
+
+def test_run_log_missing_fails(tmp_path):
+    with pytest.raises(CheckError, match="command.log: No such file"):
+        trip_sweep.recorded(VALUES, tmp_path, 1.98)
+
+
+@pytest.mark.parametrize("text", ["", "v_m_v = high\n", "r_trip_normal_kohm = 5.8\n"],
+                         ids=["empty", "garbled", "absent"])
+def test_run_log_without_level_fails(tmp_path, text):
+    with pytest.raises(CheckError, match="printed no v_m_v"):
+        trip_sweep.recorded(VALUES, runs_with(tmp_path, text), 1.98)
+
+
+# ------------------------------------------------------------------
 # Whole check
 # ------------------------------------------------------------------
 
-def test_bench_figures_off_by_two_fail(tmp_path, monkeypatch, capsys):
-    real = bench.trip_run
-
-    def doubled(setting, cell, program="ngspice"):
-        return [(name, value * 2 if name == "r_trip_normal_kohm" else value)
-                for name, value in real(setting, cell, program)]
-    monkeypatch.setattr(bench, "trip_run", doubled)
-    code = trip_sweep.main(["--cells", str(CELLS), "--folder", str(tmp_path / "run")])
-    out = capsys.readouterr().out
-    assert code == 1
-    assert "TRIP-SWEEP FAIL" in out.splitlines()[-1]
+def run(tmp_path, capsys, values=VALUES, runs=RUNS):
+    code = trip_sweep.main([str(values), "--runs", str(runs), "--cells", str(CELLS),
+                            "--folder", str(tmp_path / "run")])
+    return code, capsys.readouterr().out
 
 
-def test_bench_figure_missing_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(bench, "trip_run", lambda setting, cell: [("r_trip_normal_kohm", 6.0)])
-    code = trip_sweep.main(["--cells", str(CELLS), "--folder", str(tmp_path / "run")])
-    assert code == 1
-    assert "printed no r_trip_test_kohm, trip_ratio, v_m_v, i_read_ua" in capsys.readouterr().out
-
-
-def test_check_passes_on_the_cells(tmp_path, capsys):
-    code = trip_sweep.main(["--cells", str(CELLS), "--folder", str(tmp_path / "run")])
-    out = capsys.readouterr().out
+def test_check_passes_on_the_recorded_run(tmp_path, capsys):
+    code, out = run(tmp_path, capsys)
     assert code == 0, out
     assert out.splitlines()[-1].startswith("TRIP-SWEEP PASS")
-    assert [line.split()[0] for line in out.splitlines()[1:5]] == list(FIGURES)
+    assert [line.split()[0] for line in out.splitlines()[1:-1]] == \
+        ["r_trip_normal_kohm", "trip_ratio", "v_m_v", "v_m_v", "i_read_ua"]
+
+
+def test_recorded_trip_off_by_two_fails(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, values_with(tmp_path, "trip_normal", scaled(2.0)))
+    assert code == 1
+    assert out.splitlines()[-1].startswith("TRIP-SWEEP FAIL r_trip_normal_kohm past the limit")
+
+
+def test_recorded_modes_swapped_fail(tmp_path, capsys):
+    ratio = trip_sweep.recorded(VALUES, RUNS, 1.98)["trip_ratio"][0]
+    code, out = run(tmp_path, capsys, values_with(tmp_path, "trip_ratio", scaled(1 / ratio ** 2)))
+    assert code == 1
+    assert out.splitlines()[-1].startswith("TRIP-SWEEP FAIL trip_ratio past the limit")
+
+
+def test_recorded_level_off_fails(tmp_path, capsys):
+    text = re.sub(r"^v_m_v = (\S+)$", lambda match: f"v_m_v = {float(match.group(1)) * 1.05:.6g}",
+                  LOG.read_text(), flags=re.MULTILINE)
+    code, out = run(tmp_path, capsys, runs=runs_with(tmp_path, text))
+    assert code == 1
+    assert out.splitlines()[-1].startswith("TRIP-SWEEP FAIL v_m_v past the limit")
+
+
+def test_recorded_read_current_halved_fails(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, values_with(tmp_path, "read_current", scaled(0.5)))
+    assert code == 1
+    assert out.splitlines()[-1].startswith("TRIP-SWEEP FAIL i_read_ua past the limit")

@@ -10,7 +10,9 @@ bisection of the trip bench. The read current is the current of MP0
 alone at full gate drive with the supply across it, because in a normal
 read of an unblown cell MP0 is the only source of the bit-line current
 and the bit line sits within a few tens of millivolts of VSS. The check
-compares them with the sign-off figures at the typical corner.
+compares them at the typical corner with the figures that the sign-off
+recorded there: the trip, ratio and read-current rows of spec/values.csv,
+and V_M from the log of the same trip run, because no row holds it.
 """
 
 import argparse
@@ -19,7 +21,7 @@ import sys
 from pathlib import Path
 
 from wakes import bench, kit, netlist
-from wakes.values import NUMBER, CheckError, local_setting, read_text, row_conditions
+from wakes.values import NUMBER, CheckError, local_setting, read_text, row_conditions, row_values
 
 CORNER = "tt"
 TEMP = 27.0
@@ -27,16 +29,17 @@ BIT = 0
 CELL = "otp16"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
-# The sweep runs over 0.4 to 2.5 times the bench trip in steps of 1 %,
+# The sweep runs over 0.4 to 2.5 times the recorded trip in steps of 1 %,
 # so a trip off by a factor of 2 still falls inside it.
 SWEEP_LOW = 0.4
 SWEEP_HIGH = 2.5
 SWEEP_STEP = 0.01
 
-# Limits on bench over second less 1. The bench brackets each trip to
+# Limits on recorded over second less 1. The bench brackets each trip to
 # 1 %, and MP0 alone sees the whole supply where the cell leaves it a
 # few tens of millivolts less.
 FIGURES = {"r_trip_normal_kohm": 0.02, "trip_ratio": 0.03, "v_m_v": 0.03, "i_read_ua": 0.05}
+ROWS = {"r_trip_normal_kohm": "trip_normal", "trip_ratio": "trip_ratio", "i_read_ua": "read_current"}
 
 
 # ------------------------------------------------------------------
@@ -44,7 +47,7 @@ FIGURES = {"r_trip_normal_kohm": 0.02, "trip_ratio": 0.03, "v_m_v": 0.03, "i_rea
 # ------------------------------------------------------------------
 
 def load_size(cell_dir, name="XMP0"):
-    """(w, l) of the strong load in bl_sense."""
+    """(w, l) of a load in bl_sense, the strong one by default."""
     text = read_text(Path(cell_dir) / "bl_sense.spice")
     match = re.search(rf"^{name}\s+BL\s+\S+\s+VDD\s+VDD\s+{PFET}\s+w=({NUMBER})\s+l=({NUMBER})\s*$",
                       text, re.MULTILINE | re.IGNORECASE)
@@ -68,7 +71,7 @@ def sweep_deck(header, flat, ports, vdd, guess_ohms, load):
     low, high, step = (factor * guess_ohms for factor in (SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP))
     half = f"{vdd / 2!r}"
     lines = ["Trip by a DC sweep of the selected fuse", header, f".include {flat}",
-             f"Vsupply vdd 0 {vdd!r}",
+             f"Vsupply vpp 0 {vdd!r}", f"Rroute vpp vdd {bench.ROUTE_OHMS:g}",
              "Xdut " + " ".join({"vss": "0"}.get(port, port) for port in ports) + f" {CELL}",
              *sources, ".control",
              f"dc r.xdut.rfuse{BIT} {low:.6g} {high:.6g} {step:.6g}",
@@ -81,7 +84,8 @@ def sweep_deck(header, flat, ports, vdd, guess_ohms, load):
 
 def device_deck(header, vdd, size):
     width, length = size
-    lines = ["Strong load at full gate drive", header, f"Vsupply vdd 0 {vdd!r}",
+    lines = ["Strong load at full gate drive", header, f"Vsupply vpp 0 {vdd!r}",
+             f"Rroute vpp vdd {bench.ROUTE_OHMS:g}",
              "Vbl bl 0 0", f"XMP0 bl 0 vdd vdd {PFET} w={width:g} l={length:g}",
              ".control", "op", "let m_load = i(vbl)", "print m_load", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -110,34 +114,51 @@ def read_point(limits):
     return process, max(supplies)
 
 
-def compare(limits, cell_dir, folder):
-    """Rows of (figure, bench, second, error) at the compared point."""
+def recorded(values_csv, runs, vdd):
+    """Figures of the sign-off at the compared point, each name with every value."""
+    place = rf"(\w+) temp=({NUMBER}) vdd=({NUMBER})"
+    figures = {}
+    for name, row in ROWS.items():
+        values = [value for (corner, temp, supply), value
+                  in row_values(values_csv, row, place, "schematic")
+                  if corner == CORNER and float(temp) == TEMP and float(supply) == vdd]
+        if not values:
+            raise CheckError(f"{values_csv}: no {row} value at {CORNER} {TEMP:g} C {vdd:g} V")
+        figures[name] = values
+
+    log = Path(runs) / f"{CORNER}_temp_{TEMP:g}_vdd_{vdd:g}" / "command.log"
+    levels = re.findall(rf"^v_m_v = ({NUMBER}(?:[eE][-+]?\d+)?)\s*$", read_text(log), re.MULTILINE)
+    if not levels:
+        raise CheckError(f"{log}: the trip run printed no v_m_v")
+    figures["v_m_v"] = [float(level) for level in levels]
+    return figures
+
+
+def compare(values_csv, limits, cell_dir, folder, runs):
+    """Rows of (figure, recorded, second, error) at the compared point, one for
+    each recorded value."""
     process, vdd = read_point(limits)
+    first = recorded(values_csv, runs, vdd)
     folder = Path(folder)
     setting = local_setting(process, TEMP, vdd, cell_dir, folder)
     header, cells = setting.header, setting.netlist
 
     try:
-        figures = bench.trip_run(setting, CELL)
         macro = netlist.read(cells, CELL)
         flat = folder / "swept_once.spice"
         netlist.write(macro, flat, {BIT: 1e3})
-    except (bench.BenchError, netlist.NetlistError) as error:
-        raise CheckError(f"trip bench at {CORNER}, {vdd:g} V, {TEMP:g} C failed: {error}") from error
-    first = {}
-    for name, value in figures:
-        first.setdefault(name, value)
-    missing = [name for name in ["r_trip_normal_kohm", "r_trip_test_kohm", *FIGURES]
-               if name not in first]
-    missing = list(dict.fromkeys(missing))
-    if missing:
-        raise CheckError(f"trip bench printed no {', '.join(missing)}")
+    except netlist.NetlistError as error:
+        raise CheckError(f"flat copy of {CELL} failed: {error}") from error
 
+    # The test-read sweep is centred by the drawn load ratio, not by the
+    # recorded one, so a recorded ratio of the wrong sense still meets it.
     text = header.read_text()
-    normal, level = sweep(text, flat.resolve(), macro.ports, vdd,
-                          first["r_trip_normal_kohm"] * 1e3, "load_n", folder / "sweep_normal")
-    test, _ = sweep(text, flat.resolve(), macro.ports, vdd,
-                    first["r_trip_test_kohm"] * 1e3, "load_t", folder / "sweep_test")
+    guess = first["r_trip_normal_kohm"][0] * 1e3
+    load_ratio = load_size(cell_dir)[0] / load_size(cell_dir, "XMP1")[0]
+    normal, level = sweep(text, flat.resolve(), macro.ports, vdd, guess, "load_n",
+                          folder / "sweep_normal")
+    test, _ = sweep(text, flat.resolve(), macro.ports, vdd, guess * load_ratio,
+                    "load_t", folder / "sweep_test")
     try:
         load = bench.run_ngspice(device_deck(text, vdd, load_size(cell_dir)), folder / "load",
                                  ["m_load"])["m_load"]
@@ -145,8 +166,8 @@ def compare(limits, cell_dir, folder):
         raise CheckError(f"load operating point failed: {error}") from error
     second = {"r_trip_normal_kohm": normal / 1e3, "trip_ratio": test / normal,
               "v_m_v": level, "i_read_ua": load * 1e6}
-    return process, vdd, [(name, first[name], second[name], first[name] / second[name] - 1)
-                          for name in FIGURES]
+    return process, vdd, [(name, value, second[name], value / second[name] - 1)
+                          for name in FIGURES for value in first[name]]
 
 
 def past_limit(rows):
@@ -156,20 +177,24 @@ def past_limit(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes.trip_sweep")
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--runs", default=None,
+                        help="folder of the sign-off's trip runs, beside the values file by default")
     parser.add_argument("--limits", default="signoff/otp16.limits.toml")
     parser.add_argument("--cells", default="build/cells")
     parser.add_argument("--folder", default="build/trip_sweep")
     args = parser.parse_args(argv)
+    runs = args.runs or Path(args.values).parent / "trip"
 
     try:
-        process, vdd, rows = compare(args.limits, args.cells, args.folder)
+        process, vdd, rows = compare(args.values, args.limits, args.cells, args.folder, runs)
     except (CheckError, kit.KitError) as error:
         print(f"TRIP-SWEEP FAIL {error}")
         return 1
-    print(f"{'figure':22}{'bench':>11}{'second':>11}{'error':>9}{'limit':>8}")
+    print(f"{'figure':22}{'sign-off':>11}{'second':>11}{'error':>9}{'limit':>8}")
     for name, first, second, error in rows:
         print(f"{name:22}{first:11.4g}{second:11.4g}{error * 100:8.2f}%{FIGURES[name] * 100:7.1f}%")
-    failed = past_limit(rows)
+    failed = list(dict.fromkeys(past_limit(rows)))
     place = f"{CORNER} {vdd:g} V {TEMP:g} C"
     if failed:
         print(f"TRIP-SWEEP FAIL {', '.join(failed)} past the limit at {place}")

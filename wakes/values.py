@@ -52,9 +52,10 @@ def largest(rows, column):
     return max(rows, key=lambda row: math.inf if math.isnan(row[column]) else abs(row[column]))
 
 
-def row_values(values_csv, row, place):
+def row_values(values_csv, row, place, netlist=None):
     """(place groups, value) of every line of one row in spec/values.csv, where
-    place is the regular expression that the 'where' column must match."""
+    place is the regular expression that the 'where' column must match, and
+    netlist, if given, the netlist that every value must come from."""
     try:
         with open(values_csv, newline="") as handle:
             lines = list(csv.DictReader(handle))
@@ -73,6 +74,9 @@ def row_values(values_csv, row, place):
             value = float(line.get("value"))
         except (TypeError, ValueError) as error:
             raise CheckError(f"{values_csv}: unreadable value '{line.get('value')}'") from error
+        if netlist is not None and line.get("netlist") != netlist:
+            raise CheckError(f"{values_csv}: {row} at {line.get('where')} measured on "
+                             f"{line.get('netlist')}, not on the {netlist}")
         found.append((match.groups(), value))
     return found
 
