@@ -5,6 +5,7 @@
 
 import os
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -257,3 +258,70 @@ def test_main_reports_failed_checks(monkeypatch, tmp_path, capsys):
     assert lut.main(["--out", str(tmp_path), "--check-only"]) == 1
     out = capsys.readouterr().out
     assert "LUT FAIL b" in out and "LUT FAIL c" in out and out.rstrip().endswith("limit 2 %)")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past, passes", [(0.001, False), (-0.001, True)], ids=["past", "inside"])
+def test_slope_limit_in_both_senses(tmp_path, sign, past, passes):
+    synthetic(tmp_path)
+    table = lut.load(tmp_path, "tt", 27)
+    table.values["nfet", "gm"] = table.values["nfet", "gm"] * (1 + sign * (lut.SLOPE_TOLERANCE + past))
+    table.interpolators.clear()
+    point = {"length": 0.5, "vgs": 1.25, "vds": 0.1, "vsb": 0.0}
+    gm, slope = lut.slope_check(table, "nfet", point)
+    row = ("gm/slope", gm, slope, gm / slope - 1, lut.SLOPE_TOLERANCE)
+    assert bool(lut.verdict(row)) is passes
+
+
+# ------------------------------------------------------------------
+# ngspice that fails
+# ------------------------------------------------------------------
+
+def stand_in_ngspice(tmp_path, monkeypatch, output, code=0):
+    """An ngspice on the path that prints output and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    path = folder / "ngspice"
+    path.write_text(f"#!{sys.executable}\nimport sys\nsys.stdout.write({output!r})\nsys.exit({code})\n")
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def analyses(temps):
+    return "".join(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000\n" for temp in temps
+                   for _ in range(len(SMALL.vsb) * len(SMALL.vds) * len(SMALL.vgs)))
+
+
+@pytest.mark.parametrize("output, code", [(analyses(SMALL.temps) + lut.MARKER + "\n", 1),
+                                          (analyses(SMALL.temps), 0)], ids=["exit", "no_marker"])
+def test_sweep_failure_fails(tmp_path, monkeypatch, output, code):
+    needs_kit()
+    stand_in_ngspice(tmp_path, monkeypatch, output, code)
+    with pytest.raises(lut.LutError, match="ngspice sweep at tt failed"):
+        lut.run_corner("tt", SMALL, tmp_path / "run", kit.KIT)
+
+
+def test_sweep_at_other_temperature_fails(tmp_path, monkeypatch):
+    needs_kit()
+    stand_in_ngspice(tmp_path, monkeypatch, analyses((-40, 27)) + lut.MARKER + "\n")
+    with pytest.raises(lut.LutError, match="ran at other temperatures than"):
+        lut.run_corner("tt", SMALL, tmp_path / "run", kit.KIT)
+
+
+def direct_output(values):
+    lines = [f"-i(vdn) = {value:e}" for value in values]
+    return "\n".join(lines) + f"\n{lut.MARKER}\n"
+
+
+def test_short_direct_point_fails(tmp_path, monkeypatch):
+    needs_kit()
+    stand_in_ngspice(tmp_path, monkeypatch, direct_output([1e-4, 2e-4, 3e-4]))
+    with pytest.raises(lut.LutError, match="printed 3 values, 4 expected"):
+        lut.direct_points("tt", [27], tmp_path / "direct")
+
+
+def test_direct_point_failure_fails(tmp_path, monkeypatch):
+    needs_kit()
+    stand_in_ngspice(tmp_path, monkeypatch, direct_output([1e-4] * 4), code=1)
+    with pytest.raises(lut.LutError, match="direct operating point at tt failed"):
+        lut.direct_points("tt", [27], tmp_path / "direct")
