@@ -136,17 +136,30 @@ check: layout rtl test check-fuse-well check-sizes signoff check-fuse-hand check
 # Studies, outside CI
 # ------------------------------------------------------------------
 
-CROSSINGS := ss_res_low ff_res_high sf_res_high fs_res_low tt_res_low tt_res_high ss_cold
+CROSSINGS    := ss_res_low ff_res_high sf_res_high fs_res_low tt_res_low tt_res_high ss_cold
+ACCESS_RUNS  := 4
+ACCESS_STUDY := $(BUILD)/study/crossings_access.txt
 
 # The access bench prints no access time yet, so signoff sim exits 1 on
-# it and its status is not used here.
-
+# it. That run passes only when every row it prints is met except
+# access_time, which must be unmeasured in all its runs, and peak_current
+# holds a value from each of its two supplies and two temperatures.
 study-crossings: netlists layout rtl $(PACKAGES)
+	@mkdir -p $(BUILD)/study
 	for corner in $(CROSSINGS); do \
 	    signoff sim studies/crossings.toml fuse --corner $$corner || exit 1; \
 	    signoff sim studies/crossings.toml program --corner $$corner --schematic || exit 1; \
 	    signoff sim studies/crossings.toml trip --corner $$corner --schematic || exit 1; \
-	    signoff sim studies/crossings.toml access --corner $$corner --schematic || true; \
+	    if signoff sim studies/crossings.toml access --corner $$corner --schematic > $(ACCESS_STUDY) 2>&1; \
+	    then cat $(ACCESS_STUDY); \
+	    else cat $(ACCESS_STUDY); \
+	        grep -q "^row access_time, not measured: $(ACCESS_RUNS) of $(ACCESS_RUNS) runs gave no value" \
+	            $(ACCESS_STUDY) || { echo "access bench failed at $$corner"; exit 1; }; \
+	        ! grep "^row " $(ACCESS_STUDY) | grep -v "^row access_time, not measured" | grep -v ", met " \
+	            || { echo "access bench missed a row at $$corner"; exit 1; }; \
+	    fi; \
+	    grep -q "^row peak_current, met on the schematic: .*; $(ACCESS_RUNS) values from" $(ACCESS_STUDY) \
+	        || { echo "access bench gave no peak current at every condition of $$corner"; exit 1; }; \
 	done
 
 # Wire resistance of the fuse heads in the bit cell, the extracted
