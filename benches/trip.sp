@@ -12,6 +12,11 @@
 * supply
 @supply@
 
+* Behind the routing VDD is a node of its own, and at some mismatch
+* samples the first operating point from all nodes at 0 V then fails its
+* dynamic gmin stepping. The guess of VDD at the supply avoids that.
+.nodeset v(vdd)={vdd}
+
 @dut@
 @reference@
 

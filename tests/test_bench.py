@@ -625,6 +625,8 @@ def test_trip_deck(tmp_path, form):
         if port not in ("vdd", "0", "output"):
             assert re.search(rf"^V{port}\s+{port}\s+0\s+0$", deck, re.MULTILINE), port
 
+    assert "Vsupply vpp 0 {vdd}\nRroute  vpp vdd 10\n" in deck
+    assert ".nodeset v(vdd)={vdd}\n" in deck
     swept = (setting.folder / "swept.spice").read_text().splitlines()
     reference = (setting.folder / "drawn.spice").read_text().splitlines()
     blown = sorted(line.split()[0] for line in swept if line.startswith("rfuse"))
@@ -730,6 +732,22 @@ def test_session_program_not_executable(tmp_path):
     path.chmod(0o644)
     with pytest.raises(BenchError, match="does not start: Permission denied"):
         bench.Session("* deck\n", tmp_path / "trip", str(path))
+
+
+# Mismatch sample 4 of the sign-off at tt, -40 C failed the dynamic gmin
+# stepping of its first operating point once VDD was fed through the
+# routing.
+def test_trip_search_converges_at_a_mismatch_sample(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    header = tmp_path / "header.spice"
+    text = kit.header("tt").replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    header.write_text(text + ".option seed=4\n.temp -40\n.param vdd=1.8\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    setting = bench.Setting(schematic(tmp_path), header, folder)
+    with bench.Session(bench.trip_deck(setting, "otp16"), folder / "trip") as session:
+        trip, _ = bench.trip_search(session, 0, "normal", 1.8)
+    assert trip > 0
 
 
 def test_trip_bench_runs(tmp_path, monkeypatch, capsys):
