@@ -131,7 +131,8 @@ linear sensitivity estimate, the sigma at sf, 1.62 V, -40 C is about
 sizes would already have kept three sigma inside the window. The
 present sizes are kept, because the sign-off rows judge these very
 draws and an extracted netlist draws again. The trade of spread
-against read current is left to the sizing tool (step 5).
+against read current is left to the read-path sizing of the tool,
+which does not exist yet.
 
 While both loads are off, the NOR output GR is high. The replica is
 then off, XMNDO holds the diode node at VSS, and the sink is off, so
@@ -148,8 +149,8 @@ The latch is a transmission gate into a cross-coupled pair whose
 feedback inverter is clocked, so the latch input never fights the
 feedback while SAENB is low. OUTPUT is driven by two inverters from
 LN, the second 4/2 um for the 0.3 pF of the pin timing (DR-25). The
-pattern bench of step 7 will count changes at LN as well as at OUTPUT
-(DR-27).
+pattern bench, once it exists, will count changes at LN as well as at
+OUTPUT (DR-27).
 
 Note that in a DC operating point with SAENB high the latch can settle
 at its metastable point, where both latch inverters draw crossbar
@@ -332,13 +333,14 @@ holds bl_sense at the levels of standby and of a program access
 (BL_PCG and SAENB high, both loads off) at 125 C, with the latch
 holding 0 and 1. Its supply current is at most 10.3 nA at 1.98 V and
 26.1 nA at 5.0 V, both at sf, so no branch conducts beyond leakage.
-The standby row of otp16 is measured by the standby bench (step 7).
+The standby row of otp16 is left until the standby bench exists.
 
 5 Not yet run
 =============
 
 The bl_sense layout, the otp16 layout and every row after extraction
-are step 6. The access time, the sense intervals t_sense and
-t_sense_test, the read at 1.1 times the trip and both OUTPUT loads are
-step 7, and the trip equations and the mismatch margin of the sizing
-tool are step 5.
+wait for the layouts of the sense path and of otp16. The access time,
+the sense intervals t_sense and t_sense_test, the read at 1.1 times the
+trip and both OUTPUT loads wait for the full access bench. The trip
+equations and the mismatch margin of the sizing tool are not written
+yet.

@@ -29,9 +29,9 @@ Both reviews ran small ngspice decks of their own, and the second also
 an rc extraction of efuse_bit and a 2-D mesh of one fuse head. The
 figures of the findings and of their fixes come from these reviews and
 readings, not from a project command, unless a command and the commit it
-ran on are named beside them. "Planned, step N" names the step of the
-order of work in the architecture that builds the test, and every such
-item stands in signoff/pending until it is built.
+ran on are named beside them. "Planned with" names the part of the work
+that will build the test, and every such item stands in
+signoff/pending until it is built.
 
 The findings are listed below.
 
@@ -48,12 +48,12 @@ The findings are listed below.
      - The read trip is extreme at sf (12.45 kohm at 1.62 V, -40 C) and fs (2.96 kohm at 1.98 V, -40 C), which the tool did not model.
      - high
      - Tables, equations, refinement and agreement at all five corners and three temperatures. fs runs at 1.98 V, -40 C.
-     - Rows trip_normal and read_current at every corner, both supplies and three temperatures, met on the schematic in `make check` on commit 4e660fd, with sf at 4.72 to 9.18 kohm and at most 95.6 uA and fs at 4.43 to 6.88 kohm and at most 139.3 uA (doc/bl_sense.rst, 4.1). Agreement check at five corners: planned, step 5.
+     - Rows trip_normal and read_current at every corner, both supplies and three temperatures, met on the schematic in `make check` on commit 4e660fd, with sf at 4.72 to 9.18 kohm and at most 95.6 uA and fs at 4.43 to 6.88 kohm and at most 139.3 uA (doc/bl_sense.rst, 4.1). Agreement check at five corners: planned with the read-path equations of the sizing tool.
    * - DR-2
      - A 1 to 4 um read NMOS is a source follower at the trip. At 2 um the trip falls to 1.72 kohm, and a fixed series resistor predicts 40 % high.
      - high
      - MN2 is 15 um (two 7.5 um fingers) and is evaluated at its own operating point.
-     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` at commit c5d0c81 gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned, step 5.
+     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` at commit c5d0c81 gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned with the read-path equations of the sizing tool.
    * - DR-3
      - An rc extraction splits nets into NET__* pieces and renumbers devices, so the fuse of a bit cannot be found by name.
      - high
@@ -63,7 +63,7 @@ The findings are listed below.
      - Enables switching on one edge latch a fuse at 1.1 times the trip as '0', and a precharged bit line glitches a '1' word.
      - high
      - Registered mode, loads after RWL, SAENB t_sense later, and the reverse order at the end.
-     - RTL tests of the output order at the start and the end of a read (tests/rtl/tb_otp_ctrl.v). Access-bench cases at 1.1 times the trip and with each end order, and row pattern: planned, step 7.
+     - RTL tests of the output order at the start and the end of a read (tests/rtl/tb_otp_ctrl.v). Access-bench cases at 1.1 times the trip and with each end order, and row pattern: planned with the benches at the pin-timing limits.
    * - DR-5
      - A combinational PGM_EN pulses when ACCESS leads PE at read supply (5.6 mA at ff, 1.98 V, -40 C).
      - high
@@ -73,27 +73,27 @@ The findings are listed below.
      - A fuse that passes a test read at ff can read '0' in a normal read at sf, 1.62 V.
      - medium
      - The screen claim is dropped. The screen margin is computed from sign-off values, and the datasheet states when the screen holds.
-     - Screen-margin report with a hand-checked case: planned, step 7.
+     - Screen-margin report from the sign-off values with a hand-checked case: not built yet.
    * - DR-7
      - Halving an 80 um MN1 beside a 125 um SL PMOS lowers the program current by only 13 %, and by less with a larger PMOS.
      - medium
      - `wakes size` chooses the least gate area of 16 MN1 and one SL PMOS, which gives MN1 the larger share of the drop (0.69 V against 0.28 V at ss, 125 C in the review of DR-41, at the 8/48 finger sizes). The sizing report prints the program current with MN1 halved, on the schematic and with the fuse heads. At the sizes of commit 4ec74c6 (MN1 100 um, SL PMOS 590 um) the halved design gives 17.40 mA at ss, 125 C on the schematic (tool and program bench agree), because the schematic has no fuse heads, and the tool predicts 14.25 mA with the heads. The fault is therefore a listed miss on the schematic, and the margin is kept.
-     - Fault program_nmos_halved in `signoff run` (not caught on the schematic, pending row otp16:faults:program_nmos_halved) and the sizing report of `make check-sizes`, both on commit 4ec74c6. Caught only after extraction: planned, step 6.
+     - Fault program_nmos_halved in `signoff run` (not caught on the schematic, pending row otp16:faults:program_nmos_halved) and the sizing report of `make check-sizes`, both on commit 4ec74c6. Caught only after extraction: planned with the otp16 layout.
    * - DR-8
      - The first bench plan costs about 85 minutes on 2 cores against 25.
      - high
      - Trip by bisection in one ngspice process, Monte Carlo at each corner's supply, 20 ps step only inside the access, 100 ns program pulses.
-     - CI time of each landing (9.5 s for the bit-cell landing, `.ci/run` on a clean clone of commit 33814e5 on an 8-core machine) and bench times measured at step 6.
+     - CI time of each landing (9.5 s for the bit-cell landing, `.ci/run` on a clean clone of commit 33814e5 on an 8-core machine) and bench times measured on the extracted otp16, which does not exist yet.
    * - DR-9
      - A plain PMOS load spans 3.50 to 11.99 kohm nominal and leaves no room for mismatch.
      - high
      - The latch senses BL through a threshold stage that follows the load overdrive.
-     - The threshold stage of cells/bl_sense.spice puts the nominal trip at 4.43 to 9.26 kohm, and rows trip_normal_mismatch, trip_ratio_mismatch and read_current are met on the schematic (`make check` on commit 4e660fd). The margin in the sizing report: planned, step 5.
+     - The threshold stage of cells/bl_sense.spice puts the nominal trip at 4.43 to 9.26 kohm, and rows trip_normal_mismatch, trip_ratio_mismatch and read_current are met on the schematic (`make check` on commit 4e660fd). The margin in the sizing report: planned with the read-path equations of the sizing tool.
    * - DR-10
      - One transient cannot hold a fuse at 200 ohm for programming and at 100 kohm for reading.
      - high
      - A program transient with every fuse unblown, then a read transient with the blown fuses at 100 kohm.
-     - Row pattern at every corner: planned, step 7.
+     - Row pattern at every corner: planned with the benches at the pin-timing limits.
    * - DR-11
      - Mixed passive corners at sf and fs might be refused by the sign-off.
      - no fault
@@ -103,17 +103,17 @@ The findings are listed below.
      - The highest trip moved to 125 C, where no Monte Carlo sample ran (3-sigma point 12.4 kohm at sf, 1.62 V).
      - high
      - Monte Carlo at -40 and 125 C at every corner, and a nominal trip of about 10.5 kohm at the high edge.
-     - Rows trip_normal_mismatch and trip_ratio_mismatch, 8 samples at -40 and 125 C at every corner, met on the schematic from 4.12 to 9.96 kohm (`make check` on commit 4e660fd). `make study-mismatch` on the same commit puts three sigma at no more than 10.55 kohm (sf, 125 C) with 40 samples (doc/bl_sense.rst, 4.2). The mismatch margin in the sizing report: planned, step 5.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch, 8 samples at -40 and 125 C at every corner, met on the schematic from 4.12 to 9.96 kohm (`make check` on commit 4e660fd). `make study-mismatch` on the same commit puts three sigma at no more than 10.55 kohm (sf, 125 C) with 40 samples (doc/bl_sense.rst, 4.2). The mismatch margin in the sizing report: planned with the read-path equations of the sizing tool.
    * - DR-13
      - The replica runs in triode at 0.22 to 0.43 V and carries 58 to 92 % of a scaled MP0 current, so an exact copy predicts 14.8 % low.
      - medium
      - V_M is solved with every device at its own operating point on a fine V_DS grid.
-     - The trip bench prints v_m_v, 0.23 to 0.95 V over the corners (doc/bl_sense.rst, 4.1), and `make check-trip-sweep` finds it within 0.5 % of a DC sweep at tt, 1.98 V, 27 C (commit 4e660fd). V_M solved with every device at its own operating point, and the agreement check at five corners printing it: planned, step 5.
+     - The trip bench prints v_m_v, 0.23 to 0.95 V over the corners (doc/bl_sense.rst, 4.1), and `make check-trip-sweep` finds it within 0.5 % of a DC sweep at tt, 1.98 V, 27 C (commit 4e660fd). V_M solved with every device at its own operating point, and the agreement check at five corners printing it: planned with the read-path equations of the sizing tool.
    * - DR-14
      - Sizing the latch-side noise source from the stage output counts BL noise twice (17 % wider spread).
      - low
      - The latch-side source is sized from the stage alone and injected at the input PMOS gate.
-     - Noise study and its check against .noise: planned, step 9.
+     - Noise study and its check against .noise: planned with the noise study.
    * - DR-15
      - A well with no tap fails nwell.4 of Magic's full rules.
      - high
@@ -133,57 +133,57 @@ The findings are listed below.
      - WERP has no setup or hold, so a change as ACCESS falls can latch a wrong '1' or give another word program current.
      - high
      - WERP setup and hold in the pin timing, with the benches run at those limits and real control delays.
-     - Access and pattern benches at the WERP limits: planned, step 7.
+     - Access and pattern benches at the WERP limits: planned with the benches at the pin-timing limits.
    * - DR-19
      - OUTPUT has no stated load, so a weak latch output passes the access-time row unloaded and a strong one hides its peak current.
      - medium
      - A stated OUTPUT load in the access and pattern benches and an output stage sized for it.
-     - Access and pattern benches with the load: planned, step 7.
+     - Access and pattern benches with the load: planned with the benches at the pin-timing limits.
    * - DR-20
      - A mode window set to 10 ns at tt is 6.7 ns at ff, 1.98 V, -40 C, so a PE 5 ns late still starts a program access there (6.05 mA), and at 5.0 V the window is only 2.75 to 3.75 ns.
      - high
      - The window has a minimum of 10 ns at read supply, lag is derived from the minimum, program accesses set PE up before ACCESS, and the control model takes per-corner delays.
-     - RTL tests across the window end (tests/rtl/tb_otp_ctrl.v). Access-bench cases at ff with the window at its minimum and at ss with it at its maximum, and a 5.0 V pattern case with the latest PE: planned, step 7.
+     - RTL tests across the window end (tests/rtl/tb_otp_ctrl.v). Access-bench cases at ff with the window at its minimum and at ss with it at its maximum, and a 5.0 V pattern case with the latest PE: planned with the benches at the pin-timing limits.
    * - DR-21
      - t_sense and t_hold are missing from the pin timing, and one t_sense for both modes forces about 39 ns (test read at 1.1 times the trip, ss, 1.62 V, 125 C) into the normal read.
      - medium
      - Both intervals get a minimum and a maximum, the test read gets its own t_sense, and t_werp_hold is budgeted at ss, 1.62 V, -40 C.
-     - Access bench with the control delays at their maxima and WERP changing at t_werp_hold, and the 1.1 times trip case in both modes: planned, step 7.
+     - Access bench with the control delays at their maxima and WERP changing at t_werp_hold, and the 1.1 times trip case in both modes: planned with the benches at the pin-timing limits.
    * - DR-22
      - A timer that outlasts ACCESS by its delay lets SAENB fall at the next window end, before the loads, when ACCESS is low for only 20 ns.
      - medium
      - Every timer but t_hold resets when ACCESS falls, and t_access_low is at least the longest recovery.
-     - RTL test with two reads 20 ns apart (tests/rtl/tb_otp_ctrl.v). Access-bench case with t_sense at its maximum: planned, step 7.
+     - RTL test with two reads 20 ns apart (tests/rtl/tb_otp_ctrl.v). Access-bench case with t_sense at its maximum: planned with the benches at the pin-timing limits.
    * - DR-23
      - WERP hold, WERP setup and a 20 ns ACCESS low time leave WERP no time to change.
      - medium
      - WERP may settle inside the mode window, like PE.
-     - Access and pattern benches with WERP moving at its limit at ff and ss: planned, step 7.
+     - Access and pattern benches with WERP moving at its limit at ff and ss: planned with the benches at the pin-timing limits.
    * - DR-24
      - PGM_EN coded as window and not PE pulses at the window end from a stale or power-up mode register (6.92 mA at ff, 1.98 V, -40 C).
      - medium
      - Each output comes from a register set at the window edge, the mode register is cleared between accesses, and nothing depends on power-up state.
-     - RTL test from every initial register state (tests/rtl/tb_otp_ctrl.v). A bench read that starts from a program register state: planned, step 7.
+     - RTL test from every initial register state (tests/rtl/tb_otp_ctrl.v). A bench read that starts from a program register state: planned with the benches at the pin-timing limits.
    * - DR-25
      - 0.3 pF on the latch itself takes 50 ns to move with the 5 uA sink, and a 1 um latch inverter rises in 16.8 ns and can be restored by the loop.
      - medium
      - A buffer outside the latch loop drives OUTPUT. A 4/2 um buffer rises in 4.9 ns at worst and peaks at 217 uA.
-     - The 4/2 um output stage is drawn after a 1/0.5 um stage from the latch node, outside the loop, in cells/bl_sense.spice. Access bench at sf, 1.62 V, -40 C and fs, 1.98 V, -40 C, and a case that ends the access as soon as the latch switches: planned, step 7.
+     - The 4/2 um output stage is drawn after a 1/0.5 um stage from the latch node, outside the loop, in cells/bl_sense.spice. Access bench at sf, 1.62 V, -40 C and fs, 1.98 V, -40 C, and a case that ends the access as soon as the latch switches: planned with the benches at the pin-timing limits.
    * - DR-26
      - No minimum ACCESS high time and no ACCESS-to-OUTPUT figure, so a short pulse can sample after ACCESS has fallen.
      - low
      - t_access_high is stated, ACCESS to OUTPUT goes in the datasheet, and a pulse that ends before the sample is ignored.
-     - RTL tests with ACCESS pulses 1 ns either side of t_mode (tests/rtl/tb_otp_ctrl.v). A pattern read at the minimum width: planned, step 7.
+     - RTL tests with ACCESS pulses 1 ns either side of t_mode (tests/rtl/tb_otp_ctrl.v). A pattern read at the minimum width: planned with the benches at the pin-timing limits.
    * - DR-27
      - 0.3 pF filters a 3 ns latch glitch to 43 % of VDD, so the pattern bench would not count it.
      - low
      - The load is a range (20 fF to 0.3 pF), and changes are counted at the latch node as well as at OUTPUT.
-     - Row pattern counting at the latch node, with one run at the smallest load: planned, step 7.
+     - Row pattern counting at the latch node, with one run at the smallest load: planned with the benches at the pin-timing limits.
    * - DR-28
      - PE high with T1 and T2 both low is a read with no load, so every fuse reads '0'.
      - low
      - The combination is illegal, the outputs stay at standby and OUTPUT holds.
-     - RTL test of that combination (tests/rtl/tb_otp_ctrl.v). An access-bench check that no load turns on: planned, step 7.
+     - RTL test of that combination (tests/rtl/tb_otp_ctrl.v). An access-bench check that no load turns on: planned with the benches at the pin-timing limits.
    * - DR-29
      - The mode sample has a setup but no hold, and the pin timing names no reference point.
      - low
@@ -193,82 +193,82 @@ The findings are listed below.
      - The first sense-path sizes put the nominal trip at 5.1 to 11.0 kohm, and a 40-sample Monte Carlo at sf, 1.62 V, 125 C reaches 12.04 kohm.
      - high
      - Replica 0.6/0.5 um and input PMOS 1.2/0.5 um, 4.2 to 9.0 kohm nominal.
-     - At these sizes the nominal trip is 4.24 to 9.26 kohm on the schematic (`make check` on commit e4de0e6), but the spread at -40 C leaves too little room (DR-31). Rows trip_normal_mismatch and trip_ratio_mismatch after extraction, and the mismatch margin of the sizing report: planned, steps 5 and 6.
+     - At these sizes the nominal trip is 4.24 to 9.26 kohm on the schematic (`make check` on commit e4de0e6), but the spread at -40 C leaves too little room (DR-31). Rows trip_normal_mismatch and trip_ratio_mismatch after extraction, and the mismatch margin of the sizing report: planned with the read-path equations of the sizing tool and the otp16 layout.
    * - DR-31
      - The mismatch of V_M is nearly constant in millivolts, so the trip spreads most where V_M is lowest. At the DR-30 sizes 40 samples give a sigma of 14.6 % at sf, 1.62 V, -40 C and 11.3 % at ss, 1.62 V, -40 C (`make study-mismatch` on commit bb9be7d, seeds 1 to 40, which overstate it as DR-32 shows), against the 4.4 % taken from 125 C, and the nominal less three sigma reaches 3.5 kohm.
      - high
      - Replica 1.2/0.5 um and input PMOS 2.4/0.5 um, with MP0 2.6/0.5 um and MP1 1.3/0.5 um to keep the trip centred. The sizing tool must take the sigma at each temperature, not one figure.
-     - `make study-mismatch` on commit 4e660fd gives 9.8 % at sf, 1.62 V, -40 C, and three sigma stays within 3.90 to 10.55 kohm at every corner (doc/bl_sense.rst, 2.2 and 4.2). Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic. Sigma by temperature in the mismatch margin of the sizing report: planned, step 5.
+     - `make study-mismatch` on commit 4e660fd gives 9.8 % at sf, 1.62 V, -40 C, and three sigma stays within 3.90 to 10.55 kohm at every corner (doc/bl_sense.rst, 2.2 and 4.2). Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic. Sigma by temperature in the mismatch margin of the sizing report: planned with the read-path equations of the sizing tool.
    * - DR-32
      - The fixed seeds 1 to N draw the input PMOS far from its own sigma (1.92 of it over seeds 1 to 8, 1.49 over 1 to 40, 0.97 over 40 spaced seeds), so the sign-off samples and `make study-mismatch` overstate the trip spread. At sf, 1.62 V, -40 C, seeds 1 to 40 give 9.9 % where spaced seeds give 6.65 % and a linear sensitivity estimate 6.84 % (15.0 %, 9.7 % and 10.0 % at the DR-30 sizes).
      - high
      - The DR-31 sizes are kept, because the sign-off rows judge exactly these draws and an extracted netlist draws again. The sizing margin is taken from the spread of each device sensitivity times the kit coefficient, at each condition, and a Monte Carlo study with seeds of its own is added.
-     - Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic (`make check` on commit 4e660fd). Analytic spread in the sizing report and a study with its own seeds: planned, step 5.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic (`make check` on commit 4e660fd). Analytic spread in the sizing report and a study with its own seeds: planned with the read-path equations of the sizing tool.
    * - DR-33
      - The spread of V_M is about 11 to 12 mV at every condition, so the trip spread runs from 2.3 % (fs, -40 C) to 6.8 % (sf, 1.62 V, -40 C), led by the input PMOS and MP0. One figure of 4.4 % does not describe it.
      - medium
      - The tool keeps the spread as a table by corner, supply and temperature.
-     - Sigma by condition in the mismatch margin of the sizing report: planned, step 5.
+     - Sigma by condition in the mismatch margin of the sizing report: planned with the read-path equations of the sizing tool.
    * - DR-34
      - The ratio spread is set by MP0 against MP1 and is 6.6 % at sf, 1.62 V, -40 C, where the mean ratio is 1.89, so three sigma below it is 1.55 against the 1.5 limit.
      - medium
      - The tool holds a three-sigma margin on the ratio as well, which sets the area of MP0 and MP1.
-     - Row trip_ratio_mismatch met on the schematic, at least 1.68 (`make check` on commit 4e660fd). Ratio margin in the sizing report: planned, step 5.
+     - Row trip_ratio_mismatch met on the schematic, at least 1.68 (`make check` on commit 4e660fd). Ratio margin in the sizing report: planned with the read-path equations of the sizing tool.
    * - DR-35
      - An unblown normal read draws up to 183.8 uA from VDD (ff, 1.98 V, -40 C), of which 51.5 uA is the replica, the stage and the gates, against 160.8 and 37.9 uA at the DR-30 sizes. No row bounds it and no bench prints it.
      - medium
      - The trip bench prints the VDD current of a read, and the tool trades the spread against it.
-     - Planned, step 5.
+     - Planned with the read-path equations of the sizing tool.
    * - DR-36
      - A test read of 24 kohm after 200 ohm takes 49.9 ns at sf, 1.62 V, -40 C with 0.3 pF and the nominal control delays, and 52.9 ns at 1.1 times the test trip. Normal reads take 25 to 30 ns.
      - medium
      - Whether access_time holds for test reads is settled with the client. t_sense_test is set from the measured settling, or the first output stage is made stronger, and the access bench runs at the longest delays.
-     - Access bench in both read modes at the pin-timing limits: planned, step 7.
+     - Access bench in both read modes at the pin-timing limits: planned with the benches at the pin-timing limits.
    * - DR-37
      - SAENB rises as soon as ACCESS falls, and t_access_high is only t_mode + 2 ns, so a short read can end before the latch opens. The latch needs SAENB low for at least 4 ns at 1.1 times the trip (sf, 1.62 V, -40 C).
      - medium
      - A minimum read width of t_mode + t_load + t_sense plus the capture time in the pin timing, or a minimum SAENB low time in the control.
-     - Access-bench case with the shortest read ACCESS: planned, step 7 (with DR-26).
+     - Access-bench case with the shortest read ACCESS: planned with the benches at the pin-timing limits (with DR-26).
    * - DR-38
      - The latch keeps a 1.1 times trip bit with t_hold = 0 and loses it only when the loads fall 1 to 2 ns before SAENB rises.
      - low
      - t_hold gets a positive minimum in the pin timing. The control gives 5 ns.
-     - Access-bench cases with each end order: planned, step 7 (with DR-4).
+     - Access-bench cases with each end order: planned with the benches at the pin-timing limits (with DR-4).
    * - DR-39
      - When the latch opens at 1.1 times the trip (sf, 1.62 V, -40 C), D dips from 1.62 to 0.61 V, and with SAENB low for 10 ns the transient trip lies 4.1 % above the static one (1.9 % with 40 ns, 0.3 % at ss, 125 C).
      - low
      - A stronger PMOS in the restoring inverter, and the 1.1 times trip read at the shortest sense interval.
-     - Access-bench case at 1.1 times the trip: planned, step 7.
+     - Access-bench case at 1.1 times the trip: planned with the benches at the pin-timing limits.
    * - DR-40
      - RWL_REP of the replica row drives nothing in bl_sense, so the loads are timed by T_LOAD of the control alone.
      - low
      - Gate the load enables with RWL_REP in bl_sense, or remove the replica row.
-     - Planned, step 7 (with DR-20 and DR-21).
+     - Planned with the sense-path layout, which gates the loads with RWL_REP (with DR-20 and DR-21).
    * - DR-41
      - The fuse heads were counted from their contact counts and the poly gap alone, 27.8 to 43.6 ohm for both heads. An rc extraction of efuse_bit gives 27.5 and 27.3 ohm (54.8 ohm), and a 2-D poly mesh of one head 34.2 ohm at the nominal sheet. With the extracted heads the 8/48 finger sizes gave 15.72 mA at ss, 125 C, not the 16.51 mA predicted.
      - high
-     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of WAKES architecture (section 2.1). The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the layout of step 6.
-     - Unit tests of the head figures in tests/test_size.py and of the extraction reader in tests/test_heads.py. Program current on the rc extraction of otp16: planned, step 6.
+     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of WAKES architecture (section 2.1). The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the redrawn fuse heads.
+     - Unit tests of the head figures in tests/test_size.py and of the extraction reader in tests/test_heads.py. Program current on the rc extraction of otp16: planned with the otp16 layout.
    * - DR-42
      - program_nmos_halved is not caught on the schematic, because the sizing holds fuse heads that the schematic lacks.
      - medium
      - Listed as a miss in signoff/pending with the simulated and predicted currents, and DR-7 corrected. The margin is not reduced.
-     - Faults check of `signoff run` on commit 4ec74c6. Faults on the extracted otp16: planned, step 6.
+     - Faults check of `signoff run` on commit 4ec74c6. Faults on the extracted otp16: planned with the otp16 layout.
    * - DR-43
      - The agreement check predicts the schematic without heads, so figures from an extracted otp16 would be compared against the wrong prediction (about 20 % apart).
      - medium
-     - `wakes agree` refuses program_current figures that were not measured on the schematic. Predictions with the extracted heads: planned, step 6.
+     - `wakes agree` refuses program_current figures that were not measured on the schematic. Predictions with the extracted heads: planned with the otp16 layout.
      - Test test_extracted_figures_are_refused in tests/test_agree.py.
    * - DR-44
      - At the start of a program pulse the VDD current peaks at 33.3 mA (ss, 125 C) to 44.3 mA (ff, -40 C) for about 1 ns, against 19 to 21 mA DC, from the SL charge and the SL PMOS conducting against the hold NMOS.
      - low
      - The tester supply requirement is stated in the datasheet.
-     - Pattern bench printing the peak: planned, step 7. Datasheet: planned, step 10.
+     - Pattern bench printing the peak: planned with the benches at the pin-timing limits. Datasheet: planned with the hand-over views.
    * - DR-45
      - An operating point of otp16 in standby can put the latch at its metastable point (LN and LNB near 0.9 V), drawing 20 to 45 uA at 1.98 V and 125 C.
      - low
      - The standby bench starts from a latch state set by a read or by a node set, as `make study-sense-standby` does.
-     - Standby bench at both latch states: planned, step 7.
+     - Standby bench at both latch states: planned with the benches at the pin-timing limits.
 
 2 Checked and sound
 ===================

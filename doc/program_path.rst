@@ -171,5 +171,5 @@ tool predicts the DC leakage at 0.0001 to 0.112 uA (doc/sizing.rst).
 
 The rows are measured on the schematic only, which has no fuse heads.
 The program current of the extracted otp16, with its heads and column
-wiring, is checked in step 6, where program_nmos_halved is expected to
-be caught.
+wiring, is checked once the otp16 layout exists, and program_nmos_halved
+is expected to be caught there.

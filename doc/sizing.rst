@@ -24,7 +24,7 @@ rebuilt check compares the committed cells/*.spice with them.
 The inputs of the sizing are in design/otp16_inputs.toml, a source
 file. Every size in it is a hand size except the finger counts of MN1
 and of the SL PMOS, which the sizing replaces. The sense path keeps its
-hand sizes until the read-path equations exist (step 5). `make sizes`
+hand sizes until the read-path equations exist. `make sizes`
 writes the sizes file again. `make check` only runs
 `wakes size --check`, which fails when the committed file differs from
 what the sizing gives.
@@ -209,7 +209,7 @@ rebuilt                  committed cells equal those generated                  
 The fault is not caught on the schematic, because the schematic lacks
 the fuse heads that the sizing holds. With the heads the tool predicts
 14.25 mA at ss, 125 C, so the fault is expected to be caught once
-otp16 is extracted (step 6). It stands in signoff/pending.
+otp16 is extracted. It stands in signoff/pending.
 
 The program bench was also run at the corner crossings of
 `make study-crossings` on commit 4ec74c6 (seven crossings). The least
@@ -221,10 +221,10 @@ ss with res high stays the worst case of the sizing.
 ============
 
 The read path has no equations yet, so the sense path keeps its hand
-sizes and the sizing report holds the program path only (step 5). The
+sizes and the sizing report holds the program path only. The
 head figure rests on the extraction of the bit cell alone. The column
 wiring of the extracted otp16 and the 13 ohm by which a 2-D mesh of the
 heads exceeds the extraction are left to the 5 % margin until the
-extracted otp16 is simulated (step 6). The agreement check refuses
+extracted otp16 is simulated. The agreement check refuses
 program_current figures from an extracted netlist until it predicts
 with the extracted heads (DR-43).
