@@ -69,6 +69,30 @@ def test_fault_patch_leaves_the_decode_as_only_driver(tmp_path):
     assert "ERROR pe_late_normal_read: PGM_EN has 2 edges, expected 0" in output
 
 
+# The testbench sets every delay itself, while the benches load the
+# model with the defaults of the RTL, so those are checked against the
+# parameter table of the macro description.
+def documented_delays(text):
+    rows = re.findall(r"^(T_[A-Z_]+)\s+(\d+(?:\.\d+)?) ns\s", text, re.MULTILINE)
+    return {name: float(value) for name, value in rows}
+
+
+def rtl_delays(text):
+    rows = re.findall(r"parameter real (T_[A-Z_]+)\s*=\s*(\d+(?:\.\d+)?)", text)
+    return {name: float(value) for name, value in rows}
+
+
+def test_model_delays_are_the_documented_ones():
+    documented = documented_delays((ROOT / "doc" / "otp16.rst").read_text())
+    assert len(documented) == 6
+    assert rtl_delays(RTL.read_text()) == documented
+
+
+def test_changed_model_delay_is_seen():
+    text = RTL.read_text().replace("T_SENSE      = 20.0", "T_SENSE      = 0.0")
+    assert rtl_delays(text) != documented_delays((ROOT / "doc" / "otp16.rst").read_text())
+
+
 def test_unknown_case_fails(tmp_path):
     output = rtl_tools.icarus([TESTBENCH, RTL], tmp_path, ["+case=no_such_case"])
     with pytest.raises(RtlError, match="no such case"):

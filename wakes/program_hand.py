@@ -23,8 +23,8 @@ from wakes import agree, bench, kit, lut, netlist, size, sizes
 from wakes.values import (NUMBER, CheckError, largest, local_setting, read_text, row_conditions,
                           row_values)
 
-# The budget reads about 1 % high. The limit stays below the 4.6 % that
-# separates 0 and 125 C at tt, so a swap of the two is caught.
+# The budget reads 0.4 to 0.6 % high. The limit stays below the 4.6 %
+# that separates 0 and 125 C at tt, so a swap of the two is caught.
 TOLERANCE      = 0.025
 TOOL_TOLERANCE = agree.PROGRAM_TOLERANCE
 ROW            = "program_current"
