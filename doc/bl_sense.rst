@@ -163,8 +163,11 @@ before it measures, as `make study-sense-standby` does (section 4.4).
 The trip bench (`trip`, a command bench of wakes.bench on otp16) reads
 bits 0 and 15 statically, with the control inputs at their read levels
 (WERP of the bit, WLEN_RD and one load enable at VDD, BL_PCG, PGM_EN
-and SAENB at VSS), so the latch is transparent. It loads the macro
-twice in one ngspice process, once with the fuses of bits 0 and 15
+and SAENB at VSS), so the latch is transparent. VDD is fed through
+the 10 ohm routing of the specification, as in the program bench, and
+every operating point starts from VDD at the supply voltage, because at
+some mismatch samples the first one from 0 V otherwise fails its
+dynamic gmin stepping. It loads the macro twice in one ngspice process, once with the fuses of bits 0 and 15
 replaced by resistors and once with every fuse as drawn. For each bit
 and read mode it finds the fuse resistance at which OUTPUT crosses half
 the supply by bisection on log R between 100 ohm and 1 Mohm, to 1 %,
@@ -188,14 +191,20 @@ i_read_ua          uA    current of the selected unblown fuse, normal read
 v_m_v              V     BL voltage at the normal-read trip
 ================== ===== ==================================================
 
-`make check-trip-sweep` (wakes.trip_sweep) checks the bench by other
-means at tt, 1.98 V and 27 C. The trip, the ratio and V_M come from a
-plain DC sweep of the fuse of bit 0 in steps of 1 % of the bench trip,
-read where OUTPUT rises through half the supply. The read current is
-compared with MP0 alone at full gate drive with the supply across it,
-because MP0 is the only source of the bit-line current of an unblown
-cell. The limits are 2 % on the trip, 3 % on the ratio and on V_M, and
-5 % on the read current.
+`make check-trip-sweep` (wakes.trip_sweep) checks the figures that the
+sign-off recorded at tt, 1.98 V and 27 C by other means. It reads the
+trip, ratio and read-current rows of build/signoff/otp16/spec/values.csv
+and, because no row holds V_M, the v_m_v lines of the log of the same
+trip run. The trip, the ratio and V_M of the second simulation come
+from a plain DC sweep of the fuse of bit 0 in steps of 1 % of the
+recorded trip (of the recorded trip times the drawn load ratio for the
+test read), read where OUTPUT rises through half the supply. The read
+current is compared with MP0 alone at full gate drive with the supply
+across it, because MP0 is the only source of the bit-line current of an
+unblown cell. Both decks feed VDD through the 10 ohm routing. The limits
+are 2 % on the trip, 3 % on the ratio and on V_M, and 5 % on the read
+current, and values measured on anything but the schematic are
+refused.
 
 4 Results
 =========

@@ -120,22 +120,36 @@ the resistance that a single-device operating point gives at 15 mA and
 4.85 V of gate drive (VPP less the routing drop at 15 mA). It takes the
 drawn finger sizes from the netlists in build/cells. The budget
 neglects that both resistances rise a little with current, so it reads
-about 0.5 % high. `make check` runs it against the program bench of
+0.4 to 0.6 % high. `make check` runs it against the program bench of
 the sign-off at tt, 0 and 125 C, and at tt, 27 C against a program
 bench of its own and the tool's prediction (section 3).
 
 3 Verification
 ==============
 
-The program bench (wakes.bench program, template benches/program.sp)
+The program bench (wakes.bench program, templates benches/program.sp
+and benches/program_op.sp) runs two decks in turn. The transient
 programs bit 0 and then bit 15, each with PE and WERP set up before
-ACCESS, through the control model of rtl/otp_ctrl.v in ngspice. Both
-fuses are 200 ohm resistors and every other fuse is the kit device. The
-current of each fuse is read 125 ns into the access, and the bench
-fails unless the selected current has settled to 0.2 % since 100 ns.
-The largest current through the other 15 fuses is i_unselected_ua.
+ACCESS, through the control model of rtl/otp_ctrl.v in ngspice, with
+VDD fed through the 10 ohm routing. Both fuses are 200 ohm resistors
+and every other fuse is the kit device. The current of each selected
+fuse is read 125 ns into the access, and the bench fails unless it has
+settled to 0.2 % since 100 ns. This is i_fuse_ma.
 
-The results below are from `make check` on commit 4ec74c6 (the
+The unselected current is defined as a DC current, and the cell nodes
+of the unselected bits are still charging 125 ns into the access (an
+own step transient at sf, 125 C gave 0.068 uA there and 0.1145 uA after
+2 us). It is therefore taken from an operating point. The second deck
+holds one copy of the macro for each programmed bit, each with its own
+supply and routing, its word select high and the control outputs at
+their program levels (PGM_EN, BL_PCG and SAENB at VDD, WLEN_RD and both
+load enables at VSS). The latch starts from a set state, because a DC
+point can leave it at its metastable point (DR-45). The selected
+current of the operating point must equal the settled transient within
+0.2 %, so the two are the same access, and the largest current through
+the other 15 fuses is i_unselected_ua.
+
+The results below are from `make check` on commit b9dde31 (the
 sign-off run and the checks after it). All rows are measured on the
 schematic.
 
@@ -144,8 +158,8 @@ Check                   Result                                                  
 ======================= ============================================================ ========
 program_current         20.03 to 21.21 mA over 5 corners at 0 and 125 C, least at    met
                         ss, 125 C
-unselected_fuse_current at most 0.149 uA (sf, 0 C)                                   stretch
-peak_current, late PE   at most 0.254 mA (fs, 1.98 V, -40 C), no PGM_EN pulse        met
+unselected_fuse_current 0.00006 uA (fs, 0 C) to 0.114 uA (sf, 125 C)                 stretch
+peak_current, late PE   at most 0.253 mA (fs, 1.98 V, -40 C), no PGM_EN pulse        met
 pgm_en_unregistered     caught by peak_current                                       caught
 program_nmos_halved     17.40 mA at ss, 125 C, above the limit                       not caught
 hand calculation        0.40 and 0.62 % above the bench at tt, 0 and 125 C, and      pass
@@ -154,17 +168,21 @@ tool                    equal to the bench within 0.005 % at all ten conditions,
                         limit 10 %
 ======================= ============================================================ ========
 
+The tool predicts the same leakage from its tables, 0.0001 to 0.112 uA
+(doc/sizing.rst). At 125 C the operating point lies 1.5 to 2.2 % above
+it at every corner, with the tool as printed to four decimals. At 0 C
+both are below 0.0003 uA, too small to compare at that resolution. tests/test_bench.py holds the bench to the tool at tt,
+125 C, within 1 % for the program current and 10 % for the unselected
+current.
+
 The program and access benches were also run once outside CI at the
 corner crossings of `make study-crossings` (studies/crossings.toml,
 commit 4ec74c6), where each process corner meets the opposite resistor
 corner. The program current stays at 20.03 mA or more and the late-PE
 peak current at 0.254 mA or less, the same extremes as the locked
 corners, because both benches replace or bypass every passive that the
-resistor corner moves.
-
-The unselected current is read from the transient and still holds the
-settling of the cell nodes, so it is a bound, not a leakage figure. The
-tool predicts the DC leakage at 0.0001 to 0.112 uA (doc/sizing.rst).
+resistor corner moves. That run predates the operating point of the
+unselected current and the routing of the access bench.
 
 4 Open items
 ============
