@@ -80,8 +80,9 @@ The tables are one numpy archive per corner and temperature in
 build/lut (for example ss_125C.npz, about 10 MB, single precision).
 They are read through scipy's RegularGridInterpolator, which refuses a
 point outside the grid, and a length that is not on the grid is
-refused too. On this machine (8 cores) `make lut` takes about 40 s for
-all five corners.
+refused too. `wakes lut` builds and checks all five corners in 28 s on
+eight cores and in 61 s pinned to two (`taskset -c 0,1`), both on
+commit 90ee9cd.
 
 2.2 Checks
 ----------

@@ -27,8 +27,9 @@ step, the sign-off benches among them, runs from it. It installs the
 `wakes` command there. `make` then builds:
 
 - the lookup tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five
-  corners and four temperatures in build/lut (`wakes lut`, about a
-  minute on two cores),
+  corners and four temperatures in build/lut (`wakes lut` took 61 s
+  pinned to two cores with `taskset -c 0,1` and 28 s on eight, both on
+  commit 90ee9cd),
 - the schematics of efuse_bit, wl_driver, sl_driver and bl_sense in
   build/cells, generated from design/otp16_sizes.toml and the templates
   in cells/templates with a copy of cells/otp16.spice (`wakes cells`),
