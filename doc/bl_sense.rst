@@ -212,8 +212,10 @@ refused.
 4.1 Corners
 -----------
 
-The results below are from `make check` on a clean clone of commit
-4e660fd, on the otp16 schematic. Bits 0 and 15 gave the same figures
+The results below are from `signoff run signoff/otp16.toml` in
+`make check` on a clean clone of commit b9dde31, on the otp16
+schematic, with VDD fed through the 10 ohm routing. Bits 0 and 15 gave
+the same figures
 at every point, because the schematic has no wire resistance. Every
 value meets its row (trip 3 to 12 kohm, ratio at least 1.5, read
 current at most 200 uA).
@@ -222,36 +224,36 @@ current at most 200 uA).
 Corner VDD   Temp  Normal  Test    Ratio  I_read V_M
        (V)   (C)   (kohm)  (kohm)         (uA)   (V)
 ====== ===== ===== ======= ======= ====== ====== ======
-tt     1.62  -40   6.24    11.92   1.91   51.6   0.333
-tt     1.62  27    7.40    14.52   1.96   56.0   0.436
-tt     1.62  125   8.54    17.54   2.05   62.9   0.582
-tt     1.98  -40   4.72    9.43    2.00   116.3  0.560
-tt     1.98  27    5.80    11.70   2.02   112.4  0.672
-tt     1.98  125   7.14    14.79   2.07   111.7  0.833
-ss     1.62  -40   6.82    13.40   1.96   41.2   0.294
-ss     1.62  27    8.02    16.18   2.02   46.2   0.394
-ss     1.62  125   9.26    19.37   2.09   53.5   0.542
-ss     1.98  -40   5.07    10.32   2.04   99.4   0.522
-ss     1.98  27    6.18    12.81   2.07   97.3   0.627
-ss     1.98  125   7.60    16.04   2.11   98.1   0.789
-ff     1.62  -40   5.70    10.70   1.88   62.9   0.372
-ff     1.62  27    6.76    13.04   1.93   66.8   0.475
-ff     1.62  125   7.95    15.89   2.00   73.5   0.628
-ff     1.98  -40   4.43    8.70    1.96   132.5  0.603
-ff     1.98  27    5.40    10.70   1.98   127.8  0.711
-ff     1.98  125   6.70    13.64   2.04   126.4  0.876
-sf     1.62  -40   6.18    11.81   1.91   36.5   0.230
-sf     1.62  27    7.53    14.66   1.95   42.3   0.325
-sf     1.62  125   9.18    18.19   1.98   50.3   0.473
-sf     1.98  -40   4.72    9.43    2.00   94.9   0.450
-sf     1.98  27    5.91    11.81   2.00   93.8   0.558
-sf     1.98  125   7.47    15.19   2.04   95.6   0.719
-fs     1.62  -40   5.50    11.09   2.02   68.8   0.447
-fs     1.62  27    6.18    12.81   2.07   71.5   0.556
-fs     1.62  125   6.88    14.79   2.15   76.7   0.703
-fs     1.98  -40   4.43    9.18    2.07   139.3  0.675
-fs     1.98  27    5.26    10.99   2.09   132.4  0.788
-fs     1.98  125   6.29    13.52   2.15   128.9  0.950
+tt     1.62  -40   6.24    11.92   1.91   51.4   0.332
+tt     1.62  27    7.40    14.52   1.96   55.8   0.435
+tt     1.62  125   8.62    17.54   2.04   62.7   0.586
+tt     1.98  -40   4.72    9.43    2.00   115.7  0.557
+tt     1.98  27    5.80    11.70   2.02   112.0  0.669
+tt     1.98  125   7.14    14.79   2.07   111.3  0.830
+ss     1.62  -40   6.82    13.40   1.96   41.1   0.293
+ss     1.62  27    8.02    16.18   2.02   46.1   0.392
+ss     1.62  125   9.26    19.37   2.09   53.4   0.540
+ss     1.98  -40   5.07    10.41   2.05   98.9   0.519
+ss     1.98  27    6.18    12.81   2.07   97.0   0.625
+ss     1.98  125   7.60    16.04   2.11   97.8   0.786
+ff     1.62  -40   5.70    10.79   1.89   62.6   0.370
+ff     1.62  27    6.76    13.04   1.93   66.6   0.473
+ff     1.62  125   7.95    15.89   2.00   73.3   0.626
+ff     1.98  -40   4.43    8.70    1.96   131.9  0.599
+ff     1.98  27    5.40    10.79   2.00   127.3  0.707
+ff     1.98  125   6.70    13.64   2.04   126.0  0.873
+sf     1.62  -40   6.18    11.81   1.91   36.4   0.229
+sf     1.62  27    7.53    14.66   1.95   42.1   0.324
+sf     1.62  125   9.18    18.19   1.98   50.2   0.472
+sf     1.98  -40   4.72    9.43    2.00   94.5   0.448
+sf     1.98  27    5.91    11.81   2.00   93.4   0.555
+sf     1.98  125   7.47    15.19   2.04   95.3   0.716
+fs     1.62  -40   5.50    11.09   2.02   68.6   0.445
+fs     1.62  27    6.18    12.81   2.07   71.3   0.553
+fs     1.62  125   6.88    14.79   2.15   76.5   0.701
+fs     1.98  -40   4.43    9.18    2.07   138.7  0.671
+fs     1.98  27    5.26    10.99   2.09   131.9  0.785
+fs     1.98  125   6.29    13.52   2.15   128.5  0.947
 ====== ===== ===== ======= ======= ====== ====== ======
 
 The normal-read trip spans 4.43 kohm (ff and fs, 1.98 V, -40 C) to
@@ -260,8 +262,15 @@ the 4 that the window allows. The trip rises by 25 to 58 % from -40 to
 125 C, as the replica moves deeper into triode, and falls by 9 to 26 %
 from 1.62 to 1.98 V. The read current is highest at fs, 1.98 V
 and -40 C. `make check-trip-sweep` on the same commit agrees with the
-bench at tt, 1.98 V and 27 C within 0.5 % on the trip, 1.0 % on the
-ratio, 0.5 % on V_M and 0.6 % on the read current.
+recorded figures at tt, 1.98 V and 27 C within 0.5 % on the trip,
+0.2 % on the ratio, 0.3 % on V_M and 0.8 % on the read current.
+
+Against the same run without the routing (commit 006562d), every read
+current is 0.22 to 0.50 % lower, and V_M, the BL level at the ends of
+the final bracket, moved by at most 0.7 %. One of the thirty trips and
+four ratios moved by one bisection step of 0.9 %. The extremes of both
+rows are the same apart from the lowest ratio, which rose from 1.88 to
+1.89 (ff, 1.62 V, -40 C).
 
 4.2 Mismatch
 ------------
@@ -309,29 +318,30 @@ all 400 samples is 1.64 (sf, -40 C).
 --------------------
 
 The trip bench was also run once outside CI at the corner crossings of
-`make study-crossings` (studies/crossings.toml, commit 4e660fd). Each
+`make study-crossings` (studies/crossings.toml, commit d5646e4). Each
 crossing pairs a process corner with the opposite resistor corner,
 supply or temperature, and the trip rows then sweep both supplies and
 three temperatures there, with the eight samples at the crossing's own
-supply. The results are listed below.
+supply. The results are listed below. The ratio column is the lowest
+of the nominal and the mismatch ratios.
 
 =========== ======= ===== ===== ============ ============ ====== ========
 Crossing    Process VDD   res   Normal       Mismatch     Ratio  I_read
                     (V)         (kohm)       (kohm)       low    (uA)
 =========== ======= ===== ===== ============ ============ ====== ========
-ss_res_low  ss      1.62  low   5.07 - 9.26  5.91 - 9.96  1.75   99.4
-ff_res_high ff      1.62  high  4.43 - 7.95  5.07 - 8.47  1.72   132.5
-sf_res_high sf      1.98  high  4.72 - 9.18  4.31 - 7.88  1.86   95.6
-fs_res_low  fs      1.62  low   4.43 - 6.88  5.12 - 7.20  1.83   139.4
-tt_res_low  tt      1.62  low   4.72 - 8.54  5.45 - 9.18  1.73   116.3
-tt_res_high tt      1.98  high  4.72 - 8.54  4.35 - 7.47  1.88   116.2
-ss_cold     ss      1.98  high  5.07 - 9.26  4.68 - 7.95  1.91   99.4
+ss_res_low  ss      1.62  low   5.07 - 9.26  6.29 - 9.87  1.79   99.0
+ff_res_high ff      1.62  high  4.43 - 7.95  5.30 - 8.39  1.75   131.8
+sf_res_high sf      1.98  high  4.72 - 9.18  4.47 - 7.81  1.88   95.2
+fs_res_low  fs      1.62  low   4.43 - 6.88  5.26 - 7.14  1.86   138.8
+tt_res_low  tt      1.62  low   4.72 - 8.62  5.75 - 9.10  1.76   115.7
+tt_res_high tt      1.98  high  4.72 - 8.62  4.51 - 7.40  1.89   115.7
+ss_cold     ss      1.98  high  5.07 - 9.26  4.80 - 7.95  1.93   98.9
 =========== ======= ===== ===== ============ ============ ====== ========
 
 Every trip and ratio lies inside the range of the locked corners. Of
 the trip figures, the resistor corner moves only the read current,
 through the drawn fuse, by less than 0.1 uA, and the highest value
-(139.4 uA at fs_res_low) is far below the 200 uA limit. No crossing row
+(138.8 uA at fs_res_low) is far below the 200 uA limit. No crossing row
 was therefore added.
 
 4.4 Standby and program levels

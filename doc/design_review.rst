@@ -268,7 +268,7 @@ The findings are listed below.
      - An operating point of otp16 in standby can put the latch at its metastable point (LN and LNB near 0.9 V), drawing 20 to 45 uA at 1.98 V and 125 C.
      - low
      - The standby bench starts from a latch state set by a read or by a node set, as `make study-sense-standby` does.
-     - Standby bench at both latch states: planned with the benches at the pin-timing limits.
+     - The operating point of the program bench starts the latch from a set state (test_static_deck in tests/test_bench.py). Standby bench at both latch states: planned with the benches at the pin-timing limits.
 
 2 Checked and sound
 ===================

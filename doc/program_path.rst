@@ -177,12 +177,13 @@ current.
 
 The program and access benches were also run once outside CI at the
 corner crossings of `make study-crossings` (studies/crossings.toml,
-commit 4ec74c6), where each process corner meets the opposite resistor
-corner. The program current stays at 20.03 mA or more and the late-PE
-peak current at 0.254 mA or less, the same extremes as the locked
-corners, because both benches replace or bypass every passive that the
-resistor corner moves. That run predates the operating point of the
-unselected current and the routing of the access bench.
+commit d5646e4), where each process corner meets the opposite resistor
+corner. The program current stays at 20.03 mA or more, the unselected
+current at 0.114 uA or less and the late-PE peak current at 0.253 mA or
+less, the same extremes as the locked corners, because both benches
+replace or bypass every passive that the resistor corner moves. The
+study fails when the access bench crashes or leaves a peak current out
+at any supply and temperature (tests/test_studies.py).
 
 4 Open items
 ============
