@@ -232,10 +232,11 @@ def test_run_log_missing_fails(tmp_path):
         trip_sweep.recorded(VALUES, tmp_path, 1.98)
 
 
-@pytest.mark.parametrize("text", ["", "v_m_v = high\n", "r_trip_normal_kohm = 5.8\n"],
-                         ids=["empty", "garbled", "absent"])
+@pytest.mark.parametrize("text", ["", "v_m_v = high\n", "r_trip_normal_kohm = 5.8\n",
+                                  "v_m_v = 0.669\nv_m_v = 0.66x\n"],
+                         ids=["empty", "garbled", "absent", "one_garbled"])
 def test_run_log_without_level_fails(tmp_path, text):
-    with pytest.raises(CheckError, match="printed no v_m_v"):
+    with pytest.raises(CheckError, match="printed no readable v_m_v"):
         trip_sweep.recorded(VALUES, runs_with(tmp_path, text), 1.98)
 
 

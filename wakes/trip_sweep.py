@@ -127,10 +127,11 @@ def recorded(values_csv, runs, vdd):
         figures[name] = values
 
     log = Path(runs) / f"{CORNER}_temp_{TEMP:g}_vdd_{vdd:g}" / "command.log"
-    levels = re.findall(rf"^v_m_v = ({NUMBER}(?:[eE][-+]?\d+)?)\s*$", read_text(log), re.MULTILINE)
-    if not levels:
-        raise CheckError(f"{log}: the trip run printed no v_m_v")
-    figures["v_m_v"] = [float(level) for level in levels]
+    lines = [line.strip() for line in read_text(log).splitlines() if line.startswith("v_m_v")]
+    levels = [re.fullmatch(rf"v_m_v = ({NUMBER}(?:[eE][-+]?\d+)?)", line) for line in lines]
+    if not lines or not all(levels):
+        raise CheckError(f"{log}: the trip run printed no readable v_m_v")
+    figures["v_m_v"] = [float(level.group(1)) for level in levels]
     return figures
 
 
