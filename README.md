@@ -67,6 +67,12 @@ CI. Rows keyed `wakes:` list
 the cells, benches, faults and tool parts that do not exist yet, because
 the sign-off accepts an `otp16:` row only for an item that it runs.
 
+CI must end within 60 minutes on two cores. `taskset -c 0,1 bash .ci/run`
+on a clean clone of commit 8f23a08, with an empty HOME, took 40.9
+minutes (73 CPU-minutes): the unit tests 204 s, the sign-off benches
+1401 s and the faults 709 s. All rows are still measured on the
+schematic.
+
 ## Repository
 
 The folders are listed below.
