@@ -20,7 +20,8 @@ WAKES     := $(VENV)/bin/wakes
 LUT       := $(BUILD)/lut/tables.done
 
 .PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-fuse-hand check-program-hand \
-        check-trip-sweep check-sizes check-agreement signoff kit clean \
+        check-trip-sweep check-trip-hand check-trip-mismatch check-sizes check-agreement \
+        check-agreement-signoff sizing-report signoff kit clean \
         study-crossings study-devices study-heads study-mismatch study-program study-sense-standby
 
 all: netlists layout rtl lut $(PACKAGES)
@@ -55,6 +56,12 @@ $(LUT): wakes/lut.py | $(PACKAGES) kit
 # only check that the committed file is what the sizing gives.
 sizes: $(LUT)
 	$(WAKES) size
+
+# Writes doc/otp16_sizing.rst from the values of the last sign-off run,
+# which RUN names with its commit. Not part of make or CI.
+sizing-report: $(LUT) $(PACKAGES)
+	@test -n "$(RUN)" || { echo "give RUN, the sign-off run that made the values"; exit 1; }
+	$(PYTHON) -m wakes.sizing_report $(BUILD)/signoff/otp16/spec/values.csv --run "$(RUN)"
 
 bench-lut: | $(PACKAGES) kit
 	$(PYTHON) -m wakes.lut_bench
@@ -126,11 +133,26 @@ check-program-hand: netlists rtl $(LUT) $(PACKAGES)
 check-trip-sweep: netlists $(PACKAGES)
 	$(PYTHON) -m wakes.trip_sweep $(BUILD)/signoff/otp16/spec/values.csv
 
-check-agreement: $(LUT)
-	$(WAKES) agree $(BUILD)/signoff/otp16/spec/values.csv
+check-trip-hand: netlists $(LUT) $(PACKAGES)
+	$(PYTHON) -m wakes.trip_hand
 
-check: layout rtl test check-fuse-well check-sizes signoff check-fuse-hand check-program-hand \
-       check-trip-sweep check-agreement
+check-trip-mismatch: netlists $(LUT) $(PACKAGES)
+	$(PYTHON) -m wakes.trip_mismatch
+
+# The tool beside the trip and program benches, run here at the five
+# corners. The fault trip_sign_inverted runs it in a copy of the project
+# before any sign-off report exists, so the comparison with the sign-off
+# figures is a target of its own.
+check-agreement: netlists rtl $(LUT) $(PACKAGES)
+	$(PYTHON) -m wakes.agree --simulate $(BUILD)/agree
+
+check-agreement-signoff: netlists $(LUT) $(PACKAGES)
+	$(PYTHON) -m wakes.agree --values $(BUILD)/signoff/otp16/spec/values.csv \
+	    --report $(BUILD)/signoff/otp16/report.json
+
+check: layout rtl test check-fuse-well check-sizes check-trip-hand check-trip-mismatch \
+       check-agreement signoff check-fuse-hand check-program-hand check-trip-sweep \
+       check-agreement-signoff
 
 # ------------------------------------------------------------------
 # Studies, outside CI

@@ -164,7 +164,8 @@ def test_device_without_w_fails(tmp_path, capsys):
 
 
 def test_negative_width_fails(tmp_path, capsys):
-    text = SIZES.read_text().replace("mp0  = { w = 2.6,", "mp0  = { w = -2.6,")
+    assert "mp0  = { w = 4.6," in SIZES.read_text()
+    text = SIZES.read_text().replace("mp0  = { w = 4.6,", "mp0  = { w = -2.6,")
     assert_fails(tmp_path, capsys, saved(tmp_path, text),
                  r"\[bl_sense\] mp0: w = -2.6 is not a positive number of um")
 

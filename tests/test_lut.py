@@ -31,17 +31,22 @@ def needs_kit():
 # Synthetic archives
 # ------------------------------------------------------------------
 
+def narrow(width):
+    return 1 + 1 / width
+
+
 def synthetic(folder, corner="tt", temp=27, scale=1.0, grid=SMALL):
-    """Archive whose current is scale * (VGS + 2 VDS + 3 VSB) * L per um, gm its VGS slope."""
+    """Archive whose current is scale * (VGS + 2 VDS + 3 VSB) * L * (1 + 1/W) per um,
+    gm its VGS slope."""
     vgs, vds, vsb = grid.axis("vgs"), grid.axis("vds"), grid.axis("vsb")
-    lengths = grid.axis("lengths")
-    length, bulk, drain, gate = np.meshgrid(lengths, vsb, vds, vgs, indexing="ij")
+    widths, lengths = grid.axis("widths"), grid.axis("lengths")
+    width, length, bulk, drain, gate = np.meshgrid(widths, lengths, vsb, vds, vgs, indexing="ij")
     arrays = {}
     for device in lut.DEVICES:
         for param in lut.PARAMS:
             arrays[device, param] = np.full(length.shape, 1e-15)
-        arrays[device, "id"] = scale * 1e-6 * (gate + 2 * drain + 3 * bulk) * length
-        arrays[device, "gm"] = scale * 1e-6 * length
+        arrays[device, "id"] = scale * 1e-6 * (gate + 2 * drain + 3 * bulk) * length * narrow(width)
+        arrays[device, "gm"] = scale * 1e-6 * length * narrow(width)
     path = Path(folder) / lut.archive_name(corner, temp)
     lut.save_archive(path, arrays, grid, kit.KIT, corner, temp)
     return path
@@ -50,11 +55,46 @@ def synthetic(folder, corner="tt", temp=27, scale=1.0, grid=SMALL):
 def test_archive_round_trip_and_interpolation(tmp_path):
     synthetic(tmp_path)
     table = lut.load(tmp_path, "tt", 27)
-    assert table.corner == "tt" and table.temp == 27 and table.width == SMALL.width
-    value = table("nfet", "id", 2.0, 1.7, 0.13, 0.2)
-    assert value == pytest.approx(1e-6 * (1.7 + 0.26 + 0.6) * 2.0, rel=1e-6)
-    array = table("pfet", "id", 0.5, [1.0, 4.5], [0.1, 3.0], 0.0)
-    assert array == pytest.approx([1e-6 * 1.2 * 0.5, 1e-6 * 10.5 * 0.5], rel=1e-6)
+    assert table.corner == "tt" and table.temp == 27 and list(table.widths) == list(SMALL.widths)
+    value = table("nfet", "id", 2.0, 1.7, 0.13, 0.2, width=10.0)
+    assert value == pytest.approx(1e-6 * (1.7 + 0.26 + 0.6) * 2.0 * narrow(10), rel=1e-6)
+    array = table("pfet", "id", 0.5, [1.0, 4.5], [0.1, 3.0], 0.0, width=10.0)
+    assert array == pytest.approx([1e-6 * 1.2 * 0.5 * narrow(10), 1e-6 * 10.5 * 0.5 * narrow(10)],
+                                  rel=1e-6)
+
+
+@pytest.mark.parametrize("width", [1.0, 1.6, 2.5, 4.0, 7.5, 10.0])
+def test_width_is_blended_in_reciprocal_width(tmp_path, width):
+    synthetic(tmp_path)
+    table = lut.load(tmp_path, "tt", 27)
+    value = table("nfet", "id", 0.5, 1.0, 0.1, 0.0, width=width)
+    assert value == pytest.approx(1e-6 * 1.2 * 0.5 * narrow(width), rel=1e-6)
+
+
+def test_single_point_equals_the_interpolator(tmp_path):
+    synthetic(tmp_path)
+    table = lut.load(tmp_path, "tt", 27)
+    points = [(1.7, 0.13, 0.2), (0.0, 0.0, 0.0), (5.0, 5.0, 0.5), (2.99, 0.21, 0.49)]
+    for vgs, vds, vsb in points:
+        for width in (1.0, 4.0, 10.0):
+            single = table("nfet", "gm", 2.0, vgs, vds, vsb, width=width)
+            array = table("nfet", "gm", 2.0, [vgs], [vds], [vsb], width=width)
+            assert single == pytest.approx(float(array[0]), rel=1e-12)
+
+
+@pytest.mark.parametrize("width", [0.99, 10.01, 0.0, -2.5, float("nan")])
+def test_width_outside_the_table_is_refused(tmp_path, width):
+    synthetic(tmp_path)
+    table = lut.load(tmp_path, "tt", 27)
+    with pytest.raises(lut.LutError, match="W = .* is outside the table widths|is not a number"):
+        table("nfet", "id", 0.5, 1.0, 0.1, 0.0, width=width)
+
+
+def test_width_must_be_given(tmp_path):
+    synthetic(tmp_path)
+    table = lut.load(tmp_path, "tt", 27)
+    with pytest.raises(TypeError, match="width"):
+        table("nfet", "id", 0.5, 1.0, 0.1, 0.0)
 
 
 @pytest.mark.parametrize("point, axis", [((5.01, 1.0, 0.0), "VGS"), ((-0.01, 1.0, 0.0), "VGS"),
@@ -64,23 +104,23 @@ def test_point_outside_grid_is_refused(tmp_path, point, axis):
     synthetic(tmp_path)
     table = lut.load(tmp_path, "tt", 27)
     with pytest.raises(lut.LutError, match=rf"{axis} = .* is outside the table"):
-        table("nfet", "id", 0.5, *point)
+        table("nfet", "id", 0.5, *point, width=10.0)
 
 
 def test_length_off_table_is_refused(tmp_path):
     synthetic(tmp_path)
     table = lut.load(tmp_path, "tt", 27)
     with pytest.raises(lut.LutError, match="L = 1 um is not a table length"):
-        table("nfet", "id", 1.0, 1.0, 1.0)
+        table("nfet", "id", 1.0, 1.0, 1.0, width=10.0)
 
 
 def test_unknown_device_and_parameter(tmp_path):
     synthetic(tmp_path)
     table = lut.load(tmp_path, "tt", 27)
     with pytest.raises(lut.LutError, match="no device"):
-        table("bjt", "id", 0.5, 1.0, 1.0)
+        table("bjt", "id", 0.5, 1.0, 1.0, width=10.0)
     with pytest.raises(lut.LutError, match="no parameter"):
-        table("nfet", "vth", 0.5, 1.0, 1.0)
+        table("nfet", "vth", 0.5, 1.0, 1.0, width=10.0)
 
 
 def test_missing_archive(tmp_path):
@@ -109,7 +149,7 @@ def test_archive_with_a_hole(tmp_path):
     path = synthetic(tmp_path)
     with np.load(path) as archive:
         content = {key: archive[key] for key in archive.files}
-    content["nfet.gm"][0, 0, 0, 0] = np.nan
+    content["nfet.gm"][0, 0, 0, 0, 0] = np.nan
     np.savez(path, **content)
     with pytest.raises(lut.LutError, match="nfet gm does not fill the grid"):
         lut.load(tmp_path, "tt", 27)
@@ -212,7 +252,7 @@ def test_small_build_matches_direct_points(tmp_path):
     # A grid point is exact, so it must equal a direct operating point.
     table = lut.load(tmp_path, "tt", 125)
     point = lut.CHECK_POINTS["nfet"]
-    grid_point = {"length": 0.5, "vgs": 2.0, "vds": 0.1, "vsb": 0.5, "width": 7.5}
+    grid_point = {"length": 0.5, "vgs": 2.0, "vds": 0.1, "vsb": 0.5, "width": 2.5}
     saved = dict(point)
     try:
         point.update(grid_point)
@@ -221,8 +261,8 @@ def test_small_build_matches_direct_points(tmp_path):
         point.clear()
         point.update(saved)
     current, gm = direct[125]["nfet"]
-    assert table("nfet", "id", 0.5, 2.0, 0.1, 0.5) == pytest.approx(current, rel=0.01)
-    assert table("nfet", "gm", 0.5, 2.0, 0.1, 0.5) == pytest.approx(gm, rel=0.01)
+    assert table("nfet", "id", 0.5, 2.0, 0.1, 0.5, width=2.5) == pytest.approx(current, rel=0.01)
+    assert table("nfet", "gm", 0.5, 2.0, 0.1, 0.5, width=2.5) == pytest.approx(gm, rel=0.01)
 
 
 def rows_with(error, limit=lut.CHECK_TOLERANCE):
@@ -243,7 +283,7 @@ def test_corner_sense(slow, fast, passes):
 def test_slope_check_catches_gm_twice_the_slope(tmp_path):
     synthetic(tmp_path)
     table = lut.load(tmp_path, "tt", 27)
-    point = {"length": 0.5, "vgs": 1.25, "vds": 0.1, "vsb": 0.0}
+    point = {"length": 0.5, "vgs": 1.25, "vds": 0.1, "vsb": 0.0, "width": 10.0}
     gm, slope = lut.slope_check(table, "nfet", point)
     assert gm == pytest.approx(slope, rel=1e-6)
     table.values["nfet", "gm"] = table.values["nfet", "gm"] * 2
@@ -267,7 +307,7 @@ def test_slope_limit_in_both_senses(tmp_path, sign, past, passes):
     table = lut.load(tmp_path, "tt", 27)
     table.values["nfet", "gm"] = table.values["nfet", "gm"] * (1 + sign * (lut.SLOPE_TOLERANCE + past))
     table.interpolators.clear()
-    point = {"length": 0.5, "vgs": 1.25, "vds": 0.1, "vsb": 0.0}
+    point = {"length": 0.5, "vgs": 1.25, "vds": 0.1, "vsb": 0.0, "width": 10.0}
     gm, slope = lut.slope_check(table, "nfet", point)
     row = ("gm/slope", gm, slope, gm / slope - 1, lut.SLOPE_TOLERANCE)
     assert bool(lut.verdict(row)) is passes

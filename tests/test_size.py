@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 INPUTS = ROOT / "design" / "otp16_inputs.toml"
 LIMITS = ROOT / "signoff" / "otp16.limits.toml"
 GRID = lut.Grid(vgs=((0.0, 5.0, 0.5),), vds=((0.0, 5.0, 0.25),), vsb=(0.0, 1.0),
-                lengths=(0.5, 2.0), temps=(27,))
+                lengths=(0.5, 2.0), temps=(27,), widths=(10.0,))
 
 
 def needs_kit():
@@ -33,8 +33,9 @@ def needs_kit():
 
 def ohmic(folder, corner="tt", temp=27, nfet_ohm_um=3000.0, pfet_ohm_um=7000.0):
     """Archive in which each device is a resistor of the given ohm times um."""
-    length, bulk, drain, gate = np.meshgrid(GRID.axis("lengths"), GRID.axis("vsb"),
-                                            GRID.axis("vds"), GRID.axis("vgs"), indexing="ij")
+    width, length, bulk, drain, gate = np.meshgrid(GRID.axis("widths"), GRID.axis("lengths"),
+                                                   GRID.axis("vsb"), GRID.axis("vds"),
+                                                   GRID.axis("vgs"), indexing="ij")
     arrays = {(device, param): np.full(length.shape, 1e-15)
               for device in lut.DEVICES for param in lut.PARAMS}
     arrays["nfet", "id"] = drain / nfet_ohm_um
@@ -46,34 +47,35 @@ def ohmic(folder, corner="tt", temp=27, nfet_ohm_um=3000.0, pfet_ohm_um=7000.0):
 
 def test_drop_is_current_times_resistance(tmp_path):
     table = ohmic(tmp_path)
-    assert size.drop(table, "nfet", 60, 0.5, 4.8, 0.015) == pytest.approx(0.015 * 3000 / 60, rel=1e-5)
+    assert size.drop(table, "nfet", 60, 0.5, 4.8, 0.015, 10.0) == pytest.approx(0.015 * 3000 / 60, rel=1e-5)
 
 
 def test_drop_past_the_table_fails(tmp_path):
     table = ohmic(tmp_path)
     with pytest.raises(size.SizeError, match="can't carry"):
-        size.drop(table, "nfet", 1, 0.5, 4.8, 0.015)
+        size.drop(table, "nfet", 1, 0.5, 4.8, 0.015, 10.0)
 
 
 def test_path_current_equals_series_budget(tmp_path):
     table = ohmic(tmp_path)
-    path = size.Path_(mn1_width=60, sl_width=300, length=0.5, series_ohms=235.0, route_ohms=10.0)
+    path = size.Path_(mn1_width=60, sl_width=300, length=0.5, series_ohms=235.0, route_ohms=10.0,
+                      mn1_finger=10.0, sl_finger=10.0)
     expected = 5.0 / (10 + 235 + 3000 / 60 + 7000 / 300)
     assert size.path_current(table, 5.0, path) == pytest.approx(expected, rel=1e-6)
 
 
 def test_least_sl_width_meets_the_target_exactly(tmp_path):
     table = ohmic(tmp_path)
-    width = size.least_sl_width(table, 5.0, 0.0165, 80, 0.5, 253.0, 10.0)
+    width = size.least_sl_width(table, 5.0, 0.0165, 80, 0.5, 253.0, 10.0, 10.0)
     left = 5.0 - 0.0165 * (10 + 253 + 3000 / 80)
     assert width == pytest.approx(0.0165 * 7000 / left, rel=1e-5)
-    path = size.Path_(80, width, 0.5, 253.0, 10.0)
+    path = size.Path_(80, width, 0.5, 253.0, 10.0, 10.0, 10.0)
     assert size.path_current(table, 5.0, path) == pytest.approx(0.0165, rel=1e-5)
 
 
 def test_least_sl_width_without_voltage_left(tmp_path):
     table = ohmic(tmp_path)
-    assert size.least_sl_width(table, 5.0, 0.0165, 10, 0.5, 253.0, 10.0) is None
+    assert size.least_sl_width(table, 5.0, 0.0165, 10, 0.5, 253.0, 10.0, 10.0) is None
 
 
 # ------------------------------------------------------------------
@@ -101,7 +103,8 @@ def brute_force(tables, conditions, target, heads):
     for mn1 in range(3, 13):
         for sl in range(1, 101):
             currents = [size.path_current(tables[c.process, c.temp], c.vpp,
-                                          size.Path_(mn1 * 10, sl * 10, 0.5, 200 + heads, 10.0))
+                                          size.Path_(mn1 * 10, sl * 10, 0.5, 200 + heads, 10.0,
+                                                                     10.0, 10.0))
                         for c in conditions]
             if min(currents) >= target:
                 area = (16 * mn1 + sl) * 5.0
@@ -123,7 +126,7 @@ def test_sizing_takes_the_worst_condition_in_either_order(tmp_path, first, secon
     worse = conditions[0] if first > second else conditions[1]
     table = tables[worse.process, worse.temp]
     short = size.Path_(result["mn1_fingers"] * 10, (result["sl_fingers"] - 1) * 10, 0.5,
-                       200 + heads, 10.0)
+                       200 + heads, 10.0, 10.0, 10.0)
     assert size.path_current(table, 5.0, short) < 0.0165
 
 
@@ -189,7 +192,7 @@ def test_head_geometry_is_that_of_the_layout():
     script = (ROOT / "layout" / "efuse_bit.tcl").read_text()
     drawn = {name: float(value) for name, value in
              re.findall(r"^set\s+(head_half|cont_gap)\s+([0-9.]+)", script, re.MULTILINE)}
-    _, program = size.read_inputs(INPUTS)
+    _, program, _ = size.read_inputs(INPUTS)
     assert program["heads"]["gap"] == drawn["cont_gap"]
     assert program["heads"]["head_width"] == 2 * drawn["head_half"]
 
@@ -246,6 +249,87 @@ def test_missing_and_garbled_inputs(tmp_path):
         size.read_inputs(garbled)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("margin        = 0.10", "margin        = 1.5", "read.margin out of range"),
+    ("lengths       = [0.5, 1.0]", "lengths       = []", "read.lengths must be a list"),
+    ("lengths       = [0.5, 1.0]", "lengths       = 0.5", "read.lengths must be a list"),
+    ("input_ratios  = [3.0, 3.6, 4.2, 4.8, 5.4, 6.0]", "input_ratios  = [3.0, -3.6]",
+     "read.input_ratios must be a list"),
+    ("replica_ratio = 2.4", "replica_ratio = \"wide\"", "read.replica_ratio must be a positive"),
+    ("load_step     = 0.1", "", "read.load_step must be a positive"),
+    ("load_step     = 0.1", "load_step     = 0.1\nspare         = 1", "unknown key read.spare"),
+    ("[read]", "[reading]", "no \\[read\\] table"),
+])
+def test_bad_read_inputs(tmp_path, old, new, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.read_inputs(edited_inputs(tmp_path, old, new))
+
+
+def test_read_conditions_of_the_limits():
+    bounds, conditions = size.read_conditions(LIMITS)
+    assert bounds == size.ReadLimits(3e3, 12e3, 1.5, 200e-6)
+    points = {(c.corner, c.vdd, c.temp) for c in conditions}
+    assert len(conditions) == len(points) == 5 * 2 * 3 + 2
+    assert ("tt", 1.8, -40.0) in points and ("tt", 1.8, 125.0) in points
+    assert ("ss", 1.62, 125.0) in points and ("ff", 1.98, -40.0) in points
+
+
+def test_read_limits_without_a_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace('name    = "trip_ratio_mismatch"', 'name    = "other"'))
+    with pytest.raises(size.SizeError, match="no row trip_ratio_mismatch"):
+        size.read_conditions(path)
+
+
+# ------------------------------------------------------------------
+# Edges of the read sizing
+# ------------------------------------------------------------------
+
+BOUNDS = size.ReadLimits(3e3, 12e3, 1.5, 200e-6)
+
+
+def edge_row(corner, normal=6e3, ratio=2.0, read_amps=1e-4, sigma=0.02, ratio_sigma=0.02):
+    condition = size.ReadCondition(corner, corner, "typical", 1.62, 27.0)
+    return {"condition": condition, "normal": normal, "ratio": ratio, "read": read_amps,
+            "spread": {"normal": sigma, "test": sigma, "ratio": ratio_sigma}}
+
+
+@pytest.mark.parametrize("edge, row, value", [
+    ("high", {"normal": 12e3 / 1.1 / 1.06}, 1.0),
+    ("low", {"normal": 3e3 * 1.1 / 0.94}, 1.0),
+    ("ratio", {"ratio": 1.5 * 1.1 / 0.94}, 1.0),
+    ("read", {"read_amps": 200e-6 / 1.1}, 1.0)])
+@pytest.mark.parametrize("step", [0.999, 1.001], ids=["past", "inside"])
+def test_each_edge_just_past_and_inside(edge, row, value, step):
+    # Move the figure by 0.1 % towards or away from its limit.
+    key = next(iter(row))
+    outward = {"high": step ** -1, "low": step, "ratio": step, "read": step ** -1}[edge]
+    found = size.edges([edge_row("tt", **{key: row[key] * outward})], BOUNDS, 0.10)
+    assert (found[edge][0] >= 1) is (step > 1)
+
+
+@pytest.mark.parametrize("order", [("ss", "fs"), ("fs", "ss")])
+def test_edges_pick_the_worst_in_either_order(order):
+    first = edge_row(order[0], normal=9e3, ratio=1.9, read_amps=1.2e-4, sigma=0.02, ratio_sigma=0.05)
+    second = edge_row(order[1], normal=8.5e3, ratio=2.1, read_amps=1.3e-4, sigma=0.06,
+                      ratio_sigma=0.01)
+    found = size.edges([first, second], BOUNDS, 0.10)
+
+    # 9 kohm at 2 % stays below 8.5 kohm at 6 % once three sigma is added
+    assert found["high"][1]["condition"].corner == order[1]
+    assert found["low"][1]["condition"].corner == order[1]
+    assert found["ratio"][1]["condition"].corner == order[0]
+    assert found["read"][1]["condition"].corner == order[1]
+
+
+def test_edge_with_a_figure_not_a_number_misses():
+    for rows in ([edge_row("tt"), edge_row("ss", normal=math.nan)],
+                 [edge_row("ss", normal=math.nan), edge_row("tt")]):
+        found = size.edges(rows, BOUNDS, 0.10)
+        assert not found["high"][0] >= 1 and not found["low"][0] >= 1
+        assert found["high"][1]["condition"].corner == "ss"
+
+
 # ------------------------------------------------------------------
 # Report and command line
 # ------------------------------------------------------------------
@@ -279,8 +363,21 @@ def test_report_picks_the_least_in_either_order():
         assert "MN1 halved: least 16.00 mA at ss 125 C" in text
 
 
+def committed_sense(cells, settings, conditions, bounds, tables, kit_name=None):
+    """The read sizing as committed, which make check-sizes finds in full."""
+    sense = sizes.load(ROOT / "design" / "otp16_sizes.toml")["bl_sense"]
+    condition = conditions[0]
+    row = {"condition": condition, "normal": 6e3, "test": 12e3, "ratio": 2.0, "vm": 0.5,
+           "read": 1e-4, "supply": 1.5e-4, "spread": {"normal": 0.03, "test": 0.03, "ratio": 0.03}}
+    return {"sizes": {name: (sense[name]["w"], sense[name]["l"]) for name in size.STAGE_DEVICES},
+            "rows": [row], "edges": size.edges([row], bounds, settings["margin"]),
+            "supply": 1.5e-4, "area": 1.0, "length": 1.0, "input_ratio": 3.6, "choices": 1,
+            "refused": [], "path": None}
+
+
 def test_check_of_the_sizes_file(monkeypatch, tmp_path, capsys):
     needs_kit()
+    monkeypatch.setattr(size, "size_read", committed_sense)
     committed = tmp_path / "sizes.toml"
     shutil.copy(ROOT / "design" / "otp16_sizes.toml", committed)
     lut_folder = ROOT / "build" / "lut"
@@ -289,6 +386,11 @@ def test_check_of_the_sizes_file(monkeypatch, tmp_path, capsys):
     args = ["--out", str(committed), "--lut", str(lut_folder), "--report", str(tmp_path / "report.txt"),
             "--inputs", str(INPUTS), "--limits", str(LIMITS)]
     assert size.main(args + ["--check"]) == 0, capsys.readouterr().out
+    text = committed.read_text()
+    committed.write_text(text.replace("mpi  = { w = ", "mpi  = { w = 1", 1))
+    assert size.main(args + ["--check"]) == 1
+    assert "differs from the sizing" in capsys.readouterr().out
+    committed.write_text(text)
     text = committed.read_text()
     fingers = re.search(r"^mn1\s*=.*fingers = (\d+)", text, re.MULTILINE).group(1)
     committed.write_text(text.replace(f"fingers = {fingers}", f"fingers = {int(fingers) + 1}", 1))
@@ -315,7 +417,7 @@ def test_unselected_current_against_ngspice(tmp_path):
     if not table_path.exists():
         pytest.fail("build/lut has no tables; run `make` first")
     table = lut.Table(table_path)
-    predicted = size.unselected_current(table, 4.8, 80.0, 15.0, 0.5)
+    predicted = size.unselected_current(table, 4.8, (80.0, 10.0, 0.5), (15.0, 7.5, 0.5))
 
     lines = ["Unselected cell", kit.header("ss").rstrip(), ".temp 125", "Vfn fn 0 4.8"]
     lines += [f"XMN1_{k} fn 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5" for k in range(8)]

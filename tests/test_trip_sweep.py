@@ -15,7 +15,7 @@ from wakes.trip_sweep import FIGURES, CheckError
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "otp16.limits.toml"
 CELLS = ROOT / "cells"
-LOAD = "XMP0  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=0.5"
+LOAD = "XMP0  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=1"
 
 
 # ------------------------------------------------------------------
@@ -107,12 +107,12 @@ def test_missing_limits_fail(tmp_path):
 
 
 def test_load_size():
-    assert trip_sweep.load_size(CELLS) == (2.6, 0.5)
+    assert trip_sweep.load_size(CELLS) == (4.6, 1.0)
 
 
-@pytest.mark.parametrize("new", ["XMP0  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.6",
-                                 "XMP0  BL    GN     VSS  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=0.5",
-                                 "XMP9  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.6 l=0.5"])
+@pytest.mark.parametrize("new", ["XMP0  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6",
+                                 "XMP0  BL    GN     VSS  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=1",
+                                 "XMP9  BL    GN     VDD  VDD sky130_fd_pr__pfet_g5v0d10v5 w=4.6 l=1"])
 def test_load_size_unreadable(tmp_path, new):
     with pytest.raises(CheckError, match="no XMP0 from VDD to BL"):
         trip_sweep.load_size(cells_with(tmp_path, LOAD, new))

@@ -1,94 +1,342 @@
 # ------------------------------------------------------------------
 # agree.py
-# Tool predictions against the sign-off figures
+# Tool predictions against simulation of the schematic
 # ------------------------------------------------------------------
+"""The tool's program current, trips and read current beside a second
+simulation of the schematic at each corner's own supply and temperature
+(`--simulate`), and beside the figures of a sign-off run (`--values` and
+`--report`).
+"""
 
 import argparse
 import csv
+import json
+import math
+import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
 
-from wakes import kit, lut, size, sizes
-from wakes.values import NUMBER, CheckError, largest, row_values
+from wakes import bench, kit, lut, netlist, read, size, sizes
+from wakes.values import (NUMBER, CheckError, largest, local_setting, read_limits, read_text,
+                          row_values)
 
 PROGRAM_TOLERANCE = 0.10
+TRIP_TOLERANCE    = 0.15
+READ_TOLERANCE    = 0.10
+CELL              = "otp16"
+PROGRAM_VDD       = 5.0
+
+# Figure, sign-off row, limit class and the key of the tool's prediction.
+READ_FIGURES = [("normal trip", size.TRIP_ROW, "trip", "normal"),
+                ("trip ratio", size.RATIO_ROW, "trip", "ratio"),
+                ("read current", size.READ_ROW, "read", "read")]
+SIMULATED = [("normal trip", "normal", "trip", "r_trip_normal_kohm"),
+             ("test trip", "test", "trip", "r_trip_test_kohm"),
+             ("trip ratio", "ratio", "trip", "trip_ratio"),
+             ("V_M", "vm", "trip", "v_m_v"),
+             ("read current", "read", "read", "i_read_ua")]
+LIMITS = {"trip": TRIP_TOLERANCE, "program": PROGRAM_TOLERANCE, "read": READ_TOLERANCE}
+PLACE = rf"(\w+) temp=({NUMBER}) vdd=({NUMBER})"
+WORST_PLACE = re.compile(rf" at (\w+) temp=({NUMBER}) vdd=({NUMBER});")
 
 
-def program_rows(values_csv, sizes_path, lut_folder, limits):
-    """(corner, temp, bench mA, tool mA, error) for every program_current value.
+@dataclass(frozen=True)
+class Pair:
+    figure: str
+    kind: str
+    where: str
+    bench: float
+    tool: float
 
-    The schematic has no fuse heads, so the tool is evaluated without them.
-    """
-    _, conditions = size.program_conditions(limits)
-    try:
-        cells = sizes.load(sizes_path)
-    except sizes.SizesError as error:
-        raise CheckError(str(error)) from error
-    tables = size.tables_for(lut_folder, conditions)
-    predicted = {(row["condition"].corner, row["condition"].temp, row["condition"].vpp):
-                 row["schematic"] * 1e3
-                 for row in size.predictions(cells, conditions, tables)}
+    @property
+    def error(self):
+        if not self.bench or not math.isfinite(self.bench) or not math.isfinite(self.tool):
+            return math.nan
+        return self.tool / self.bench - 1
 
-    # After extraction the bench sees the fuse heads, which the schematic
-    # prediction leaves out, so such figures are refused rather than compared.
-    schematic_only(values_csv)
 
-    found = {}
-    place = rf"(\w+) temp=({NUMBER}) vdd=({NUMBER})"
-    for (corner, temp, vdd), value in row_values(values_csv, size.ROW, place):
-        key = (corner, float(temp), float(vdd))
-        if key not in predicted:
-            raise CheckError(f"{values_csv}: {size.ROW} at {corner} {temp} C {vdd} V, "
-                             f"which the limits do not name")
-        found.setdefault(key, []).append(value)
-    missing = [key for key in predicted if key not in found]
+# ------------------------------------------------------------------
+# Tool
+# ------------------------------------------------------------------
+
+class Tool:
+    """The tool's figures for the sizes file, one table per process and temperature."""
+
+    def __init__(self, sizes_path, lut_folder, kit_name=kit.KIT):
+        try:
+            self.cells = sizes.load(sizes_path)
+        except sizes.SizesError as error:
+            raise CheckError(str(error)) from error
+        self.path = read.read_path(self.cells)
+        self.lut_folder = lut_folder
+        self.kit_name = kit_name
+        self.tables = {}
+
+    def table(self, process, temp):
+        if (process, temp) not in self.tables:
+            self.tables[process, temp] = lut.load(self.lut_folder, process, temp)
+        return self.tables[process, temp]
+
+    def program(self, corner, process, res, temp):
+        """Program current of the schematic, without fuse heads, in mA."""
+        condition = size.Condition(corner, process, res, PROGRAM_VDD, temp)
+        rows = size.predictions(self.cells, [condition], {(process, temp): self.table(process, temp)})
+        return rows[0]["schematic"] * 1e3
+
+    def read(self, corner, process, res, vdd, temp):
+        """Trips in kohm, ratio and read current in uA at one condition."""
+        condition = size.ReadCondition(corner, process, res, vdd, temp)
+        table = self.table(process, temp)
+        found = read.trips(table, self.path, vdd)
+        current = read.read_current(table, self.path, vdd,
+                                    size.fuse_ohms(self.cells, condition, self.kit_name))
+        return {"normal": found["normal"].ohms / 1e3, "test": found["test"].ohms / 1e3,
+                "ratio": found["test"].ohms / found["normal"].ohms, "read": current.fuse * 1e6,
+                "vm": found["normal"].vm}
+
+
+# ------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------
+
+def corners(limits):
+    """(name, process, res, cap, vdd, temp) of every corner of the limits."""
+    found = []
+    for corner in read_limits(limits).get("corner", []):
+        try:
+            found.append((corner["name"], corner["process"], corner.get("res", "typical"),
+                          corner.get("cap", "typical"), float(corner["vdd"]), float(corner["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{limits}: corner {corner.get('name')} has no supply or "
+                             f"temperature") from error
+    if not found:
+        raise CheckError(f"{limits}: no corners")
+    return found
+
+
+def figures_of(pairs, names, what):
+    """Values of each figure name in a bench's (name, value) list, in order."""
+    found = {name: [value for key, value in pairs if key == name] for name in names}
+    missing = [name for name, values in found.items() if not values]
     if missing:
-        corner, temp, vdd = missing[0]
-        raise CheckError(f"{values_csv}: no {size.ROW} value at {corner} {temp:g} C {vdd:g} V")
-
-    rows = []
-    for key, tool in predicted.items():
-        for bench in found[key]:
-            rows.append((key[0], key[1], bench, tool, tool / bench - 1))
-    return rows
+        raise CheckError(f"{what} printed no {missing[0]}")
+    return found
 
 
-def schematic_only(values_csv):
+def simulate_corner(corner, cell_dir, folder):
+    """Trip and program bench figures at one corner's own supply and temperature."""
+    name, process, res, cap, vdd, temp = corner
+    try:
+        trip = bench.trip_run(local_setting(process, temp, vdd, cell_dir, Path(folder) / name / "trip",
+                                            res, cap), CELL)
+        program = bench.program_run(local_setting(process, temp, PROGRAM_VDD, cell_dir,
+                                                  Path(folder) / name / "program", res, cap), CELL)
+    except (bench.BenchError, netlist.NetlistError, kit.KitError, OSError) as error:
+        raise CheckError(f"bench at {name} failed: {error}") from error
+    return (figures_of(trip, ["r_trip_normal_kohm", "r_trip_test_kohm", "trip_ratio", "i_read_ua",
+                              "v_m_v"], f"trip bench at {name}"),
+            figures_of(program, ["i_fuse_ma"], f"program bench at {name}"))
+
+
+def simulated_pairs(tool, limits, cell_dir, folder, jobs):
+    """Pairs of every figure of both benches at every corner."""
+    points = corners(limits)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        runs = list(pool.map(lambda corner: simulate_corner(corner, cell_dir, folder), points))
+    pairs = []
+    program_bits = [bit for bit, _ in bench.PROGRAM_ACCESSES]
+    for (name, process, res, _, vdd, temp), (trip, program) in zip(points, runs):
+        predicted = tool.read(name, process, res, vdd, temp)
+        for figure, key, kind, bench_name in SIMULATED:
+            pairs += bit_pairs(figure, kind, f"{name} {vdd:g} V {temp:g} C", bench.TRIP_BITS,
+                               trip[bench_name], predicted[key])
+        pairs += bit_pairs("program current", "program", f"{name} {PROGRAM_VDD:g} V {temp:g} C",
+                           program_bits, program["i_fuse_ma"], tool.program(name, process, res, temp))
+    return pairs
+
+
+def bit_pairs(figure, kind, where, bits, values, tool):
+    if len(values) != len(bits):
+        raise CheckError(f"{figure} at {where}: {len(values)} values for bits {list(bits)}")
+    return [Pair(figure, kind, f"{where} bit {bit}", value, tool) for bit, value in zip(bits, values)]
+
+
+# ------------------------------------------------------------------
+# Sign-off figures
+# ------------------------------------------------------------------
+
+def netlists(values_csv, row):
+    """Netlists that the values of one row were measured on."""
     try:
         with open(values_csv, newline="") as handle:
-            kinds = {line.get("netlist") for line in csv.DictReader(handle)
-                     if line.get("row") == size.ROW}
+            return {line.get("netlist") for line in csv.DictReader(handle) if line.get("row") == row}
     except OSError as error:
         raise CheckError(f"{values_csv}: {error.strerror}") from error
     except (UnicodeDecodeError, csv.Error) as error:
         raise CheckError(f"{values_csv}: not a readable table ({error})") from error
+
+
+def schematic_only(values_csv, row):
+    # After extraction the benches see the fuse heads and the wiring, which
+    # the schematic prediction leaves out, so such figures are refused.
+    kinds = netlists(values_csv, row)
     if kinds - {"schematic"}:
-        raise CheckError(f"{values_csv}: {size.ROW} measured on {sorted(kinds - {'schematic'}, key=str)[0]}, "
-                         f"and the tool predicts the schematic only")
-    return kinds
+        raise CheckError(f"{values_csv}: {row} measured on "
+                         f"{sorted(kinds - {'schematic'}, key=str)[0]}, and the tool predicts the "
+                         f"schematic only")
+
+
+def expected_places(limits, row):
+    """(corner, temp, vdd) of every condition that a row is run at."""
+    spec = read_limits(limits)
+    rows = [entry for entry in spec.get("spec", []) if entry.get("name") == row]
+    if len(rows) != 1:
+        raise CheckError(f"{limits}: no single row {row}")
+    at = rows[0].get("at", {})
+    try:
+        supplies = [float(value) for value in (at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]])]
+        temps = [float(value) for value in (at["temp"] if isinstance(at["temp"], list) else [at["temp"]])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"{limits}: row {row} has no supplies or temperatures") from error
+    return {(corner[0], temp, vdd) for corner in corners(limits) for vdd in supplies for temp in temps}
+
+
+def signoff_values(values_csv, limits, row):
+    """{(corner, temp, vdd): [values]} of one row, every condition of the limits present."""
+    schematic_only(values_csv, row)
+    found = {}
+    for (corner, temp, vdd), value in row_values(values_csv, row, PLACE):
+        found.setdefault((corner, float(temp), float(vdd)), []).append(value)
+    expected = expected_places(limits, row)
+    extra = sorted(set(found) - expected)
+    if extra:
+        raise CheckError(f"{values_csv}: {row} at {extra[0]}, which the limits do not name")
+    missing = sorted(expected - set(found))
+    if missing:
+        corner, temp, vdd = missing[0]
+        raise CheckError(f"{values_csv}: no {row} value at {corner} {temp:g} C {vdd:g} V")
+    return found
+
+
+def signoff_pairs(tool, values_csv, limits):
+    """Pairs of every schematic value of the program, trip, ratio and read rows."""
+    processes = {corner[0]: corner for corner in corners(limits)}
+    pairs = []
+    for (corner, temp, vdd), values in sorted(signoff_values(values_csv, limits, size.ROW).items()):
+        _, process, res, _, _, _ = processes[corner]
+        current = tool.program(corner, process, res, temp)
+        pairs += [Pair("program current", "program", f"{corner} {vdd:g} V {temp:g} C", value,
+                       current) for value in values]
+    for figure, row, kind, key in READ_FIGURES:
+        for (corner, temp, vdd), values in sorted(signoff_values(values_csv, limits, row).items()):
+            _, process, res, _, _, _ = processes[corner]
+            predicted = tool.read(corner, process, res, vdd, temp)[key]
+            pairs += [Pair(figure, kind, f"{corner} {vdd:g} V {temp:g} C", value, predicted)
+                      for value in values]
+    return pairs
+
+
+def report_pairs(tool, report_json, limits):
+    """The bounding figure of each row in report.json beside the tool at the place it names."""
+    try:
+        report = json.loads(read_text(report_json))
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        figures = report["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{report_json}: not a sign-off report with spec items ({error})") from error
+    processes = {corner[0]: corner for corner in corners(limits)}
+    rows = [("program current", size.ROW, "program", None)] + \
+        [(figure, row, kind, key) for figure, row, kind, key in READ_FIGURES]
+    pairs = []
+    for figure, row, kind, key in rows:
+        name = f"{row}/schematic"
+        figure_key = f"spec.{row}.schematic"
+        if name not in items or figure_key not in figures:
+            raise CheckError(f"{report_json}: no {name} item or figure")
+        found = WORST_PLACE.search(items[name].get("text", ""))
+        value = figures[figure_key]
+        if not found or isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CheckError(f"{report_json}: {name} names no place or no figure")
+        corner, temp, vdd = found.group(1), float(found.group(2)), float(found.group(3))
+        if corner not in processes:
+            raise CheckError(f"{report_json}: {name} at corner {corner}, which the limits do not name")
+        _, process, res, _, _, _ = processes[corner]
+        if kind == "program":
+            predicted = tool.program(corner, process, res, temp)
+        else:
+            predicted = tool.read(corner, process, res, vdd, temp)[key]
+        pairs.append(Pair(f"{figure} (report)", kind, f"{corner} {vdd:g} V {temp:g} C", float(value),
+                          predicted))
+    return pairs
+
+
+# ------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------
+
+def verdicts(pairs):
+    """(kind, worst pair, limit, passed) for each limit class present."""
+    found = []
+    for kind, limit in LIMITS.items():
+        chosen = [(pair, pair.error) for pair in pairs if pair.kind == kind]
+        if not chosen:
+            continue
+        worst, error = largest(chosen, 1)
+        found.append((kind, worst, limit, abs(error) <= limit))
+    return found
+
+
+def print_pairs(pairs, title):
+    print(title)
+    print(f"{'figure':26}{'where':28}{'bench':>11}{'tool':>11}{'error':>9}")
+    for pair in pairs:
+        print(f"{pair.figure:26}{pair.where:28}{pair.bench:11.4g}{pair.tool:11.4g}"
+              f"{pair.error * 100:8.2f}%")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes agree",
-                                     description="Compare the tool's predictions with the sign-off figures.")
-    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+                                     description="Compare the tool's predictions with simulation.")
+    parser.add_argument("--simulate", metavar="FOLDER",
+                        help="run the trip and program benches at every corner in FOLDER")
+    parser.add_argument("--values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--report", help="report.json of the same sign-off run")
+    parser.add_argument("--cells", default="build/cells")
     parser.add_argument("--sizes", default="design/otp16_sizes.toml")
     parser.add_argument("--lut", default="build/lut")
     parser.add_argument("--limits", default="signoff/otp16.limits.toml")
+    parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
+    if not args.simulate and not args.values:
+        parser.error("give --simulate, --values or both")
+    if bool(args.values) != bool(args.report):
+        parser.error("--values and --report name the same sign-off run, so both are given")
 
+    pairs = []
     try:
-        rows = program_rows(args.values, args.sizes, args.lut, args.limits)
-    except (CheckError, size.SizeError, lut.LutError, kit.KitError) as error:
+        tool = Tool(args.sizes, args.lut)
+        if args.simulate:
+            found = simulated_pairs(tool, args.limits, args.cells, args.simulate,
+                                    args.jobs or os.cpu_count() or 1)
+            print_pairs(found, "Second simulation of the schematic at each corner")
+            pairs += found
+        if args.values:
+            found = signoff_pairs(tool, args.values, args.limits)
+            found += report_pairs(tool, args.report, args.limits)
+            print_pairs(found, f"Sign-off figures of {args.values} and {args.report}")
+            pairs += found
+    except (CheckError, size.SizeError, lut.LutError, kit.KitError, read.ReadError) as error:
         print(f"AGREE FAIL {error}")
         return 1
-    print(f"{'figure':18}{'corner':8}{'temp':>6}{'bench':>10}{'tool':>10}{'error':>9}")
-    for corner, temp, bench, tool, error in rows:
-        print(f"{'program current':18}{corner:8}{temp:6.0f}{bench:10.3f}{tool:10.3f}{error * 100:8.2f}%")
-    worst = largest(rows, 4)
-    verdict = "PASS" if abs(worst[4]) <= PROGRAM_TOLERANCE else "FAIL"
-    print(f"AGREE {verdict} program current, largest error {worst[4] * 100:.2f} % at {worst[0]} "
-          f"{worst[1]:.0f} C, limit {PROGRAM_TOLERANCE * 100:.0f} %")
-    return 0 if verdict == "PASS" else 1
+    passed = True
+    for kind, worst, limit, met in verdicts(pairs):
+        passed = passed and met
+        print(f"AGREE {'PASS' if met else 'FAIL'} {kind}, largest error {worst.error * 100:.2f} % "
+              f"({worst.figure} at {worst.where}), limit {limit * 100:.0f} %")
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ COMMANDS = {
     "lut":   ("wakes.lut",   "build and check the lookup tables of the 5 V devices"),
     "size":  ("wakes.size",  "size the program path and write the sizes file"),
     "cells": ("wakes.cells", "generate the schematics and layout sizes from the sizes file"),
-    "agree": ("wakes.agree", "compare the tool's predictions with the sign-off figures"),
+    "agree": ("wakes.agree", "compare the tool's predictions with simulation"),
 }
 
 

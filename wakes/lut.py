@@ -4,14 +4,20 @@
 # ------------------------------------------------------------------
 """Drain current, gm, gds, gmbs and the gate and drain capacitances of
 nfet_g5v0d10v5 and pfet_g5v0d10v5 per um of width, on a grid of VGS,
-VDS, VSB and L, one archive per process corner and temperature. The
-current is that of the drain terminal.
+VDS, VSB, L and finger width, one archive per process corner and
+temperature. The current is that of the drain terminal.
+
+The per-um figures of a narrow device differ from those of a wide one by
+several per cent, so a device is looked up at its own finger width,
+interpolated in 1/W between the two nearest widths of the grid.
 
 Voltages of the pfet are stored as magnitudes (VSG, VSD, VBS), so both
 devices are looked up the same way.
 """
 
 import argparse
+import bisect
+import math
 import os
 import subprocess
 import sys
@@ -27,7 +33,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from wakes import kit
 
-FORMAT = 1
+FORMAT = 2
 DEVICES = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
 PARAMS = ("id", "gm", "gds", "gmbs", "cgg", "cdd")
 SAVED = ("id", "isub", "igidl", "ibd", "gm", "gds", "gmbs", "cgg", "cdd", "cgso", "cgdo", "capbd")
@@ -50,18 +56,21 @@ def segment(start, stop, step):
 
 @dataclass(frozen=True)
 class Grid:
-    """Sweep segments (start, stop, step) of VGS and VDS, and the VSB, L and temperature points."""
+    """Sweep segments (start, stop, step) of VGS and VDS, and the VSB, L, width and temperature points."""
     vgs: tuple
     vds: tuple
     vsb: tuple
     lengths: tuple
     temps: tuple
-    width: float = 10.0
+    widths: tuple = (1.0, 2.5, 10.0)
 
     def axis(self, name):
         if name in ("vgs", "vds"):
             return np.concatenate([segment(*part) for part in getattr(self, name)])
         return np.array(getattr(self, name), dtype=float)
+
+    def sizes(self):
+        return [(width, length) for width in self.widths for length in self.lengths]
 
     def points(self):
         """Operating points solved per corner, every length at once."""
@@ -84,12 +93,12 @@ def archive_name(corner, temp):
 # Sweep deck
 # ------------------------------------------------------------------
 
-def instance(device, length):
-    return f"x{device}_{str(length).replace('.', 'p')}"
+def instance(device, width, length):
+    return f"x{device}_{width:g}_{length:g}".replace(".", "p")
 
 
-def vector(device, length, param):
-    return f"@m.{instance(device, length)}.m{DEVICES[device]}[{param}]"
+def vector(device, width, length, param):
+    return f"@m.{instance(device, width, length)}.m{DEVICES[device]}[{param}]"
 
 
 def sweep_deck(process, grid, raw, kit_name=kit.KIT):
@@ -97,14 +106,14 @@ def sweep_deck(process, grid, raw, kit_name=kit.KIT):
     lines = [f"Lookup tables at {process}", kit.header(process, kit=kit_name).rstrip(),
              "", "Vgs g 0 0", "Vds d 0 0", "Vsb b 0 0",
              "Egp gp 0 g 0 -1", "Edp dp 0 d 0 -1", "Ebp bp 0 b 0 -1"]
-    for length in grid.lengths:
-        lines.append(f"X{instance('nfet', length)[1:]} d g 0 b {DEVICES['nfet']} "
-                     f"w={grid.width:g} l={length:g}")
-        lines.append(f"X{instance('pfet', length)[1:]} dp gp 0 bp {DEVICES['pfet']} "
-                     f"w={grid.width:g} l={length:g}")
+    for width, length in grid.sizes():
+        lines.append(f"X{instance('nfet', width, length)[1:]} d g 0 b {DEVICES['nfet']} "
+                     f"w={width:g} l={length:g}")
+        lines.append(f"X{instance('pfet', width, length)[1:]} dp gp 0 bp {DEVICES['pfet']} "
+                     f"w={width:g} l={length:g}")
     saved = ["v(g)", "v(d)", "v(b)"]
-    saved += [vector(device, length, param)
-              for device in DEVICES for length in grid.lengths for param in SAVED]
+    saved += [vector(device, width, length, param)
+              for device in DEVICES for width, length in grid.sizes() for param in SAVED]
     lines += ["", ".control", "set num_threads=1", "set filetype=binary", "set appendwrite",
               "save " + " ".join(saved)]
 
@@ -180,12 +189,12 @@ def place(axis, values, what):
 
 
 def tables(plots, grid):
-    """Arrays [L, VSB, VDS, VGS] per unit width for each temperature, device and parameter."""
+    """Arrays [W, L, VSB, VDS, VGS] per unit width for each temperature, device and parameter."""
     vgs_axis, vds_axis = grid.axis("vgs"), grid.axis("vds")
     expected = len(grid.temps) * len(grid.vsb) * len(grid.vds) * len(grid.vgs)
     if len(plots) != expected:
         raise LutError(f"{len(plots)} sweeps in the raw file, {expected} expected")
-    shape = (len(grid.lengths), len(grid.vsb), len(vds_axis), len(vgs_axis))
+    shape = (len(grid.widths), len(grid.lengths), len(grid.vsb), len(vds_axis), len(vgs_axis))
     result = {}
     plot = iter(plots)
     for temp in grid.temps:
@@ -203,8 +212,9 @@ def tables(plots, grid):
                 rows = place(vds_axis, drain, "VDS")
                 columns = place(vgs_axis, gate, "VGS")
                 for device in DEVICES:
-                    for length_index, length in enumerate(grid.lengths):
-                        get = lambda param: sweep_vector(vectors, device, length, param)
+                    for index, (width, length) in enumerate(grid.sizes()):
+                        width_index, length_index = divmod(index, len(grid.lengths))
+                        get = lambda param: sweep_vector(vectors, device, width, length, param)
                         values = {param: get(param) for param in PARAMS[1:4]}
 
                         # Terminal current, so an off device also leaks
@@ -213,8 +223,8 @@ def tables(plots, grid):
                         values["cgg"] = get("cgg") + get("cgso") + get("cgdo")
                         values["cdd"] = get("cdd") + get("cgdo") + get("capbd")
                         for param in PARAMS:
-                            arrays[device, param][length_index, vsb_index, rows, columns] = \
-                                values[param] / (grid.width * 1e-6) * 1e-6
+                            arrays[device, param][width_index, length_index, vsb_index, rows,
+                                                  columns] = values[param] / width
         for key, array in arrays.items():
             if not np.all(np.isfinite(array)):
                 raise LutError(f"{key[0]} {key[1]} at {temp:g} C has grid points with no value")
@@ -222,8 +232,8 @@ def tables(plots, grid):
     return result
 
 
-def sweep_vector(vectors, device, length, param):
-    name = vector(device, length, param)
+def sweep_vector(vectors, device, width, length, param):
+    name = vector(device, width, length, param)
     for key in (name, f"i({name})"):
         if key in vectors:
             return vectors[key]
@@ -232,7 +242,7 @@ def sweep_vector(vectors, device, length, param):
 
 def save_archive(path, arrays, grid, kit_name, corner, temp):
     content = {"format": np.array(FORMAT), "kit": np.array(kit_name), "corner": np.array(corner),
-               "temp": np.array(float(temp)), "width": np.array(grid.width),
+               "temp": np.array(float(temp)), "width": grid.axis("widths"),
                "length": grid.axis("lengths"), "vsb": grid.axis("vsb"),
                "vds": grid.axis("vds"), "vgs": grid.axis("vgs")}
     # Single precision keeps each archive near 10 MB with 7 digits to spare.
@@ -330,13 +340,13 @@ class Table:
         self.kit = str(content["kit"])
         self.corner = str(content["corner"])
         self.temp = float(content["temp"])
-        self.width = float(content["width"])
+        self.widths = np.atleast_1d(content["width"]).astype(float)
         self.lengths = content["length"]
         self.axes = tuple(content[axis] for axis in AXES)
-        shape = (len(self.lengths),) + tuple(len(axis) for axis in self.axes)
-        for axis_name, axis in zip(("length",) + AXES, (self.lengths,) + self.axes):
-            if axis.ndim != 1 or len(axis) < 2 and axis_name != "length" \
-                    or np.any(np.diff(axis) <= 0):
+        shape = (len(self.widths), len(self.lengths)) + tuple(len(axis) for axis in self.axes)
+        for axis_name, axis in zip(("width", "length") + AXES, (self.widths, self.lengths) + self.axes):
+            if axis.ndim != 1 or len(axis) < 2 and axis_name not in ("width", "length") \
+                    or np.any(np.diff(axis) <= 0) or axis_name == "width" and axis[0] <= 0:
                 raise LutError(f"{path}: axis {axis_name} is not strictly increasing")
         self.values = {}
         for device in DEVICES:
@@ -346,8 +356,12 @@ class Table:
                     raise LutError(f"{path}: {device} {param} does not fill the grid")
                 self.values[device, param] = array
         self.interpolators = {}
+        self.axis_lists = tuple([float(value) for value in axis] for axis in self.axes)
 
-    def interpolator(self, device, param, length):
+    def interpolator(self, device, param, width_index, length):
+        known = self.interpolators.get((device, param, width_index, length))
+        if known is not None:
+            return known
         if device not in DEVICES:
             raise LutError(f"no device {device} in the tables")
         if param not in PARAMS:
@@ -356,15 +370,53 @@ class Table:
         if len(matches) != 1:
             raise LutError(f"L = {length:g} um is not a table length "
                            f"({', '.join(f'{value:g}' for value in self.lengths)} um)")
-        key = (device, param, int(matches[0]))
-        if key not in self.interpolators:
-            self.interpolators[key] = RegularGridInterpolator(
-                self.axes, self.values[device, param][matches[0]], method="linear",
-                bounds_error=True)
-        return self.interpolators[key]
+        self.interpolators[device, param, width_index, length] = RegularGridInterpolator(
+            self.axes, self.values[device, param][width_index, matches[0]].astype(float),
+            method="linear", bounds_error=True)
+        return self.interpolators[device, param, width_index, length]
 
-    def __call__(self, device, param, length, vgs, vds, vsb=0.0):
-        """Per-um value at the given magnitudes of VGS, VDS and VSB (scalars or arrays)."""
+    def neighbours(self, width):
+        """(index, weight) pairs that blend the two nearest widths linearly in 1/W."""
+        if not isinstance(width, (int, float)) or isinstance(width, bool) or not math.isfinite(width):
+            raise LutError(f"finger width {width!r} is not a number")
+        matches = np.flatnonzero(np.isclose(self.widths, width, rtol=0, atol=1e-9))
+        if len(matches) == 1:
+            return [(int(matches[0]), 1.0)]
+        if not self.widths[0] < width < self.widths[-1]:
+            raise LutError(f"W = {width:g} um is outside the table widths "
+                           f"({self.widths[0]:g} to {self.widths[-1]:g} um) of {self.path.name}")
+        upper = int(np.searchsorted(self.widths, width))
+        narrow, wide = self.widths[upper - 1], self.widths[upper]
+        weight = (1 / narrow - 1 / width) / (1 / narrow - 1 / wide)
+        return [(upper - 1, 1.0 - weight), (upper, weight)]
+
+    def point(self, device, param, width_index, length, vsb, vds, vgs):
+        """Trilinear value at one point, as the interpolator gives it, without its overhead."""
+        cube = self.interpolator(device, param, width_index, length).values
+        corners = []
+        for axis, value in zip(self.axis_lists, (vsb, vds, vgs)):
+            upper = min(max(bisect.bisect_right(axis, value), 1), len(axis) - 1)
+            low, high = axis[upper - 1], axis[upper]
+            corners.append((upper - 1, (value - low) / (high - low)))
+        (i, x), (j, y), (k, z) = corners
+        total = 0.0
+        for di, wx in ((0, 1 - x), (1, x)):
+            for dj, wy in ((0, 1 - y), (1, y)):
+                for dk, wz in ((0, 1 - z), (1, z)):
+                    total += wx * wy * wz * cube[i + di, j + dj, k + dk]
+        return float(total)
+
+    def __call__(self, device, param, length, vgs, vds, vsb=0.0, *, width):
+        """Per-um value of a device with fingers `width` um wide, at the given magnitudes
+        of VGS, VDS and VSB (scalars or arrays)."""
+        if all(isinstance(value, (int, float)) and not isinstance(value, bool)
+               for value in (vgs, vds, vsb)):
+            for name, value, axis in zip(AXES, (vsb, vds, vgs), self.axis_lists):
+                if not axis[0] <= value <= axis[-1]:
+                    raise LutError(f"{name.upper()} = {value:g} V is outside the table "
+                                   f"({axis[0]:g} to {axis[-1]:g} V) of {self.path.name}")
+            return sum(weight * self.point(device, param, index, length, vsb, vds, vgs)
+                       for index, weight in self.neighbours(width))
         vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float),
                                             np.asarray(vsb, float))
         for name, values, axis in zip(AXES, (vsb, vds, vgs), self.axes):
@@ -374,9 +426,11 @@ class Table:
                 raise LutError(f"{name.upper()} = {value:g} V is outside the table "
                                f"({axis[0]:g} to {axis[-1]:g} V) of {self.path.name}")
         points = np.stack([vsb, vds, vgs], axis=-1)
+        value = sum(weight * self.interpolator(device, param, index, length)(np.atleast_2d(points))
+                    for index, weight in self.neighbours(width))
         if points.ndim == 1:
-            return float(self.interpolator(device, param, length)(points[np.newaxis])[0])
-        return self.interpolator(device, param, length)(points)
+            return float(value[0])
+        return value
 
 
 def load(folder, corner, temp):
@@ -387,17 +441,17 @@ def load(folder, corner, temp):
 # Checks
 # ------------------------------------------------------------------
 
-# One off-grid point of each device: the nfet as MN2 at a read, the
-# pfet as the source-line PMOS in a program access.
+# One off-grid point of each device, both between two grid widths: the
+# nfet as MN2 at a read, the pfet as the load MP0 near the trip.
 CHECK_POINTS = {"nfet": {"length": 0.5, "vgs": 1.83, "vds": 0.137, "vsb": 0.31, "width": 7.5},
-                "pfet": {"length": 0.5, "vgs": 4.87, "vds": 0.43, "vsb": 0.0, "width": 12.0}}
+                "pfet": {"length": 0.5, "vgs": 1.77, "vds": 1.13, "vsb": 0.0, "width": 2.6}}
 CHECK_TOLERANCE = 0.02
 
 # The model's gm is taken at the inner source and drain, while the table
 # current is that of the terminals. In deep triode at a few mA the two
 # differ by up to 8 %, so the slope is compared in saturation, where
 # the source resistance still leaves the model gm up to 2 % high.
-SLOPE_POINT = {"length": 0.5, "vgs": 1.525, "vds": 1.5, "vsb": 0.0}
+SLOPE_POINT = {"length": 0.5, "vgs": 1.525, "vds": 1.5, "vsb": 0.0, "width": 10.0}
 SLOPE_TOLERANCE = 0.03
 
 
@@ -445,9 +499,10 @@ def slope_check(table, device, point=SLOPE_POINT):
     upper = int(np.searchsorted(vgs_axis, point["vgs"]))
     low, high = vgs_axis[upper - 1], vgs_axis[upper]
     args = (point["vds"], point["vsb"])
-    current = [table(device, "id", point["length"], vgs, *args) for vgs in (low, high)]
+    width = point["width"]
+    current = [table(device, "id", point["length"], vgs, *args, width=width) for vgs in (low, high)]
     slope = (current[1] - current[0]) / (high - low)
-    gm = table(device, "gm", point["length"], (low + high) / 2, *args)
+    gm = table(device, "gm", point["length"], (low + high) / 2, *args, width=width)
     return gm, slope
 
 
@@ -464,8 +519,11 @@ def check(folder, corners=kit.PROCESSES, temps=FULL.temps, kit_name=kit.KIT, wor
                 args = (point["length"], point["vgs"], point["vds"], point["vsb"])
                 current, gm = direct[temp][device]
                 where = f"{corner} {temp:g} C {device}"
-                rows.append((f"{where} id", table(device, "id", *args), current, CHECK_TOLERANCE))
-                rows.append((f"{where} gm", table(device, "gm", *args), gm, CHECK_TOLERANCE))
+                width = point["width"]
+                rows.append((f"{where} id", table(device, "id", *args, width=width), current,
+                             CHECK_TOLERANCE))
+                rows.append((f"{where} gm", table(device, "gm", *args, width=width), gm,
+                             CHECK_TOLERANCE))
                 table_gm, slope = slope_check(table, device)
                 rows.append((f"{where} gm/slope", table_gm, slope, SLOPE_TOLERANCE))
     if "ss" in corners and "ff" in corners:
@@ -473,8 +531,9 @@ def check(folder, corners=kit.PROCESSES, temps=FULL.temps, kit_name=kit.KIT, wor
             slow, fast = load(folder, "ss", temp), load(folder, "ff", temp)
             for device, point in CHECK_POINTS.items():
                 args = (point["length"], point["vgs"], point["vds"], point["vsb"])
-                rows.append((f"ss below ff {temp:g} C {device}", slow(device, "id", *args),
-                             fast(device, "id", *args), None))
+                rows.append((f"ss below ff {temp:g} C {device}",
+                             slow(device, "id", *args, width=point["width"]),
+                             fast(device, "id", *args, width=point["width"]), None))
     return [(what, value, reference, (value / reference - 1) if reference else float("inf"), limit)
             for what, value, reference, limit in rows]
 

@@ -24,7 +24,7 @@ AGREEMENT = 1e-6
 
 def single_point(grid, vgs, vds, vsb, temp):
     return lut.Grid(vgs=((vgs, vgs, 1.0),), vds=((vds, vds, 1.0),), vsb=(vsb,),
-                    lengths=grid.lengths, temps=(temp,), width=grid.width)
+                    lengths=grid.lengths, temps=(temp,), widths=grid.widths)
 
 
 def run(corner="tt", grid=REDUCED, folder=None, kit_name=kit.KIT):
@@ -49,8 +49,8 @@ def run(corner="tt", grid=REDUCED, folder=None, kit_name=kit.KIT):
     for (temp, vsb, vds, vgs), result in single.items():
         column, row, depth = vgs_axis.index(vgs), vds_axis.index(vds), list(grid.vsb).index(vsb)
         for key, array in result[temp].items():
-            reference = batch[temp][key][:, depth, row, column]
-            value = array[:, 0, 0, 0]
+            reference = batch[temp][key][:, :, depth, row, column]
+            value = array[:, :, 0, 0, 0]
             scale = np.maximum(np.abs(reference), 1e-18)
             difference = max(difference, float(np.max(np.abs(value - reference) / scale)))
     return len(points), batch_time, single_time, difference

@@ -23,8 +23,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from wakes import bench, kit, lut, sizes
-from wakes.values import CheckError, read_limits, read_text
+from wakes import bench, fuse, kit, lut, read, sizes
+from wakes.values import CheckError, numbers, read_limits, read_text
 
 ROW = "program_current"
 UNSELECTED_ROW = "unselected_fuse_current"
@@ -147,18 +147,21 @@ def head_ohms(heads, link_width, res, temp, kit_name=kit.KIT):
 
 @dataclass(frozen=True)
 class Path_:
-    """Widths in um at L, and the series resistance of the fuse branch."""
+    """Widths and finger widths in um at L, and the series resistance of the fuse branch."""
     mn1_width: float
     sl_width: float
     length: float
     series_ohms: float
     route_ohms: float
+    mn1_finger: float
+    sl_finger: float
 
 
-def drop(table, device, width, length, vgs, current):
-    """V_DS at which `width` um of the device carries `current` with the given V_GS."""
+def drop(table, device, width, length, vgs, current, finger):
+    """V_DS at which `width` um of the device, in fingers `finger` um wide, carries
+    `current` with the given V_GS."""
     def excess(vds):
-        return width * table(device, "id", length, vgs, vds) - current
+        return width * table(device, "id", length, vgs, vds, width=finger) - current
     top = table.axes[1][-1]
     if excess(top) < 0:
         raise SizeError(f"{device} of {width:g} um can't carry {current * 1e3:.2f} mA "
@@ -171,9 +174,10 @@ def path_current(table, vpp, path):
     def left_over(current):
         vdd = vpp - current * path.route_ohms
         try:
-            return (vdd - drop(table, "pfet", path.sl_width, path.length, vdd, current)
+            return (vdd - drop(table, "pfet", path.sl_width, path.length, vdd, current, path.sl_finger)
                     - current * path.series_ohms
-                    - drop(table, "nfet", path.mn1_width, path.length, vdd, current))
+                    - drop(table, "nfet", path.mn1_width, path.length, vdd, current,
+                           path.mn1_finger))
         except SizeError:
             return -vpp
 
@@ -182,21 +186,24 @@ def path_current(table, vpp, path):
     return brentq(left_over, 1e-9, ceiling, xtol=1e-9)
 
 
-def unselected_current(table, vsl, mn1_width, mn2_width, length):
-    """Leakage of an unselected cell: MN1 and MN2 off with FN at SL."""
-    return (mn1_width + mn2_width) * table("nfet", "id", length, 0.0, vsl)
+def unselected_current(table, vsl, mn1, mn2):
+    """Leakage of an unselected cell: MN1 and MN2 off with FN at SL. Each device
+    is (total width, finger width, length)."""
+    return sum(width * table("nfet", "id", length, 0.0, vsl, width=finger)
+               for width, finger, length in (mn1, mn2))
 
 
-def least_sl_width(table, vpp, current, mn1_width, length, series_ohms, route_ohms):
+def least_sl_width(table, vpp, current, mn1_width, length, series_ohms, route_ohms, finger):
     """SL PMOS width that carries `current` with MN1 of `mn1_width`, or None."""
     vdd = vpp - current * route_ohms
     try:
-        left = vdd - current * series_ohms - drop(table, "nfet", mn1_width, length, vdd, current)
+        left = vdd - current * series_ohms - drop(table, "nfet", mn1_width, length, vdd, current,
+                                                  finger)
     except SizeError:
         return None
     if left <= 0:
         return None
-    return current / table("pfet", "id", length, vdd, left)
+    return current / table("pfet", "id", length, vdd, left, width=finger)
 
 
 # ------------------------------------------------------------------
@@ -228,7 +235,7 @@ def size_program(inputs, conditions, limit, tables, kit_name=kit.KIT):
         for condition in conditions:
             table = tables[condition.process, condition.temp]
             width = least_sl_width(table, condition.vpp, target, mn1_fingers * finger, length,
-                                   fuse + heads[condition.res, condition.temp], route)
+                                   fuse + heads[condition.res, condition.temp], route, finger)
             widths.append(width)
         if any(width is None for width in widths):
             continue
@@ -264,34 +271,251 @@ def predictions(cells, conditions, tables, heads=None):
 
         def current(mn1_width, series):
             return path_current(table, condition.vpp,
-                                Path_(mn1_width, widths["sl"], mn1["l"], series, route))
+                                Path_(mn1_width, widths["sl"], mn1["l"], series, route,
+                                      mn1["w"], sl["w"]))
 
         schematic = current(widths["mn1"], fuse)
         drawn = current(widths["mn1"], fuse + head)
         halved = current(widths["mn1"] / 2, fuse)
         drawn_halved = current(widths["mn1"] / 2, fuse + head)
         vsl = condition.vpp - schematic * route - drop(table, "pfet", widths["sl"], sl["l"],
-                                                     condition.vpp - schematic * route, schematic)
-        leak = unselected_current(table, vsl, widths["mn1"], widths["mn2"], mn1["l"])
+                                                     condition.vpp - schematic * route, schematic,
+                                                     sl["w"])
+        leak = unselected_current(table, vsl, (widths["mn1"], mn1["w"], mn1["l"]),
+                                  (widths["mn2"], mn2["w"], mn2["l"]))
         rows.append({"condition": condition, "schematic": schematic, "drawn": drawn,
                      "halved": halved, "drawn_halved": drawn_halved, "unselected": leak})
     return rows
 
 
 # ------------------------------------------------------------------
+# Read path
+# ------------------------------------------------------------------
+
+TRIP_ROW = "trip_normal"
+RATIO_ROW = "trip_ratio"
+READ_ROW = "read_current"
+MISMATCH_ROWS = ("trip_normal_mismatch", "trip_ratio_mismatch")
+SIGMAS = 3.0
+LOAD_ATTEMPTS = 6
+STAGE_DEVICES = ("mp0", "mp1", "mpr", "mpi")
+
+
+@dataclass(frozen=True)
+class ReadCondition:
+    corner: str
+    process: str
+    res: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class ReadLimits:
+    trip_low: float
+    trip_high: float
+    ratio_low: float
+    read_high: float
+
+
+def spec_rows(limits):
+    spec = read_limits(limits)
+    return spec, {entry.get("name"): entry for entry in spec.get("spec", [])}
+
+
+def read_conditions(limits):
+    """Limits of the read rows, and every corner at each supply and temperature that
+    trip_normal runs at, with each corner's own supply at the mismatch temperatures."""
+    spec, rows = spec_rows(limits)
+    missing = [name for name in (TRIP_ROW, RATIO_ROW, READ_ROW, *MISMATCH_ROWS) if name not in rows]
+    if missing:
+        raise SizeError(f"{limits}: no row {missing[0]}")
+    try:
+        bounds = ReadLimits(float(rows[TRIP_ROW]["min"]) * 1e3, float(rows[TRIP_ROW]["max"]) * 1e3,
+                            float(rows[RATIO_ROW]["min"]), float(rows[READ_ROW]["max"]) / 1e6)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{limits}: read rows need trip, ratio and read-current bounds") from error
+    try:
+        at = rows[TRIP_ROW]["at"]
+        supplies, temps = numbers(at["vdd"], "trip_normal vdd"), numbers(at["temp"], "trip_normal temp")
+        mismatch_temps = numbers(rows[MISMATCH_ROWS[0]]["at"]["temp"], "mismatch temp")
+    except (KeyError, TypeError, CheckError) as error:
+        raise SizeError(f"{limits}: read rows need supplies and temperatures ({error})") from error
+    conditions = []
+    for corner in spec.get("corner", []):
+        res = corner.get("res", "typical")
+        if corner.get("process") not in kit.PROCESSES or res not in SUFFIX \
+                or not isinstance(corner.get("vdd"), (int, float)):
+            raise SizeError(f"{limits}: corner {corner.get('name')} has an unknown process, res "
+                            f"or supply")
+        points = [(vdd, temp) for vdd in supplies for temp in temps]
+        points += [(float(corner["vdd"]), temp) for temp in mismatch_temps]
+        for vdd, temp in dict.fromkeys(points):
+            conditions.append(ReadCondition(corner["name"], corner["process"], res, vdd, temp))
+    if not conditions:
+        raise SizeError(f"{limits}: no corners")
+    return bounds, conditions
+
+
+def fuse_ohms(cells, condition, kit_name=kit.KIT):
+    """The drawn fuse link at the corner's sheet and the temperature."""
+    link = cells["efuse_bit"]["fuse"]
+    try:
+        params = fuse.kit_parameters(condition.process, condition.res,
+                                     kit.combined_dir(kit_name) / "continuous")
+        return fuse.resistance(link["w"], link["l"], condition.temp, params)
+    except CheckError as error:
+        raise SizeError(str(error)) from error
+
+
+def read_figures(path, conditions, tables, fuses, slopes=None):
+    """Nominal trips of both modes, ratio, spread and read currents at every condition.
+
+    slopes, if given, keeps the stage sensitivities of each condition
+    between calls with the same threshold stage.
+    """
+    slopes = {} if slopes is None else slopes
+    rows = []
+    for condition in conditions:
+        table = tables[condition.process, condition.temp]
+        if condition not in slopes:
+            slopes[condition] = read.stage_slopes(table, path, condition.vdd)
+        found = read.trips(table, path, condition.vdd)
+        reading = read.read_current(table, path, condition.vdd, fuses[condition])
+        rows.append({"condition": condition, "normal": found["normal"].ohms,
+                     "test": found["test"].ohms, "ratio": found["test"].ohms / found["normal"].ohms,
+                     "vm": found["normal"].vm, "read": reading.fuse, "supply": reading.supply,
+                     "spread": read.spread(table, path, condition.vdd, slopes[condition])})
+    return rows
+
+
+def edges(rows, bounds, margin):
+    """Margin left at each edge, with the condition that sets it.
+
+    Each margin is the factor by which the three-sigma figure clears its
+    limit with the sizing margin taken off, so a value below 1 misses. A
+    figure that is not a number counts as the worst.
+    """
+    scale = 1 + margin
+    found = {
+        "high": [(bounds.trip_high / (scale * row["normal"] * (1 + SIGMAS * row["spread"]["normal"])),
+                  row) for row in rows],
+        "low": [(row["normal"] * (1 - SIGMAS * row["spread"]["normal"]) / (scale * bounds.trip_low),
+                 row) for row in rows],
+        "ratio": [(row["ratio"] * (1 - SIGMAS * row["spread"]["ratio"]) / (scale * bounds.ratio_low),
+                   row) for row in rows],
+        "read": [(bounds.read_high / (scale * row["read"]), row) for row in rows],
+    }
+    return {name: min(values, key=lambda entry: -math.inf if math.isnan(entry[0]) else entry[0])
+            for name, values in found.items()}
+
+
+def with_sense(path, sizes_of):
+    """The read path with new (width, length) of some bl_sense devices."""
+    devices = dict(path.devices)
+    for name, (width, length) in sizes_of.items():
+        devices[name] = read.Device(devices[name].kind, width, width, length)
+    return read.Path(devices)
+
+
+def grid_round(value, step):
+    return round(round(value / step) * step, 6)
+
+
+def size_read(cells, settings, conditions, bounds, tables, kit_name=kit.KIT):
+    """Sizes of the loads, the replica and the input PMOS with the least VDD current
+    in a read, whose trips at three sigma keep the margin inside every limit.
+
+    For each length and input PMOS the load width is set by the upper edge
+    of the trip window. The trip falls as 1/W of the load, so the width is
+    scaled by the edge's margin and rounded up to the grid, a few times.
+    """
+    margin, step = settings["margin"], settings["load_step"]
+    fuses = {condition: fuse_ohms(cells, condition, kit_name) for condition in conditions}
+    base = read.read_path(cells)
+    start = cells["bl_sense"]["mp0"]["w"] / cells["bl_sense"]["mp0"]["l"]
+    least_load = 2 * max(table.widths[0] for table in tables.values())
+    choices, refused = [], []
+    for length in settings["lengths"]:
+        for input_ratio in settings["input_ratios"]:
+            stage = {"mpr": (settings["replica_ratio"] * length, length),
+                     "mpi": (input_ratio * length, length)}
+            width = max(grid_round(start * length, step), least_load)
+            tried, slopes = {}, {}
+            try:
+                for _ in range(LOAD_ATTEMPTS):
+                    if width in tried:
+                        break
+                    path = with_sense(base, {**stage, "mp0": (width, length),
+                                             "mp1": (width / 2, length)})
+                    rows = read_figures(path, conditions, tables, fuses, slopes)
+                    tried[width] = (path, rows, edges(rows, bounds, margin))
+                    needed = width / tried[width][2]["high"][0]
+                    width = max(grid_round(math.ceil(needed / step - 1e-9) * step, step), least_load)
+            except (read.ReadError, lut.LutError) as error:
+                refused.append((length, input_ratio, str(error)))
+                continue
+            met = [(width, *found) for width, found in tried.items()
+                   if all(value >= 1 for value, _ in found[2].values())]
+            if not met:
+                refused.append((length, input_ratio, "no load width meets every edge"))
+                continue
+            width, path, rows, found = min(met, key=lambda entry: entry[0])
+            supply = max(row["supply"] for row in rows)
+            area = sum(path[name].width * path[name].length for name in STAGE_DEVICES)
+            choices.append((supply, area, length, input_ratio, width, path, rows, found))
+    if not choices:
+        reason = refused[0][2] if refused else "no candidates"
+        raise SizeError(f"no sense-path sizes meet the trip window at three sigma ({reason})")
+    supply, area, length, input_ratio, width, path, rows, found = min(choices,
+                                                                      key=lambda entry: entry[:5])
+    sized = {name: (path[name].width, path[name].length) for name in STAGE_DEVICES}
+    return {"sizes": sized, "rows": rows, "edges": found, "supply": supply, "area": area,
+            "length": length, "input_ratio": input_ratio, "choices": len(choices),
+            "refused": refused, "path": path}
+
+
+# ------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------
 
+READ_KEYS = {"margin": float, "lengths": list, "input_ratios": list, "replica_ratio": float,
+             "load_step": float}
+
+
+def read_settings(path, settings):
+    """The [read] inputs of the sizing, checked."""
+    if not isinstance(settings, dict):
+        raise SizeError(f"{path}: no [read] table")
+    unknown = sorted(set(settings) - set(READ_KEYS))
+    if unknown:
+        raise SizeError(f"{path}: unknown key read.{unknown[0]}")
+    for key, kind in READ_KEYS.items():
+        value = settings.get(key)
+        values = value if kind is list else [value]
+        if not isinstance(value, kind if kind is list else (int, float)) or not values \
+                or any(isinstance(item, bool) or not isinstance(item, (int, float))
+                       or not math.isfinite(item) or item <= 0 for item in values):
+            raise SizeError(f"{path}: read.{key} must be "
+                            + ("a list of positive numbers" if kind is list else "a positive number"))
+    if not settings["margin"] < 1:
+        raise SizeError(f"{path}: read.margin out of range")
+    return {key: ([float(item) for item in value] if isinstance(value, list) else float(value))
+            for key, value in settings.items()}
+
+
 def read_inputs(path):
-    """Hand sizes of every cell and the [program] inputs of the sizing."""
+    """Hand sizes of every cell and the [program] and [read] inputs of the sizing."""
     try:
         cells = sizes.load(path)
     except sizes.SizesError as error:
         raise SizeError(str(error)) from error
     try:
-        program = tomllib.loads(read_text(path)).get("program")
+        data = tomllib.loads(read_text(path))
     except (tomllib.TOMLDecodeError, CheckError) as error:
         raise SizeError(f"{path}: {error}") from error
+    program = data.get("program")
+    settings = read_settings(path, data.get("read"))
     required = {"margin": float, "finger_width": float, "length": float,
                 "mn1_fingers": list, "sl_fingers": list, "heads": dict}
     if not isinstance(program, dict):
@@ -319,27 +543,35 @@ def read_inputs(path):
                         f"gap, head_width and extracted")
     if not 0 <= program["margin"] < 1 or program["finger_width"] <= 0 or program["length"] <= 0:
         raise SizeError(f"{path}: program margin, finger width or length out of range")
-    return cells, program
+    return cells, program, settings
 
 
-def sized_cells(cells, program, result):
-    """The cells with the chosen finger counts of MN1 and the SL PMOS."""
+def sized_cells(cells, program, result, sense=None):
+    """The cells with the chosen finger counts of MN1 and the SL PMOS, and the
+    chosen loads, replica and input PMOS of bl_sense."""
     sized = {name: {device: dict(values) for device, values in devices.items()}
              for name, devices in cells.items() if name in sizes.CELLS}
     for cell, device, fingers in (("efuse_bit", "mn1", result["mn1_fingers"]),
                                   ("sl_driver", "mp", result["sl_fingers"])):
         sized[cell][device] = {"w": program["finger_width"], "l": program["length"],
                                "fingers": fingers}
+    for device, (width, length) in (sense or {}).items():
+        sized["bl_sense"][device] = {"w": width, "l": length, "fingers": 1}
     return sized
 
 
-def sizes_text(sized, program, result, inputs_path):
+def sizes_text(sized, program, result, inputs_path, settings=None, sense=None):
     summary = {"program": {
         "target_ma": round(result["target"] * 1e3, 3),
         "margin": program["margin"],
         "mn1_fingers": result["mn1_fingers"],
         "sl_fingers": result["sl_fingers"],
         "gate_area_um2": round(result["area"], 3)}}
+    if sense is not None:
+        summary["read"] = {
+            "margin": settings["margin"],
+            "read_supply_ua": round(float(sense["supply"]) * 1e6, 2),
+            "least_edge": round(float(min(value for value, _ in sense["edges"].values())), 4)}
     header = [f"Generated by `wakes size` from {inputs_path} and the lookup tables.",
               "Edit the inputs, not this file."]
     return sizes.dump({**summary, **sized}, header)
@@ -382,31 +614,64 @@ def report(result, rows, limit, sized):
     return "\n".join(lines) + "\n"
 
 
+def read_report(sense, settings, sized):
+    names = {"mp0": "MP0 (normal load)", "mp1": "MP1 (test load)", "mpr": "MPR (replica)",
+             "mpi": "MPI (input PMOS)"}
+    lines = ["otp16 read path"]
+    for device, label in names.items():
+        entry = sized["bl_sense"][device]
+        lines.append(f"{label:20}{entry['w']:g}/{entry['l']:g} um")
+    lines += [f"{sense['choices']} of {sense['choices'] + len(sense['refused'])} length and input "
+              f"PMOS choices meet every edge; the least read VDD current is "
+              f"{sense['supply'] * 1e6:.1f} uA",
+              f"margin {settings['margin'] * 100:g} % inside every limit at {SIGMAS:g} sigma",
+              "",
+              f"{'corner':8}{'vdd':>6}{'temp':>6}{'normal':>9}{'sigma':>8}{'test':>9}{'ratio':>8}"
+              f"{'sigma':>8}{'V_M':>8}{'read':>8}{'VDD':>8}",
+              f"{'':8}{'V':>6}{'C':>6}{'kohm':>9}{'%':>8}{'kohm':>9}{'':>8}{'%':>8}{'V':>8}"
+              f"{'uA':>8}{'uA':>8}"]
+    for row in sense["rows"]:
+        condition = row["condition"]
+        lines.append(f"{condition.corner:8}{condition.vdd:6.2f}{condition.temp:6.0f}"
+                     f"{row['normal'] / 1e3:9.3f}{row['spread']['normal'] * 100:8.2f}"
+                     f"{row['test'] / 1e3:9.3f}{row['ratio']:8.3f}{row['spread']['ratio'] * 100:8.2f}"
+                     f"{row['vm']:8.3f}{row['read'] * 1e6:8.1f}{row['supply'] * 1e6:8.1f}")
+    lines.append("")
+    for name, (value, row) in sense["edges"].items():
+        condition = row["condition"]
+        lines.append(f"{name} edge cleared by {(value - 1) * 100:.1f} % beyond the margin at "
+                     f"{condition.corner} {condition.vdd:g} V {condition.temp:.0f} C")
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wakes size",
-                                     description="Size the program path and write the sizes file.")
+                                     description="Size the program and read paths and write the "
+                                                 "sizes file.")
     parser.add_argument("--inputs", default="design/otp16_inputs.toml")
     parser.add_argument("--out", default="design/otp16_sizes.toml")
     parser.add_argument("--lut", default="build/lut")
     parser.add_argument("--limits", default="signoff/otp16.limits.toml")
-    parser.add_argument("--report", default="build/size/program.txt")
+    parser.add_argument("--report", default="build/size/report.txt")
     parser.add_argument("--kit", default=kit.KIT)
     parser.add_argument("--check", action="store_true",
                         help="fail if the sizes file differs from what the sizing gives, write nothing")
     args = parser.parse_args(argv)
 
     try:
-        cells, program = read_inputs(args.inputs)
+        cells, program, settings = read_inputs(args.inputs)
         limit, conditions = program_conditions(args.limits)
-        tables = tables_for(args.lut, conditions)
+        bounds, read_points = read_conditions(args.limits)
+        tables = tables_for(args.lut, conditions + read_points)
         result = size_program({**cells, "program": program}, conditions, limit, tables, args.kit)
-        sized = sized_cells(cells, program, result)
+        sense = size_read(cells, settings, read_points, bounds, tables, args.kit)
+        sized = sized_cells(cells, program, result, sense["sizes"])
         rows = predictions(sized, conditions, tables, result["heads"])
-        text = sizes_text(sized, program, result, args.inputs)
+        text = sizes_text(sized, program, result, args.inputs, settings, sense)
         if args.check:
             try:
                 committed = sizes.load(args.out)
@@ -416,10 +681,10 @@ def main(argv=None):
                 raise SizeError(f"{args.out} differs from the sizing; run `wakes size`")
         else:
             Path(args.out).write_text(text)
-    except (SizeError, lut.LutError, kit.KitError, CheckError) as error:
+    except (SizeError, lut.LutError, kit.KitError, CheckError, read.ReadError) as error:
         print(f"SIZE FAIL {error}")
         return 1
-    summary = report(result, rows, limit, sized)
+    summary = report(result, rows, limit, sized) + "\n" + read_report(sense, settings, sized)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(summary)
     print(summary, end="")

@@ -94,13 +94,13 @@ def row_conditions(limits, row, corner):
     return corners[corner].get("process"), supplies, temps
 
 
-def local_setting(process, temp, vdd, cell_dir, folder):
+def local_setting(process, temp, vdd, cell_dir, folder, res="typical", cap="typical"):
     """Bench setting for a run outside the sign-off: the kit at one corner,
     the temperature and supply, and every cell netlist in one file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(kit.header(process) + f".temp {temp:g}\n.param vdd={vdd!r}\n")
+    header.write_text(kit.header(process, res, cap) + f".temp {temp:g}\n.param vdd={vdd!r}\n")
     cells = folder / "cells.spice"
     cells.write_text("\n".join(read_text(Path(cell_dir) / f"{name}.spice") for name in CELL_FILES))
     return bench.Setting(cells, header, folder)
