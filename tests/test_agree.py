@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import json
-import math
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from wakes import agree, sizes
+from wakes import agree, size, sizes
 from wakes.values import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,10 +122,10 @@ def test_limit_in_both_senses(tool, tmp_path, capsys, key, kind, nominal, limit,
 
 @pytest.mark.parametrize("order", [("ss", "fs"), ("fs", "ss")])
 def test_largest_error_in_either_order(tool, tmp_path, capsys, order):
-    tool({("normal", order[0], 27.0): 6.0 * 1.05, ("normal", order[1], 27.0): 6.0 * 0.93})
+    tool({("normal", order[0], 27.0): 6.0 * 1.02, ("normal", order[1], 27.0): 6.0 * 0.97})
     code, out = run(capsys, values_csv(tmp_path), report_json(tmp_path))
     assert code == 0
-    assert f"largest error -7.00 % (normal trip at {order[1]} " in verdict(out, "trip")
+    assert f"largest error -3.00 % (normal trip at {order[1]} " in verdict(out, "trip")
 
 
 @pytest.mark.parametrize("place", [("tt", -40.0), ("sf", 27.0), ("fs", 125.0)],
@@ -223,9 +222,8 @@ def test_command_line_entry():
 # ------------------------------------------------------------------
 
 def fake_corner(figures=None, program=None):
-    figures = {"r_trip_normal_kohm": [6.0, 6.0], "r_trip_test_kohm": [12.0, 12.0],
-               "trip_ratio": [2.0, 2.0], "i_read_ua": [100.0, 100.0], "v_m_v": [0.5, 0.5],
-               **(figures or {})}
+    figures = {"r_trip_normal_kohm": [6.0], "r_trip_test_kohm": [12.0], "trip_ratio": [2.0],
+               "i_read_ua": [100.0], "v_m_v": [0.5], **(figures or {})}
     return lambda corner, cell_dir, folder: (figures, {"i_fuse_ma": program or [18.0, 18.0]})
 
 
@@ -239,15 +237,23 @@ def test_simulation_pairs_every_corner_and_bit(tool, monkeypatch, tmp_path, caps
     code, out = simulate(capsys, tmp_path)
     assert code == 0
     for corner in CORNERS:
-        assert f"normal trip               {corner} " in out
-    assert out.count(" bit 15 ") == len(CORNERS) * (len(agree.SIMULATED) + 1)
+        assert f"normal trip               {corner} 1.8 V 0 C bit 0 " in out
+        assert f"program current           {corner} 5 V 27 C bit 15 " in out
+    assert out.count(" bit 0 ") == len(CORNERS) * (len(agree.SIMULATED) + 1)
+    assert out.count(" bit 15 ") == len(CORNERS)
+
+
+TRIP = agree.TRIP_TOLERANCE
 
 
 @pytest.mark.parametrize("figures, program, status", [
-    ({"r_trip_test_kohm": [12.0, 12.0 / 1.1499]}, None, 0),
-    ({"r_trip_test_kohm": [12.0, 12.0 / 1.1501]}, None, 1),
-    ({"v_m_v": [0.5 / 0.8501, 0.5]}, None, 0),
-    ({"v_m_v": [0.5 / 0.8499, 0.5]}, None, 1),
+    ({"r_trip_test_kohm": [12.0 / (1 + TRIP - 0.0001)]}, None, 0),
+    ({"r_trip_test_kohm": [12.0 / (1 + TRIP + 0.0001)]}, None, 1),
+    ({"trip_ratio": [2.0 / (1 - TRIP + 0.0001)]}, None, 0),
+    ({"trip_ratio": [2.0 / (1 - TRIP - 0.0001)]}, None, 1),
+    ({"v_m_v": [0.5 - 0.00499]}, None, 0),
+    ({"v_m_v": [0.5 - 0.00501]}, None, 1),
+    ({"v_m_v": [0.5 + 0.00501]}, None, 1),
     (None, [18.0, 18.0 / 1.0999], 0),
     (None, [18.0, 18.0 / 1.1001], 1)])
 def test_simulated_limits(tool, monkeypatch, tmp_path, capsys, figures, program, status):
@@ -256,10 +262,39 @@ def test_simulated_limits(tool, monkeypatch, tmp_path, capsys, figures, program,
     assert code == status
 
 
-def test_simulation_with_a_bit_missing_fails(tool, monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(agree, "simulate_corner", fake_corner({"trip_ratio": [2.0]}))
+def test_level_error_is_shown_in_millivolts(tool, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(agree, "simulate_corner", fake_corner({"v_m_v": [0.494]}))
     code, out = simulate(capsys, tmp_path)
-    assert code == 1 and "1 values for bits" in out
+    assert code == 1
+    assert "AGREE FAIL level, largest error 6.00 mV (V_M at tt 1.8 V 0 C bit 0), limit 5 mV" in out
+
+
+def test_first_failing_corner_ends_the_simulation(tool, monkeypatch, tmp_path, capsys):
+    started = []
+
+    def corner_run(corner, cell_dir, folder):
+        started.append(corner[0])
+        return fake_corner({"r_trip_normal_kohm": [9.0]})(corner, cell_dir, folder)
+    monkeypatch.setattr(agree, "simulate_corner", corner_run)
+    code, out = simulate(capsys, tmp_path)
+    assert code == 1 and started == ["tt"]
+    assert "AGREE FAIL trip, largest error -33.33 % (normal trip at tt" in out
+
+
+def test_second_simulation_repeats_no_signoff_condition():
+    signoff = set()
+    for row in (size.TRIP_ROW, size.ROW):
+        signoff |= {(temp, vdd) for _, temp, vdd in agree.expected_places(LIMITS, row)}
+    for corner in agree.corners(LIMITS):
+        signoff |= {(temp, corner[4]) for temp in (-40.0, 125.0)}
+    assert (agree.READ_TEMP, agree.READ_SUPPLY) not in signoff
+    assert (agree.PROGRAM_TEMP, agree.PROGRAM_VDD) not in signoff
+
+
+def test_simulation_with_a_bit_missing_fails(tool, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(agree, "simulate_corner", fake_corner({"trip_ratio": [2.0, 2.0]}))
+    code, out = simulate(capsys, tmp_path)
+    assert code == 1 and "2 values for bits" in out
 
 
 def test_bench_printing_no_figure_fails():
@@ -292,18 +327,28 @@ def test_tool_figures_at_the_typical_corner():
     assert 0 < figures["vm"] < 1.8 and 0 < figures["read"] < 200
 
 
-def test_trip_sign_inverted_patch_makes_the_trip_negative(tmp_path):
+def patched_trip(tmp_path, patch):
+    """Normal trip at tt, 1.8 V, 27 C from a copy of the tool with `patch` applied."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "wakes", copy / "wakes")
-    result = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, capture_output=True, text=True)
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
     probe = ("import sys; sys.path.insert(0, sys.argv[1]); "
              "from wakes import agree; "
              "print(agree.Tool(sys.argv[2], sys.argv[3]).read('tt', 'tt', 'typical', 1.8, 27.0)['normal'])")
-    real_tool()
     result = subprocess.run([sys.executable, "-c", probe, str(copy), str(ROOT / "design" / "otp16_sizes.toml"),
                              str(ROOT / "build" / "lut")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert float(result.stdout) < 0
-    assert not math.isclose(float(result.stdout), real_tool().read("tt", "tt", "typical", 1.8, 27.0)["normal"])
+    return float(result.stdout)
+
+
+def test_trip_sign_inverted_patch_makes_the_trip_negative(tmp_path):
+    real = real_tool().read("tt", "tt", "typical", 1.8, 27.0)["normal"]
+    assert patched_trip(tmp_path, PATCH) == pytest.approx(-real, rel=1e-9)
+
+
+def test_mn2_drop_ignored_patch_moves_the_trip_past_the_limit(tmp_path):
+    real = real_tool().read("tt", "tt", "typical", 1.8, 27.0)["normal"]
+    patched = patched_trip(tmp_path, PATCH.with_name("mn2_drop_ignored.patch"))
+    assert agree.TRIP_TOLERANCE < patched / real - 1 < 0.15

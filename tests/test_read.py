@@ -120,3 +120,13 @@ def test_stage_slopes_must_cover_the_stage(table, path):
     del slopes["mpi"]
     with pytest.raises(read.ReadError, match="stage slopes"):
         read.spread(table, path, 1.62, slopes)
+
+
+@pytest.mark.parametrize("corner, temp, supply", [("ss", 125, 1.62), ("sf", -40, 1.62)])
+def test_level_slope_by_hand(corner, temp, supply):
+    """With the load as a current source and MN2 dropping little, the trip
+    grows as the cell node does, so dln(R)/dV_M is about 1 / (V_FN - V_SL)."""
+    table = lut.load(ROOT / "build" / "lut", corner, temp)
+    path = read.read_path(sizes.load(SIZES))
+    found = read.trip(table, path, supply, "normal")
+    assert read.level_slope(table, path, supply) == pytest.approx(1 / (found.vfn - found.vsl), rel=0.15)

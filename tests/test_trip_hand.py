@@ -417,7 +417,7 @@ def test_tool_limit(tmp_path, capsys, spot, hand, name, sign, step, code):
 
 # (bit 0, bit 15, printed largest error, exit code), the largest being
 # the second error in the normal trip
-PAIRS = [(0.01, -0.20, "-20.00", 1), (-0.01, 0.20, "20.00", 1), (0.02, -0.05, "-5.00", 0)]
+PAIRS = [(0.01, -0.20, "-20.00", 1), (-0.01, 0.20, "20.00", 1), (0.01, -0.03, "-3.00", 0)]
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["in_order", "reversed"])
@@ -446,7 +446,7 @@ def test_largest_tool_error_in_both_orders(tmp_path, capsys, spot, hand, pair, r
     code, out = run(capsys, tmp_path)
     assert code == expected, out
     bit = BITS[errors.index(second)]
-    assert f"largest tool error of V_M {printed} % at bit {bit}, limit 10 %" in out
+    assert f"largest tool error of V_M {printed} % at bit {bit}, limit 5 %" in out
 
 
 @pytest.mark.parametrize("bad", [0, 1], ids=["bit_0", "bit_15"])

@@ -3,9 +3,12 @@
 # Tool predictions against simulation of the schematic
 # ------------------------------------------------------------------
 """The tool's program current, trips and read current beside a second
-simulation of the schematic at each corner's own supply and temperature
-(`--simulate`), and beside the figures of a sign-off run (`--values` and
-`--report`).
+simulation of the schematic at every corner (`--simulate`), and beside
+the figures of a sign-off run (`--values` and `--report`).
+
+The trips are held to 5 %, a third of the 15 % that the acceptance of
+the tool allows, because the sizing keeps only a 10 % margin inside the
+trip window for the tool's error and for draws beyond three sigma.
 """
 
 import argparse
@@ -15,7 +18,7 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,10 +27,21 @@ from wakes.values import (NUMBER, CheckError, largest, local_setting, read_limit
                           row_values)
 
 PROGRAM_TOLERANCE = 0.10
-TRIP_TOLERANCE    = 0.15
+TRIP_TOLERANCE    = 0.05
+LEVEL_TOLERANCE   = 0.005
 READ_TOLERANCE    = 0.10
 CELL              = "otp16"
 PROGRAM_VDD       = 5.0
+
+# The second simulation runs where the sign-off does not, so it repeats
+# no sign-off run: reads at the middle supply and 0 C, programs at 27 C.
+READ_SUPPLY  = 1.8
+READ_TEMP    = 0.0
+PROGRAM_TEMP = 27.0
+
+# Bit 0 alone: on the schematic every bit reads the same, and the
+# sign-off reads bits 0 and 15.
+TRIP_BITS = (0,)
 
 # Figure, sign-off row, limit class and the key of the tool's prediction.
 READ_FIGURES = [("normal trip", size.TRIP_ROW, "trip", "normal"),
@@ -36,9 +50,10 @@ READ_FIGURES = [("normal trip", size.TRIP_ROW, "trip", "normal"),
 SIMULATED = [("normal trip", "normal", "trip", "r_trip_normal_kohm"),
              ("test trip", "test", "trip", "r_trip_test_kohm"),
              ("trip ratio", "ratio", "trip", "trip_ratio"),
-             ("V_M", "vm", "trip", "v_m_v"),
+             ("V_M", "vm", "level", "v_m_v"),
              ("read current", "read", "read", "i_read_ua")]
-LIMITS = {"trip": TRIP_TOLERANCE, "program": PROGRAM_TOLERANCE, "read": READ_TOLERANCE}
+LIMITS = {"trip": TRIP_TOLERANCE, "level": LEVEL_TOLERANCE, "program": PROGRAM_TOLERANCE,
+          "read": READ_TOLERANCE}
 PLACE = rf"(\w+) temp=({NUMBER}) vdd=({NUMBER})"
 WORST_PLACE = re.compile(rf" at (\w+) temp=({NUMBER}) vdd=({NUMBER});")
 
@@ -53,9 +68,23 @@ class Pair:
 
     @property
     def error(self):
-        if not self.bench or not math.isfinite(self.bench) or not math.isfinite(self.tool):
+        """Relative error, or the difference in V for a bit-line level."""
+        if not math.isfinite(self.bench) or not math.isfinite(self.tool):
+            return math.nan
+        if self.kind == "level":
+            return self.tool - self.bench
+        if not self.bench:
             return math.nan
         return self.tool / self.bench - 1
+
+    def shown(self):
+        if self.kind == "level":
+            return f"{self.error * 1e3:8.2f} mV"
+        return f"{self.error * 100:8.2f} %"
+
+    @property
+    def passed(self):
+        return abs(self.error) <= LIMITS[self.kind]
 
 
 # ------------------------------------------------------------------
@@ -127,12 +156,13 @@ def figures_of(pairs, names, what):
 
 
 def simulate_corner(corner, cell_dir, folder):
-    """Trip and program bench figures at one corner's own supply and temperature."""
-    name, process, res, cap, vdd, temp = corner
+    """Trip and program bench figures at one corner."""
+    name, process, res, cap, _, _ = corner
     try:
-        trip = bench.trip_run(local_setting(process, temp, vdd, cell_dir, Path(folder) / name / "trip",
-                                            res, cap), CELL)
-        program = bench.program_run(local_setting(process, temp, PROGRAM_VDD, cell_dir,
+        trip = bench.trip_run(local_setting(process, READ_TEMP, READ_SUPPLY, cell_dir,
+                                            Path(folder) / name / "trip", res, cap), CELL,
+                              bits=TRIP_BITS)
+        program = bench.program_run(local_setting(process, PROGRAM_TEMP, PROGRAM_VDD, cell_dir,
                                                   Path(folder) / name / "program", res, cap), CELL)
     except (bench.BenchError, netlist.NetlistError, kit.KitError, OSError) as error:
         raise CheckError(f"bench at {name} failed: {error}") from error
@@ -141,21 +171,38 @@ def simulate_corner(corner, cell_dir, folder):
             figures_of(program, ["i_fuse_ma"], f"program bench at {name}"))
 
 
-def simulated_pairs(tool, limits, cell_dir, folder, jobs):
-    """Pairs of every figure of both benches at every corner."""
-    points = corners(limits)
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        runs = list(pool.map(lambda corner: simulate_corner(corner, cell_dir, folder), points))
+def corner_pairs(tool, corner, trip, program):
+    name, process, res, _, _, _ = corner
+    predicted = tool.read(name, process, res, READ_SUPPLY, READ_TEMP)
     pairs = []
+    for figure, key, kind, bench_name in SIMULATED:
+        pairs += bit_pairs(figure, kind, f"{name} {READ_SUPPLY:g} V {READ_TEMP:g} C",
+                           TRIP_BITS, trip[bench_name], predicted[key])
     program_bits = [bit for bit, _ in bench.PROGRAM_ACCESSES]
-    for (name, process, res, _, vdd, temp), (trip, program) in zip(points, runs):
-        predicted = tool.read(name, process, res, vdd, temp)
-        for figure, key, kind, bench_name in SIMULATED:
-            pairs += bit_pairs(figure, kind, f"{name} {vdd:g} V {temp:g} C", bench.TRIP_BITS,
-                               trip[bench_name], predicted[key])
-        pairs += bit_pairs("program current", "program", f"{name} {PROGRAM_VDD:g} V {temp:g} C",
-                           program_bits, program["i_fuse_ma"], tool.program(name, process, res, temp))
+    pairs += bit_pairs("program current", "program", f"{name} {PROGRAM_VDD:g} V {PROGRAM_TEMP:g} C",
+                       program_bits, program["i_fuse_ma"],
+                       tool.program(name, process, res, PROGRAM_TEMP))
     return pairs
+
+
+def simulated_pairs(tool, limits, cell_dir, folder, jobs):
+    """Pairs of every figure of both benches at every corner, in the order of the corners.
+
+    Once a corner holds a pair past its limit, the corners not yet started
+    are dropped, because the check has failed.
+    """
+    points = corners(limits)
+    found = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(simulate_corner, corner, cell_dir, folder): corner for corner in points}
+        for future in as_completed(futures):
+            corner = futures[future]
+            found[corner] = corner_pairs(tool, corner, *future.result())
+            if not all(pair.passed for pair in found[corner]):
+                for other in futures:
+                    other.cancel()
+                break
+    return [pair for corner in points if corner in found for pair in found[corner]]
 
 
 def bit_pairs(figure, kind, where, bits, values, tool):
@@ -284,17 +331,16 @@ def verdicts(pairs):
         chosen = [(pair, pair.error) for pair in pairs if pair.kind == kind]
         if not chosen:
             continue
-        worst, error = largest(chosen, 1)
-        found.append((kind, worst, limit, abs(error) <= limit))
+        worst, _ = largest(chosen, 1)
+        found.append((kind, worst, limit, worst.passed))
     return found
 
 
 def print_pairs(pairs, title):
     print(title)
-    print(f"{'figure':26}{'where':28}{'bench':>11}{'tool':>11}{'error':>9}")
+    print(f"{'figure':26}{'where':28}{'bench':>11}{'tool':>11}{'error':>11}")
     for pair in pairs:
-        print(f"{pair.figure:26}{pair.where:28}{pair.bench:11.4g}{pair.tool:11.4g}"
-              f"{pair.error * 100:8.2f}%")
+        print(f"{pair.figure:26}{pair.where:28}{pair.bench:11.4g}{pair.tool:11.4g} {pair.shown()}")
 
 
 def main(argv=None):
@@ -320,7 +366,7 @@ def main(argv=None):
         tool = Tool(args.sizes, args.lut)
         if args.simulate:
             found = simulated_pairs(tool, args.limits, args.cells, args.simulate,
-                                    args.jobs or os.cpu_count() or 1)
+                                    args.jobs or len(os.sched_getaffinity(0)))
             print_pairs(found, "Second simulation of the schematic at each corner")
             pairs += found
         if args.values:
@@ -334,8 +380,9 @@ def main(argv=None):
     passed = True
     for kind, worst, limit, met in verdicts(pairs):
         passed = passed and met
-        print(f"AGREE {'PASS' if met else 'FAIL'} {kind}, largest error {worst.error * 100:.2f} % "
-              f"({worst.figure} at {worst.where}), limit {limit * 100:.0f} %")
+        bound = f"{limit * 1e3:g} mV" if kind == "level" else f"{limit * 100:g} %"
+        print(f"AGREE {'PASS' if met else 'FAIL'} {kind}, largest error {worst.shown().strip()} "
+              f"({worst.figure} at {worst.where}), limit {bound}")
     return 0 if passed else 1
 
 

@@ -574,15 +574,15 @@ def read_current(session, bit, vdd):
     return values["m_fuse"]
 
 
-def trip_run(setting, cell, program="ngspice"):
-    """Figures of the trip bench, bit 0 first."""
+def trip_run(setting, cell, program="ngspice", bits=TRIP_BITS):
+    """Figures of the trip bench, in the order of `bits`."""
     deck = trip_deck(setting, cell)
     figures = []
     with Session(deck, setting.folder / "trip", program) as session:
         vdd = session.measure(["let m_vdd = @vsupply[dc]", "print m_vdd"], ["m_vdd"])["m_vdd"]
         if not vdd > 0:
             raise BenchError(f"supply of {vdd!r} V")
-        for bit in TRIP_BITS:
+        for bit in bits:
             normal, level = trip_search(session, bit, "normal", vdd)
             test, _ = trip_search(session, bit, "test", vdd)
             current = read_current(session, bit, vdd)

@@ -246,6 +246,13 @@ def stage_slopes(table, path, supply):
             / OFFSET_STEP for name in STAGE}
 
 
+def level_slope(table, path, supply, mode="normal"):
+    """dln(R_trip)/dV_M in 1/V: how far an offset of the bit-line level moves the trip."""
+    found = trip(table, path, supply, mode)
+    moved = branch(table, path, found.vdd, found.vm + OFFSET_STEP, mode)
+    return (math.log(moved.ohms) - math.log(found.ohms)) / OFFSET_STEP
+
+
 def spread(table, path, supply, slopes=None):
     """Sigma of ln R_trip in each mode and of ln ratio, from the threshold mismatch.
 

@@ -162,9 +162,18 @@ def report_text(run, sized, settings, program, read_part, values_csv):
             shown = f"{row['ratio'] * (1 - 3 * row['spread']['ratio']):.3f}"
         else:
             shown = f"{row['read'] * 1e6:.1f} uA"
+        offset = ""
+        if figure == "normal":
+            scale = 1 + sign * 3 * row["spread"]["normal"]
+            limit = read_part["bounds"].trip_high if name == "high" else read_part["bounds"].trip_low
+            offset = f"{math.log(limit / (row['normal'] * scale)) / row['slope'] * 1e3:+.1f}"
         rows.append((label, f"{condition.corner} {condition.vdd:g} V {condition.temp:g} C",
-                     shown, f"{(value - 1) * 100:.1f}"))
-    lines += table(("Edge", "Condition", "Figure at 3 sigma", "Room (%)"), rows)
+                     shown, f"{(value - 1) * 100:.1f}", offset))
+    lines += table(("Edge", "Condition", "Figure at 3 sigma", "Room (%)", "Offset (mV)"), rows)
+    lines += ["The offset is the shift of V_M, beyond the threshold mismatch of the kit, that "
+              "would move the three-sigma trip onto its limit, from the slope of ln R_trip "
+              "against V_M at that condition. The ratio and the read current hardly move with V_M.",
+              ""]
 
     lines += ["The Monte Carlo rows of the sign-off draw 8 samples at each corner's own supply. "
               "The table gives the range they reach beside the tool's nominal trip and ratio "
@@ -223,6 +232,10 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
     fuses = {point: size.fuse_ohms(cells, point, kit_name) for point in points}
     read_rows = size.read_figures(path, points, tables, fuses)
     edges = size.edges(read_rows, bounds, settings["margin"])
+    for name in ("high", "low"):
+        row = edges[name][1]
+        condition = row["condition"]
+        row["slope"] = read.level_slope(tables[condition.process, condition.temp], path, condition.vdd)
     at = {}
     for row in read_rows:
         condition = row["condition"]
@@ -239,7 +252,7 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
             raise CheckError(f"no prediction or ratio samples at {corner} {temp:g} C")
         samples.append((key, spread_of(values), spread_of(ratio_samples[corner, temp])))
     return cells, settings, {"rows": rows, "limit": limit}, \
-        {"rows": read_rows, "edges": edges, "samples": samples, "at": at}
+        {"rows": read_rows, "edges": edges, "samples": samples, "at": at, "bounds": bounds}
 
 
 def main(argv=None):

@@ -80,14 +80,14 @@ DRAWN = {
 
 # Limits on figure over bench less 1, (hand, tool). The hand figures
 # read within 8 % of the bench (make check-trip-hand prints them). The
-# tool is held to the limit of the program-current agreement. Test over
+# tool is held to the trip limit of the agreement check. Test over
 # normal trip is about 2, so a
 # swap of the two modes is an error of +100 % or -50 %, as is a factor
 # of 2, and both stay far outside every limit.
 FIGURES = {
-    "v_m_v":              ("V_M",         "V",    0.10, 0.10),
-    "r_trip_normal_kohm": ("normal trip", "kohm", 0.15, 0.10),
-    "r_trip_test_kohm":   ("test trip",   "kohm", 0.15, 0.10),
+    "v_m_v":              ("V_M",         "V",    0.10, 0.05),
+    "r_trip_normal_kohm": ("normal trip", "kohm", 0.15, 0.05),
+    "r_trip_test_kohm":   ("test trip",   "kohm", 0.15, 0.05),
 }
 
 DEVICE = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)\s+(.*)$",
