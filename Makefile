@@ -58,10 +58,11 @@ sizes: $(LUT)
 	$(WAKES) size
 
 # Writes doc/otp16_sizing.rst from the values of the last sign-off run,
-# which RUN names with its commit. Not part of make or CI.
+# which RUN names with its commit. Not part of make or CI. RUN is quoted
+# singly, so the backquotes of a command name stay text.
 sizing-report: $(LUT) $(PACKAGES)
 	@test -n "$(RUN)" || { echo "give RUN, the sign-off run that made the values"; exit 1; }
-	$(PYTHON) -m wakes.sizing_report $(BUILD)/signoff/otp16/spec/values.csv --run "$(RUN)"
+	$(PYTHON) -m wakes.sizing_report $(BUILD)/signoff/otp16/spec/values.csv --run '$(RUN)'
 
 bench-lut: | $(PACKAGES) kit
 	$(PYTHON) -m wakes.lut_bench

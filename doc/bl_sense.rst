@@ -61,13 +61,13 @@ Device           Type W/L (um)     Function
 XMN0             nfet 2/0.5        BL to VSS while BL_PCG is high
 XMPGN, XMNGN     both 1/0.5        inverter, gate of MP0 at VSS while LOAD_N is high
 XMPGT, XMNGT     both 1/0.5        inverter, gate of MP1 at VSS while LOAD_T is high
-XMP0             pfet 2.6/0.5      strong load
-XMP1             pfet 1.3/0.5      weak load
+XMP0             pfet 4.6/1        strong load
+XMP1             pfet 2.3/1        weak load
 XMPRA/B, XMNRA/B both 1/0.5        NOR gate, replica gate GR low while a load is on
-XMPR             pfet 1.2/0.5      replica of MP0
+XMPR             pfet 2.4/1        replica of MP0
 XMND             nfet 1/2          NMOS diode
 XMNDO            nfet 1/0.5        diode node to VSS while both loads are off
-XMPI             pfet 2.4/0.5      input PMOS, gate on BL
+XMPI             pfet 3.6/1        input PMOS, gate on BL
 XMNS             nfet 1/2          sink, mirrors the diode
 XMPV, XMNV       both 1/0.5        restoring inverter, stage output SO to latch input D
 XMPE, XMNE       both 1/0.5        SAE, the inverse of SAENB
@@ -84,55 +84,50 @@ XMPB2, XMNB2     both 4/0.5, 2/0.5 output stage, drives OUTPUT
 2.1 Loads
 ---------
 
-MP0 and MP1 share L = 0.5 um, and MP1 has half the width of MP0, so
-the two loads carry currents in the ratio 2 to 1 at every corner and
-the test-read trip stays near twice the normal-read trip. Their gates
-are pulled fully to VSS, as in the paper, so each load acts as a
-current source at the bit-line voltages of the trip. The width of MP0
-sets the read current of an unblown cell, which is close to the
+MP0, MP1 and the replica share one length, and MP1 has half the width
+of MP0, so the two loads carry currents in the ratio 2 to 1 at every
+corner and the test-read trip stays near twice the normal-read trip.
+Their gates are pulled fully to VSS, as in the paper, so each load acts
+as a current source at the bit-line voltages of the trip. The width of
+MP0 sets the read current of an unblown cell, which is close to the
 saturation current of MP0, and the read current row (at most 200 uA)
 bounds it from above.
+
+The sizes of MP0, MP1, the replica and the input PMOS are chosen by
+`wakes size` (doc/sizing.rst, section 4). It keeps every trip at three
+sigma of the kit's threshold mismatch inside the window with a 10 %
+margin, and the ratio at minus three sigma above 1.5 with the same
+margin, and takes the least VDD current of a read. Its choice is a
+length of 1 um, MP0 4.6/1, MP1 2.3/1, replica 2.4/1 and input PMOS
+3.6/1 um. At L = 0.5 um MP0 and MP1 spread too far for the ratio at
+sf, 1.62 V, -40 C.
 
 2.2 Latch input stage
 ---------------------
 
-The replica (1.2/0.5 um) and the input PMOS (2.4/0.5 um) set V_M. The
-replica sits with its drain at the diode voltage and runs in triode,
-so it does not copy MP0 exactly, and the trip rises with temperature.
-The diode and the sink are 1/2 um, long enough that their threshold
-mismatch stays small beside that of the PMOS devices.
+The replica and the input PMOS set V_M. The replica sits with its
+drain at the diode voltage and runs in triode, so it does not copy MP0
+exactly, and the trip rises with temperature. The diode and the sink
+are 1/2 um, long enough that their threshold mismatch stays small
+beside that of the PMOS devices.
 
-The sizes started from replica 0.6/0.5 um, input PMOS 1.2/0.5 um and
-MP0 2.4/0.5 um, which put the nominal trip at 4.24 to 9.26 kohm
-(`make check` on commit e4de0e6). The mismatch of V_M is nearly the
-same in millivolts at every corner, so the relative spread of the trip
-is largest where V_M is lowest, at 1.62 V and -40 C. With 40 samples
-(`make study-mismatch` on commit bb9be7d) the start sizes gave a sigma
-of 0.904 kohm on a nominal 6.18 kohm (14.6 %) at sf, 1.62 V, -40 C,
-0.765 kohm on 6.76 kohm (11.3 %) at ss, 1.62 V, -40 C and 0.553 kohm
-on 9.26 kohm (6.0 %) at ss, 1.62 V, 125 C. At sf, 1.62 V, -40 C the
-nominal less three sigma was 3.5 kohm, close to the 3 kohm edge.
+Before the tool sized them, the hand sizes were MP0 2.6/0.5, MP1
+1.3/0.5, replica 1.2/0.5 and input PMOS 2.4/0.5 um, with a nominal trip
+of 4.43 to 9.26 kohm and a read current of up to 139.3 uA (`make check`
+on commit 4e660fd). The tool's sizes place V_M lower. A weaker input
+PMOS against the sink lets the trip be reached with less load current,
+so the largest read current falls to 102.1 uA and the largest VDD
+current of a read, predicted by the tool, from 184 to 145 uA. The
+price is a smaller bit-line level at the trip, 0.132 V at sf, 1.62 V,
+-40 C, where one millivolt moves the trip by 0.8 % (DR-56), and a
+larger input capacitance on BL.
 
-The replica and the input PMOS were therefore doubled in width, which
-keeps their ratio and halves the variance of their threshold mismatch.
-The larger replica current raises V_M and the trip, so MP0 and MP1 were
-widened by 8 % to bring the nominal range back to 4.43 to 9.26 kohm.
-This raises the highest read current from 128.6 to 139.3 uA (fs,
-1.98 V, -40 C, `make check` on commits e4de0e6 and 4e660fd). The
-review of the sense path found the current of the replica, the stage
-and the gates raised from 37.9 to 51.5 uA at ff, 1.98 V, -40 C (DR-35),
-which no row bounds and no bench prints yet.
-
-That review also found that the fixed seeds 1 to N draw the input PMOS
-at 1.5 to 1.9 times its own sigma (DR-32), so the sigma figures above
-and in section 4.2 overstate the spread. From its spaced seeds and a
-linear sensitivity estimate, the sigma at sf, 1.62 V, -40 C is about
-10 % at the start sizes and 6.8 % at the present ones, and the start
-sizes would already have kept three sigma inside the window. The
-present sizes are kept, because the sign-off rows judge these very
-draws and an extracted netlist draws again. The trade of spread
-against read current is left to the read-path sizing of the tool,
-which does not exist yet.
+The fixed seeds 1 to N of the sign-off draw the input PMOS at 1.5 to
+1.9 times its own sigma (DR-32), so the sign-off samples and
+`make study-mismatch` overstate the spread. The sizing therefore takes
+the spread from the sensitivity of each device times the kit's
+coefficient, at every condition, and `make check-trip-mismatch`
+compares that with 40 seeds of its own (doc/sizing.rst, section 4.2).
 
 While both loads are off, the NOR output GR is high. The replica is
 then off, XMNDO holds the diode node at VSS, and the sink is off, so
@@ -213,80 +208,73 @@ refused.
 -----------
 
 The results below are from `signoff run signoff/otp16.toml` in
-`make check` on a clean clone of commit b9dde31, on the otp16
-schematic, with VDD fed through the 10 ohm routing. Bits 0 and 15 gave
-the same figures
-at every point, because the schematic has no wire resistance. Every
-value meets its row (trip 3 to 12 kohm, ratio at least 1.5, read
-current at most 200 uA).
+`make check` on a clean clone of commit a3aa88b, on the otp16
+schematic with the sizes of the tool, with VDD fed through the 10 ohm
+routing. Bits 0 and 15 gave the same figures at every point, because
+the schematic has no wire resistance. Every value meets its row (trip
+3 to 12 kohm, ratio at least 1.5, read current at most 200 uA).
 
 ====== ===== ===== ======= ======= ====== ====== ======
 Corner VDD   Temp  Normal  Test    Ratio  I_read V_M
        (V)   (C)   (kohm)  (kohm)         (uA)   (V)
 ====== ===== ===== ======= ======= ====== ====== ======
-tt     1.62  -40   6.24    11.92   1.91   51.4   0.332
-tt     1.62  27    7.40    14.52   1.96   55.8   0.435
-tt     1.62  125   8.62    17.54   2.04   62.7   0.586
-tt     1.98  -40   4.72    9.43    2.00   115.7  0.557
-tt     1.98  27    5.80    11.70   2.02   112.0  0.669
-tt     1.98  125   7.14    14.79   2.07   111.3  0.830
-ss     1.62  -40   6.82    13.40   1.96   41.1   0.293
-ss     1.62  27    8.02    16.18   2.02   46.1   0.392
-ss     1.62  125   9.26    19.37   2.09   53.4   0.540
-ss     1.98  -40   5.07    10.41   2.05   98.9   0.519
-ss     1.98  27    6.18    12.81   2.07   97.0   0.625
-ss     1.98  125   7.60    16.04   2.11   97.8   0.786
-ff     1.62  -40   5.70    10.79   1.89   62.6   0.370
-ff     1.62  27    6.76    13.04   1.93   66.6   0.473
-ff     1.62  125   7.95    15.89   2.00   73.3   0.626
-ff     1.98  -40   4.43    8.70    1.96   131.9  0.599
-ff     1.98  27    5.40    10.79   2.00   127.3  0.707
-ff     1.98  125   6.70    13.64   2.04   126.0  0.873
-sf     1.62  -40   6.18    11.81   1.91   36.4   0.229
-sf     1.62  27    7.53    14.66   1.95   42.1   0.324
-sf     1.62  125   9.18    18.19   1.98   50.2   0.472
-sf     1.98  -40   4.72    9.43    2.00   94.5   0.448
-sf     1.98  27    5.91    11.81   2.00   93.4   0.555
-sf     1.98  125   7.47    15.19   2.04   95.3   0.716
-fs     1.62  -40   5.50    11.09   2.02   68.6   0.445
-fs     1.62  27    6.18    12.81   2.07   71.3   0.553
-fs     1.62  125   6.88    14.79   2.15   76.5   0.701
-fs     1.98  -40   4.43    9.18    2.07   138.7  0.671
-fs     1.98  27    5.26    10.99   2.09   131.9  0.785
-fs     1.98  125   6.29    13.52   2.15   128.5  0.947
+tt     1.62  -40   6.13    12.13   1.98   33.0   0.214
+tt     1.62  27    7.67    15.61   2.04   37.6   0.305
+tt     1.62  125   9.52    19.90   2.09   43.7   0.443
+tt     1.98  -40   4.55    9.35    2.05   85.0   0.407
+tt     1.98  27    5.86    12.13   2.07   82.6   0.508
+tt     1.98  125   7.67    16.18   2.11   82.2   0.660
+ss     1.62  -40   6.58    13.04   1.98   27.2   0.189
+ss     1.62  27    8.24    16.62   2.02   32.1   0.281
+ss     1.62  125   10.05   21.19   2.11   38.5   0.416
+ss     1.98  -40   4.80    9.87    2.05   75.6   0.383
+ss     1.98  27    6.18    12.92   2.09   74.3   0.484
+ss     1.98  125   8.02    17.08   2.13   75.0   0.635
+ff     1.62  -40   5.75    11.29   1.96   39.5   0.239
+ff     1.62  27    7.27    14.52   2.00   43.6   0.333
+ff     1.62  125   9.10    18.68   2.05   49.2   0.472
+ff     1.98  -40   4.35    8.86    2.04   95.0   0.432
+ff     1.98  27    5.60    11.50   2.05   91.4   0.534
+ff     1.98  125   7.40    15.47   2.09   89.9   0.689
+sf     1.62  -40   5.45    10.60   1.95   23.0   0.132
+sf     1.62  27    7.14    14.27   2.00   28.4   0.212
+sf     1.62  125   9.35    19.20   2.05   35.3   0.345
+sf     1.98  -40   4.31    8.78    2.04   69.4   0.313
+sf     1.98  27    5.70    11.70   2.05   69.3   0.411
+sf     1.98  125   7.67    15.89   2.07   71.1   0.564
+fs     1.62  -40   6.41    13.04   2.04   44.7   0.313
+fs     1.62  27    7.67    16.04   2.09   48.0   0.411
+fs     1.62  125   9.02    19.54   2.17   52.7   0.551
+fs     1.98  -40   4.68    9.69    2.07   102.1  0.512
+fs     1.98  27    5.86    12.35   2.11   97.0   0.614
+fs     1.98  125   7.47    16.18   2.17   94.0   0.768
 ====== ===== ===== ======= ======= ====== ====== ======
 
-The normal-read trip spans 4.43 kohm (ff and fs, 1.98 V, -40 C) to
-9.26 kohm (ss, 1.62 V, 125 C), a ratio of 2.09 between the ends against
-the 4 that the window allows. The trip rises by 25 to 58 % from -40 to
-125 C, as the replica moves deeper into triode, and falls by 9 to 26 %
-from 1.62 to 1.98 V. The read current is highest at fs, 1.98 V
-and -40 C. `make check-trip-sweep` on the same commit agrees with the
-recorded figures at tt, 1.98 V and 27 C within 0.5 % on the trip,
-0.2 % on the ratio, 0.3 % on V_M and 0.8 % on the read current.
-
-Against the same run without the routing (commit 006562d), every read
-current is 0.22 to 0.50 % lower, and V_M, the BL level at the ends of
-the final bracket, moved by at most 0.7 %. One of the thirty trips and
-four ratios moved by one bisection step of 0.9 %. The extremes of both
-rows are the same apart from the lowest ratio, which rose from 1.88 to
-1.89 (ff, 1.62 V, -40 C).
+The normal-read trip spans 4.31 kohm (sf, 1.98 V, -40 C) to
+10.05 kohm (ss, 1.62 V, 125 C), a ratio of 2.33 between the ends
+against the 4 that the window allows. The trip rises by 41 to 78 % from
+-40 to 125 C, as the replica moves deeper into triode, and falls by 17
+to 27 % from 1.62 to 1.98 V. The read current is highest at fs,
+1.98 V and -40 C. The tool predicts every trip within 1.6 % and every
+read current within 1.3 % of these figures (doc/otp16_sizing.rst,
+section 3).
 
 4.2 Mismatch
 ------------
 
 The sign-off runs eight fixed-seed samples at -40 and 125 C at the
-supply of each corner. In `make check` on commit 4e660fd every sample
-meets both rows, with normal-read trips of 4.12 kohm (ff, -40 C) to
-9.96 kohm (ss, 125 C) and a ratio of at least 1.68 (sf, -40 C).
-The larger MN1 and SL PMOS of commit 4ec74c6 moved the mismatch draws
-of the sense path although its sizes did not change, most likely
-because the samples are drawn in the order of the netlist. `make check` on that commit
-gives 4.24 kohm (ff, -40 C) to 9.87 kohm (ss, 125 C) and a ratio of at
-least 1.73 (sf, -40 C).
+supply of each corner. In `make check` on commit a3aa88b, with the
+sizes of the tool, every sample meets both rows, with normal-read
+trips of 4.20 kohm (ff, -40 C) to 10.51 kohm (ss, 125 C) and a ratio of
+at least 1.83 (sf, -40 C). With the hand sizes (commit 4ec74c6) they
+were 4.24 to 9.87 kohm and at least 1.73. Every sample trip lies
+within the tool's nominal trip at plus and minus three sigma, and every
+sample ratio above the tool's ratio at minus three sigma
+(doc/otp16_sizing.rst, section 4).
 
 `make study-mismatch` draws 40 samples at the same points. Its results
-on commit 4e660fd are listed below. Low, high and sigma are as the
+on commit 4e660fd, at the hand sizes, are listed below. It was not run
+again at the sizes of the tool. Low, high and sigma are as the
 sign-off prints them, the mean is that of the 40 samples, and the last
 column is the lowest test-read ratio.
 
@@ -318,31 +306,34 @@ all 400 samples is 1.64 (sf, -40 C).
 --------------------
 
 The trip bench was also run once outside CI at the corner crossings of
-`make study-crossings` (studies/crossings.toml, commit d5646e4). Each
-crossing pairs a process corner with the opposite resistor corner,
-supply or temperature, and the trip rows then sweep both supplies and
-three temperatures there, with the eight samples at the crossing's own
-supply. The results are listed below. The ratio column is the lowest
-of the nominal and the mismatch ratios.
+`make study-crossings` (studies/crossings.toml, commit f265f93, with
+the sizes of the tool). Each crossing pairs a process corner with the
+opposite resistor corner, supply or temperature, and the trip rows then
+sweep both supplies and three temperatures there, with the eight
+samples at the crossing's own supply. The results are listed below. The
+ratio column is the lowest of the nominal and the mismatch ratios.
 
 =========== ======= ===== ===== ============ ============ ====== ========
 Crossing    Process VDD   res   Normal       Mismatch     Ratio  I_read
                     (V)         (kohm)       (kohm)       low    (uA)
 =========== ======= ===== ===== ============ ============ ====== ========
-ss_res_low  ss      1.62  low   5.07 - 9.26  6.29 - 9.87  1.79   99.0
-ff_res_high ff      1.62  high  4.43 - 7.95  5.30 - 8.39  1.75   131.8
-sf_res_high sf      1.98  high  4.72 - 9.18  4.47 - 7.81  1.88   95.2
-fs_res_low  fs      1.62  low   4.43 - 6.88  5.26 - 7.14  1.86   138.8
-tt_res_low  tt      1.62  low   4.72 - 8.62  5.75 - 9.10  1.76   115.7
-tt_res_high tt      1.98  high  4.72 - 8.62  4.51 - 7.40  1.89   115.7
-ss_cold     ss      1.98  high  5.07 - 9.26  4.80 - 7.95  1.93   98.9
+ss_res_low  ss      1.62  low   4.80 - 10.05 6.13 - 10.51 1.86   75.6
+ff_res_high ff      1.62  high  4.35 - 9.10  5.45 - 9.43  1.88   95.0
+sf_res_high sf      1.98  high  4.31 - 9.35  4.12 - 7.88  1.95   71.1
+fs_res_low  fs      1.62  low   4.68 - 9.02  6.13 - 9.26  1.93   102.1
+tt_res_low  tt      1.62  low   4.55 - 9.52  5.75 - 9.87  1.86   85.0
+tt_res_high tt      1.98  high  4.55 - 9.52  4.39 - 7.88  1.98   85.0
+ss_cold     ss      1.98  high  4.80 - 10.05 4.63 - 8.24  1.98   75.6
 =========== ======= ===== ===== ============ ============ ====== ========
 
-Every trip and ratio lies inside the range of the locked corners. Of
-the trip figures, the resistor corner moves only the read current,
-through the drawn fuse, by less than 0.1 uA, and the highest value
-(138.8 uA at fs_res_low) is far below the 200 uA limit. No crossing row
-was therefore added.
+Every row is met at every crossing. One figure lies outside the range
+of the locked corners. At sf_res_high the samples run at 1.98 V, where
+the locked sf corner does not draw them, and reach 4.12 kohm against
+4.20 kohm at the locked corners, still 37 % above the 3 kohm edge. The
+resistor corner moves only the read current, through the drawn fuse, by
+less than 0.1 uA, and the highest value (102.1 uA at fs_res_low) is
+half the 200 uA limit. The late-PE access case gives at most 0.223 mA.
+No crossing row was therefore added.
 
 4.4 Standby and program levels
 ------------------------------
@@ -360,6 +351,5 @@ The standby row of otp16 is left until the standby bench exists.
 The bl_sense layout, the otp16 layout and every row after extraction
 wait for the layouts of the sense path and of otp16. The access time,
 the sense intervals t_sense and t_sense_test, the read at 1.1 times the
-trip and both OUTPUT loads wait for the full access bench. The trip
-equations and the mismatch margin of the sizing tool are not written
-yet.
+trip and both OUTPUT loads wait for the full access bench.
+`make study-mismatch` was not run again at the sizes of the tool.

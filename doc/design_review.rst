@@ -23,10 +23,15 @@ reasoned from their figures where no circuit exists yet. DR-30 is the
 later finding on the first sense-path sizes in Design review of the
 otp16 plan (Later findings). DR-31 was found by the project's own Monte
 Carlo of the drawn sense path, DR-32 to DR-40 by the review of the
-sense path as drawn, and DR-41 to DR-45 by the review of the program
-path as sized by the tool (8 and 48 fingers, before the fix of DR-41).
-Both reviews ran small ngspice decks of their own, and the second also
-an rc extraction of efuse_bit and a 2-D mesh of one fuse head. The
+sense path as drawn, DR-41 to DR-45 by the review of the program
+path as sized by the tool (8 and 48 fingers, before the fix of DR-41),
+and DR-51 to DR-57 by the review of the read-path sizing of the tool
+(commit f265f93). These reviews ran small ngspice decks of their own,
+the second also an rc extraction of efuse_bit and a 2-D mesh of one
+fuse head, and the third the project's own read equations and Monte
+Carlo code in a folder of its own. DR-46 to DR-50 belong to the review
+of the layout step in Design review of the otp16 plan and are entered
+with the layout work. The
 figures of the findings and of their fixes come from these reviews and
 readings, not from a project command, unless a command and the commit it
 ran on are named beside them. "Planned with" names the part of the work
@@ -48,12 +53,12 @@ The findings are listed below.
      - The read trip is extreme at sf (12.45 kohm at 1.62 V, -40 C) and fs (2.96 kohm at 1.98 V, -40 C), which the tool did not model.
      - high
      - Tables, equations, refinement and agreement at all five corners and three temperatures. fs runs at 1.98 V, -40 C.
-     - Rows trip_normal and read_current at every corner, both supplies and three temperatures, met on the schematic in `make check` on commit 4e660fd, with sf at 4.72 to 9.18 kohm and at most 95.6 uA and fs at 4.43 to 6.88 kohm and at most 139.3 uA (doc/bl_sense.rst, 4.1). Agreement check at five corners: planned with the read-path equations of the sizing tool.
+     - Rows trip_normal and read_current at every corner, both supplies and three temperatures, met on the schematic in `make check` on commit 4e660fd, with sf at 4.72 to 9.18 kohm and at most 95.6 uA and fs at 4.43 to 6.88 kohm and at most 139.3 uA (doc/bl_sense.rst, 4.1). The tool against the trip bench at five corners (`make check-agreement` on commit a3aa88b, largest trip error -1.23 % at ss, 1.8 V, 0 C).
    * - DR-2
      - A 1 to 4 um read NMOS is a source follower at the trip. At 2 um the trip falls to 1.72 kohm, and a fixed series resistor predicts 40 % high.
      - high
      - MN2 is 15 um (two 7.5 um fingers) and is evaluated at its own operating point.
-     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` at commit c5d0c81 gives 768 ohm at ss, 1.62 V, 125 C. Trip equation and hand-checked trip point: planned with the read-path equations of the sizing tool.
+     - MN2 at 15 um in cells/efuse_bit.spice and in lvs of efuse_bit. `make study-devices` at commit c5d0c81 gives 768 ohm at ss, 1.62 V, 125 C. The trip equation of wakes/read.py solves MN2 at its own operating point, and `make check-trip-hand` compares a square-law hand calculation and the tool with the trip bench at tt, 1.8 V, 27 C (on commit a3aa88b the hand normal trip reads -7.88 % and the tool -0.68 %).
    * - DR-3
      - An rc extraction splits nets into NET__* pieces and renumbers devices, so the fuse of a bit cannot be found by name.
      - high
@@ -88,7 +93,7 @@ The findings are listed below.
      - A plain PMOS load spans 3.50 to 11.99 kohm nominal and leaves no room for mismatch.
      - high
      - The latch senses BL through a threshold stage that follows the load overdrive.
-     - The threshold stage of cells/bl_sense.spice puts the nominal trip at 4.43 to 9.26 kohm, and rows trip_normal_mismatch, trip_ratio_mismatch and read_current are met on the schematic (`make check` on commit 4e660fd). The margin in the sizing report: planned with the read-path equations of the sizing tool.
+     - The threshold stage of cells/bl_sense.spice puts the nominal trip at 4.43 to 9.26 kohm, and rows trip_normal_mismatch, trip_ratio_mismatch and read_current are met on the schematic (`make check` on commit 4e660fd). The margin at both edges of the window in the sizing report (doc/otp16_sizing.rst, section 4).
    * - DR-10
      - One transient cannot hold a fuse at 200 ohm for programming and at 100 kohm for reading.
      - high
@@ -103,12 +108,12 @@ The findings are listed below.
      - The highest trip moved to 125 C, where no Monte Carlo sample ran (3-sigma point 12.4 kohm at sf, 1.62 V).
      - high
      - Monte Carlo at -40 and 125 C at every corner, and a nominal trip of about 10.5 kohm at the high edge.
-     - Rows trip_normal_mismatch and trip_ratio_mismatch, 8 samples at -40 and 125 C at every corner, met on the schematic from 4.12 to 9.96 kohm (`make check` on commit 4e660fd). `make study-mismatch` on the same commit puts three sigma at no more than 10.55 kohm (sf, 125 C) with 40 samples (doc/bl_sense.rst, 4.2). The mismatch margin in the sizing report: planned with the read-path equations of the sizing tool.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch, 8 samples at -40 and 125 C at every corner, met on the schematic from 4.12 to 9.96 kohm (`make check` on commit 4e660fd). `make study-mismatch` on the same commit puts three sigma at no more than 10.55 kohm (sf, 125 C) with 40 samples (doc/bl_sense.rst, 4.2). The mismatch margin in the sizing report (doc/otp16_sizing.rst, section 4).
    * - DR-13
      - The replica runs in triode at 0.22 to 0.43 V and carries 58 to 92 % of a scaled MP0 current, so an exact copy predicts 14.8 % low.
      - medium
      - V_M is solved with every device at its own operating point on a fine V_DS grid.
-     - The trip bench prints v_m_v, 0.23 to 0.95 V over the corners (doc/bl_sense.rst, 4.1), and `make check-trip-sweep` finds it within 0.5 % of a DC sweep at tt, 1.98 V, 27 C (commit 4e660fd). V_M solved with every device at its own operating point, and the agreement check at five corners printing it: planned with the read-path equations of the sizing tool.
+     - The trip bench prints v_m_v, 0.23 to 0.95 V over the corners (doc/bl_sense.rst, 4.1), and `make check-trip-sweep` finds it within 0.5 % of a DC sweep at tt, 1.98 V, 27 C (commit 4e660fd). The tool solves V_M with every device at its own operating point (wakes/read.py), and `make check-agreement` compares it with the bench at five corners within 5 mV.
    * - DR-14
      - Sizing the latch-side noise source from the stage output counts BL noise twice (17 % wider spread).
      - low
@@ -193,32 +198,32 @@ The findings are listed below.
      - The first sense-path sizes put the nominal trip at 5.1 to 11.0 kohm, and a 40-sample Monte Carlo at sf, 1.62 V, 125 C reaches 12.04 kohm.
      - high
      - Replica 0.6/0.5 um and input PMOS 1.2/0.5 um, 4.2 to 9.0 kohm nominal.
-     - At these sizes the nominal trip is 4.24 to 9.26 kohm on the schematic (`make check` on commit e4de0e6), but the spread at -40 C leaves too little room (DR-31). Rows trip_normal_mismatch and trip_ratio_mismatch after extraction, and the mismatch margin of the sizing report: planned with the read-path equations of the sizing tool and the otp16 layout.
+     - At these sizes the nominal trip is 4.24 to 9.26 kohm on the schematic (`make check` on commit e4de0e6), but the spread at -40 C leaves too little room (DR-31). The mismatch margin of the sizing report (doc/otp16_sizing.rst, section 4). Rows trip_normal_mismatch and trip_ratio_mismatch after extraction: planned with the otp16 layout.
    * - DR-31
      - The mismatch of V_M is nearly constant in millivolts, so the trip spreads most where V_M is lowest. At the DR-30 sizes 40 samples give a sigma of 14.6 % at sf, 1.62 V, -40 C and 11.3 % at ss, 1.62 V, -40 C (`make study-mismatch` on commit bb9be7d, seeds 1 to 40, which overstate it as DR-32 shows), against the 4.4 % taken from 125 C, and the nominal less three sigma reaches 3.5 kohm.
      - high
      - Replica 1.2/0.5 um and input PMOS 2.4/0.5 um, with MP0 2.6/0.5 um and MP1 1.3/0.5 um to keep the trip centred. The sizing tool must take the sigma at each temperature, not one figure.
-     - `make study-mismatch` on commit 4e660fd gives 9.8 % at sf, 1.62 V, -40 C, and three sigma stays within 3.90 to 10.55 kohm at every corner (doc/bl_sense.rst, 2.2 and 4.2). Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic. Sigma by temperature in the mismatch margin of the sizing report: planned with the read-path equations of the sizing tool.
+     - `make study-mismatch` on commit 4e660fd gives 9.8 % at sf, 1.62 V, -40 C, and three sigma stays within 3.90 to 10.55 kohm at every corner (doc/bl_sense.rst, 2.2 and 4.2). Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic. Sigma at every condition in the sizing report (doc/otp16_sizing.rst, section 3).
    * - DR-32
      - The fixed seeds 1 to N draw the input PMOS far from its own sigma (1.92 of it over seeds 1 to 8, 1.49 over 1 to 40, 0.97 over 40 spaced seeds), so the sign-off samples and `make study-mismatch` overstate the trip spread. At sf, 1.62 V, -40 C, seeds 1 to 40 give 9.9 % where spaced seeds give 6.65 % and a linear sensitivity estimate 6.84 % (15.0 %, 9.7 % and 10.0 % at the DR-30 sizes).
      - high
      - The DR-31 sizes are kept, because the sign-off rows judge exactly these draws and an extracted netlist draws again. The sizing margin is taken from the spread of each device sensitivity times the kit coefficient, at each condition, and a Monte Carlo study with seeds of its own is added.
-     - Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic (`make check` on commit 4e660fd). Analytic spread in the sizing report and a study with its own seeds: planned with the read-path equations of the sizing tool.
+     - Rows trip_normal_mismatch and trip_ratio_mismatch met on the schematic (`make check` on commit 4e660fd, and on commit a3aa88b with the sizes of the tool). The sizing takes the analytic spread at every condition (doc/otp16_sizing.rst), and `make check-trip-mismatch` compares it with 40 seeds of its own (1001 to 1040) at ss, 1.62 V, 125 C (MC over tool 0.98 on the normal trip, 1.01 on the test trip and 0.83 on the ratio on commit a3aa88b). Own seeds at the other conditions are listed in signoff/pending.
    * - DR-33
      - The spread of V_M is about 11 to 12 mV at every condition, so the trip spread runs from 2.3 % (fs, -40 C) to 6.8 % (sf, 1.62 V, -40 C), led by the input PMOS and MP0. One figure of 4.4 % does not describe it.
      - medium
      - The tool keeps the spread as a table by corner, supply and temperature.
-     - Sigma by condition in the mismatch margin of the sizing report: planned with the read-path equations of the sizing tool.
+     - Sigma by condition in the sizing report (doc/otp16_sizing.rst, section 3), from 1.17 % (fs, 1.98 V, 125 C) to 6.89 % (sf, 1.62 V, -40 C) at the sizes of the tool.
    * - DR-34
      - The ratio spread is set by MP0 against MP1 and is 6.6 % at sf, 1.62 V, -40 C, where the mean ratio is 1.89, so three sigma below it is 1.55 against the 1.5 limit.
      - medium
      - The tool holds a three-sigma margin on the ratio as well, which sets the area of MP0 and MP1.
-     - Row trip_ratio_mismatch met on the schematic, at least 1.68 (`make check` on commit 4e660fd). Ratio margin in the sizing report: planned with the read-path equations of the sizing tool.
+     - Row trip_ratio_mismatch met on the schematic, at least 1.68 (`make check` on commit 4e660fd) and at least 1.827 with the sizes of the tool (commit a3aa88b). The sizing holds the ratio at minus three sigma above 1.5 with its 10 % margin, which the loads of L = 1 um clear by 3.2 % at sf, 1.62 V, -40 C (doc/otp16_sizing.rst, section 4).
    * - DR-35
      - An unblown normal read draws up to 183.8 uA from VDD (ff, 1.98 V, -40 C), of which 51.5 uA is the replica, the stage and the gates, against 160.8 and 37.9 uA at the DR-30 sizes. No row bounds it and no bench prints it.
      - medium
      - The trip bench prints the VDD current of a read, and the tool trades the spread against it.
-     - Planned with the read-path equations of the sizing tool.
+     - The sizing chooses the sense path for the least VDD current of a read, 145.4 uA predicted at ff, 1.98 V, -40 C against 184 uA at the hand sizes (`wakes size` on commit a3aa88b). No bench prints it yet (signoff/pending).
    * - DR-36
      - A test read of 24 kohm after 200 ohm takes 49.9 ns at sf, 1.62 V, -40 C with 0.3 pF and the nominal control delays, and 52.9 ns at 1.1 times the test trip. Normal reads take 25 to 30 ns.
      - medium
@@ -270,6 +275,42 @@ The findings are listed below.
      - The standby bench starts from a latch state set by a read or by a node set, as `make study-sense-standby` does.
      - The operating point of the program bench starts the latch from a set state (test_static_deck in tests/test_bench.py). Standby bench at both latch states: planned with the benches at the pin-timing limits.
 
+   * - DR-51
+     - The checks that guard the tool allowed more error than the 10 % margin of the read sizing covers (15 % in the agreement check, 10 % in the hand check, a Monte Carlo sigma down to 0.71 of the tool's). A tool reading 13 % low at ss, 1.62 V, 125 C, as the tool did before the width axis of the tables, would put the real trip at three sigma at 12.3 kohm.
+     - high
+     - The tool is held to 5 % on both trips and the ratio and to 5 mV on V_M, against the benches at five corners, against every sign-off value and in the hand check. Together with a sigma 29 % low at three sigma (about 2 % at the upper edge) this stays inside the 10 % margin.
+     - Tests test_limit_in_both_senses and test_simulated_limits in tests/test_agree.py and test_tool_limit in tests/test_trip_hand.py, at the new limits. `make check-agreement`, `make check-agreement-signoff` and `make check-trip-hand` in `make check` on commit a3aa88b.
+   * - DR-52
+     - The width axis of the tables, the second simulation with the two reruns of its fault, the Monte Carlo and hand checks and the read sizing add about 10 minutes to CI on two cores, and four of the five trip runs of the second simulation repeated sign-off runs.
+     - high
+     - The second simulation reads at 1.8 V and 0 C and programs at 27 C, which the sign-off does not run, reads bit 0 alone, and stops at the first corner past a limit, so a planted fault runs one or two corners. Its threads follow the CPU affinity.
+     - `taskset -c 0,1 bash .ci/run` on a clean clone of commit a3aa88b took 47.6 minutes, against 40.9 minutes on commit 8f23a08 (README). Tests test_second_simulation_repeats_no_signoff_condition and test_first_failing_corner_ends_the_simulation in tests/test_agree.py.
+   * - DR-53
+     - The fault trip_sign_inverted only shows that an error of 200 % is caught. A tool that takes MN2 as a closed switch reads up to 9.7 % high against the sign-off values and passed the 15 % limit, and the expected text of the fault also matched a failed bench.
+     - medium
+     - Fault mn2_drop_ignored, MN2 as a closed switch in the tool (5 to 11 % high at 1.8 V and 0 C), with the same command. Both faults expect "AGREE FAIL trip, largest error".
+     - Faults check of `signoff run` on commit a3aa88b, both caught (trip_sign_inverted at -200.17 % and mn2_drop_ignored at +5.81 %, both at tt, 1.8 V, 0 C). Test test_mn2_drop_ignored_patch_moves_the_trip_past_the_limit in tests/test_agree.py.
+   * - DR-54
+     - `make check-agreement-signoff` refuses values measured on an extracted netlist, so once the rows move to the extracted otp16 it fails for a reason other than agreement.
+     - medium
+     - The read path of the tool takes the extracted resistance of BL, SL and the fuse heads, as the program path takes the heads, before the rows move to the extraction.
+     - Planned with the otp16 layout. Test test_extracted_figures_are_refused in tests/test_agree.py. Listed in signoff/pending.
+   * - DR-55
+     - The tables blend between finger widths of 1, 2.5 and 10 um, which cannot follow the kit's bin edge at 3 um. A pfet at L = 0.5 um, sf, -40 C reads +3.2 % at 3.00 um and -9.1 % at 3.05 um. At L = 1 um, where the chosen loads, replica and input PMOS sit, the blend holds within 0.81 %.
+     - low
+     - None yet. The sizes chosen do not sit near a bin edge, and the agreement checks compare them with the benches.
+     - `make check-agreement` at five corners and `make check-agreement-signoff` at every sign-off condition. Listed in signoff/pending (wakes:case:width_bins).
+   * - DR-56
+     - The least read current favours the lowest V_M, 0.131 V at sf, 1.62 V, -40 C, where 1 mV of offset moves the trip by 0.8 %. At the binding upper edge (ss, 1.62 V, 125 C) the slope is 2.48 /V.
+     - low
+     - The sizing report prints the slope of ln R_trip against V_M and the shift of V_M that takes each trip edge at three sigma onto its limit (+45.4 mV at the upper edge, -78.3 mV at the lower). No floor is set, because the kit models threshold mismatch only, and other offsets on BL are the subject of the noise study.
+     - doc/otp16_sizing.rst, section 4. Test test_level_slope_by_hand in tests/test_read.py (slope within 15 % of 1 / (V_FN - V_SL)). Noise study: planned.
+   * - DR-57
+     - As DR-45 at the sizes of the tool. A plain operating point in standby at fs, 1.98 V, 125 C settles the latch at 1.03 V and draws 30.6 uA, against 9.2 and 9.3 nA with the latch set either way.
+     - low
+     - As DR-45. The standby bench starts from each latch state.
+     - Standby bench at both latch states: planned with the benches at the pin-timing limits (signoff/pending).
+
 2 Checked and sound
 ===================
 
@@ -305,3 +346,16 @@ ample. At the end of an access the fuse current falls below 1 % within
 read current. WWL, GATE and SL do not switch in a read, so the late-PE
 peak current stays at 0.254 mA. The tool matched the program bench to
 0.01 % at all ten program conditions.
+
+The review of the read-path sizing (commit f265f93) also checked the
+following on its own decks and found it sound. With 40 seeds of its
+own at sf, 1.62 V, -40 C, where V_M is lowest, the Monte Carlo sigma
+over the tool's is 0.93 on the normal trip, 0.96 on the test trip and
+0.82 on the ratio, so the linear estimate is conservative there, and
+the samples span 4.61 to 6.31 kohm with a least ratio of 1.83. Two-read
+transients on the schematic at sf, 1.62 V, -40 C gave 25.6 ns for a
+24 kohm read after a 200 ohm read, the right OUTPUT at 0.9 and 1.1
+times the trip in both modes, and a peak VDD current of 0.095 to
+0.117 mA. When the latch opens against its held state, BL moves by
+0.4 mV. The schematic has about 0.1 pF on BL, so these times must be
+repeated after extraction.

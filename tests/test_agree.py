@@ -211,6 +211,19 @@ def test_missing_tables_fail(tmp_path, capsys):
     assert "AGREE FAIL" in out and "no such archive" in out
 
 
+def test_garbled_tables_fail(tmp_path, capsys):
+    folder = tmp_path / "lut"
+    folder.mkdir()
+    for corner in CORNERS:
+        for temp in (-40, 0, 27, 125):
+            (folder / f"{corner}_{temp}C.npz").write_bytes(b"PK\x03\x04 not an archive")
+    args = ["--values", str(values_csv(tmp_path)), "--report", str(report_json(tmp_path)),
+            "--limits", str(LIMITS), "--lut", str(folder)]
+    assert agree.main(args) == 1
+    out = capsys.readouterr().out
+    assert "AGREE FAIL" in out and "not a table archive" in out
+
+
 def test_command_line_entry():
     result = subprocess.run([sys.executable, "-m", "wakes.cli", "agree", "--help"],
                             capture_output=True, text=True, cwd=ROOT)

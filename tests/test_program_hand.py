@@ -6,12 +6,12 @@
 import csv
 import math
 import re
-import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
+from cell_tools import cells_copy
 from wakes import bench, kit, program_hand, sizes
 from wakes.program_hand import TOLERANCE, TOOL_TOLERANCE, CheckError
 
@@ -67,20 +67,6 @@ def with_errors(tmp_path, hand, errors):
         temp = float(rows[index]["where"].split()[1].removeprefix("temp="))
         values[index] = hand[temp] * (1 + errors.get(index, 0.0))
     return with_values(tmp_path, values)
-
-
-def cells_copy(tmp_path, edits=None):
-    """The cells folder with each (old, new) edit of a cell file applied."""
-    folder = tmp_path / "cells"
-    shutil.copytree(CELLS, folder)
-    for name, changes in (edits or {}).items():
-        path = folder / f"{name}.spice"
-        text = path.read_text()
-        for old, new in changes:
-            assert old in text, f"{old!r} is not in {name}.spice"
-            text = text.replace(old, new)
-        path.write_text(text)
-    return folder
 
 
 def run(capsys, tmp_path, values, limits=LIMITS, cells=CELLS, sizes_path=SIZES, lut=LUT):

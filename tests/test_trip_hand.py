@@ -4,12 +4,12 @@
 # ------------------------------------------------------------------
 
 import math
-import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
+from cell_tools import cells_copy
 from wakes import bench, read, sizes, trip_hand
 from wakes.trip_hand import FIGURES, FIT_GATES, SUPPLY, CheckError, Fit
 
@@ -29,20 +29,6 @@ PMOS = Fit(0.8, 50e-6)
 # ------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------
-
-def cells_copy(tmp_path, edits=None):
-    """The cells folder with each (old, new) edit of a cell file applied."""
-    folder = tmp_path / "cells"
-    shutil.copytree(CELLS, folder)
-    for name, changes in (edits or {}).items():
-        path = folder / f"{name}.spice"
-        text = path.read_text()
-        for old, new in changes:
-            assert old in text, f"{old!r} is not in {name}.spice"
-            text = text.replace(old, new)
-        path.write_text(text)
-    return folder
-
 
 def run(capsys, tmp_path, cells=CELLS, sizes_path=SIZES, lut=LUT):
     code = trip_hand.main(["--cells", str(cells), "--sizes", str(sizes_path), "--lut", str(lut),

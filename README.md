@@ -14,8 +14,8 @@ Two commands build and check everything from a fresh clone:
 ```
 make          # the Python environment, every layout from its Magic
               # script, and the control model
-make check    # unit and RTL tests, the fuse-well check, the sign-off
-              # and the hand calculations
+make check    # unit and RTL tests, the fuse-well check, the sizing
+              # checks, the sign-off and the hand calculations
 ```
 
 Both need `PDK_ROOT` pointing at a folder that holds sky130A, and
@@ -27,9 +27,10 @@ step, the sign-off benches among them, runs from it. It installs the
 `wakes` command there. `make` then builds:
 
 - the lookup tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five
-  corners and four temperatures in build/lut (`wakes lut` took 61 s
-  pinned to two cores with `taskset -c 0,1` and 28 s on eight, both on
-  commit 90ee9cd),
+  corners, four temperatures and three finger widths in build/lut
+  (`wakes lut` took 169 s pinned to two cores with
+  `taskset -c 0,1` in the CI run of commit a3aa88b, and 92 s on eight
+  on the working tree that became commit f265f93),
 - the schematics of efuse_bit, wl_driver, sl_driver and bl_sense in
   build/cells, generated from design/otp16_sizes.toml and the templates
   in cells/templates with a copy of cells/otp16.spice (`wakes cells`),
@@ -43,7 +44,14 @@ design/otp16_inputs.toml and the tables, and is committed. `make check`
 fails if it differs from what the sizing gives, and the sign-off fails
 if the committed cells/*.spice differ from the generated ones. A device
 of several fingers gets one instance per finger (XMN1_1 to XMN1_10).
-The tool is described in doc/sizing.rst. `make bench-lut` prints the
+The tool is described in doc/sizing.rst. `make check` also compares it
+with the trip and program benches at every corner
+(`make check-agreement`), with the figures of the sign-off run
+(`make check-agreement-signoff`), with a hand calculation of one trip
+point (`make check-trip-hand`) and with a Monte Carlo of its mismatch
+spread (`make check-trip-mismatch`). `make sizing-report RUN="..."`
+writes the generated sizing report, doc/otp16_sizing.rst, from the
+values of the last sign-off run, which RUN names. `make bench-lut` prints the
 build time of a reduced table both with one model load and with one
 ngspice run per point.
 
@@ -68,10 +76,11 @@ the cells, benches, faults and tool parts that do not exist yet, because
 the sign-off accepts an `otp16:` row only for an item that it runs.
 
 CI must end within 60 minutes on two cores. `taskset -c 0,1 bash .ci/run`
-on a clean clone of commit 8f23a08, with an empty HOME, took 40.9
-minutes (73 CPU-minutes): the unit tests 204 s, the sign-off benches
-1401 s and the faults 709 s. All rows are still measured on the
-schematic.
+on a clean clone of commit a3aa88b, with an empty HOME, took 47.6
+minutes (84 CPU-minutes): the lookup tables 169 s, the unit tests
+212 s, the sign-off benches 1447 s and the faults 735 s. All rows are
+still measured on the schematic, so about 12 minutes are left for the
+extraction of otp16 and the benches still to come.
 
 ## Repository
 
