@@ -12,7 +12,6 @@ trip window for the tool's error and for draws beyond three sigma.
 """
 
 import argparse
-import csv
 import json
 import math
 import os
@@ -23,8 +22,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wakes import bench, kit, lut, netlist, read, size, sizes
-from wakes.values import (NUMBER, CheckError, largest, local_setting, read_limits, read_text,
-                          row_values)
+from wakes.values import (NUMBER, CheckError, largest, local_setting, numbers, read_limits,
+                          read_text, row_values)
 
 PROGRAM_TOLERANCE = 0.10
 TRIP_TOLERANCE    = 0.05
@@ -215,27 +214,6 @@ def bit_pairs(figure, kind, where, bits, values, tool):
 # Sign-off figures
 # ------------------------------------------------------------------
 
-def netlists(values_csv, row):
-    """Netlists that the values of one row were measured on."""
-    try:
-        with open(values_csv, newline="") as handle:
-            return {line.get("netlist") for line in csv.DictReader(handle) if line.get("row") == row}
-    except OSError as error:
-        raise CheckError(f"{values_csv}: {error.strerror}") from error
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise CheckError(f"{values_csv}: not a readable table ({error})") from error
-
-
-def schematic_only(values_csv, row):
-    # After extraction the benches see the fuse heads and the wiring, which
-    # the schematic prediction leaves out, so such figures are refused.
-    kinds = netlists(values_csv, row)
-    if kinds - {"schematic"}:
-        raise CheckError(f"{values_csv}: {row} measured on "
-                         f"{sorted(kinds - {'schematic'}, key=str)[0]}, and the tool predicts the "
-                         f"schematic only")
-
-
 def expected_places(limits, row):
     """(corner, temp, vdd) of every condition that a row is run at."""
     spec = read_limits(limits)
@@ -243,19 +221,19 @@ def expected_places(limits, row):
     if len(rows) != 1:
         raise CheckError(f"{limits}: no single row {row}")
     at = rows[0].get("at", {})
-    try:
-        supplies = [float(value) for value in (at["vdd"] if isinstance(at["vdd"], list) else [at["vdd"]])]
-        temps = [float(value) for value in (at["temp"] if isinstance(at["temp"], list) else [at["temp"]])]
-    except (KeyError, TypeError, ValueError) as error:
-        raise CheckError(f"{limits}: row {row} has no supplies or temperatures") from error
+    supplies = numbers(at.get("vdd", []), f"{limits}: vdd of {row}")
+    temps = numbers(at.get("temp", []), f"{limits}: temp of {row}")
     return {(corner[0], temp, vdd) for corner in corners(limits) for vdd in supplies for temp in temps}
 
 
 def signoff_values(values_csv, limits, row):
-    """{(corner, temp, vdd): [values]} of one row, every condition of the limits present."""
-    schematic_only(values_csv, row)
+    """{(corner, temp, vdd): [values]} of one row, every condition of the limits present.
+
+    After extraction the benches see the fuse heads and the wiring, which
+    the schematic prediction leaves out, so other netlists are refused.
+    """
     found = {}
-    for (corner, temp, vdd), value in row_values(values_csv, row, PLACE):
+    for (corner, temp, vdd), value in row_values(values_csv, row, PLACE, netlist="schematic"):
         found.setdefault((corner, float(temp), float(vdd)), []).append(value)
     expected = expected_places(limits, row)
     extra = sorted(set(found) - expected)
