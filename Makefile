@@ -8,8 +8,9 @@ PYTHON    := $(VENV)/bin/python
 PACKAGES  := $(VENV)/installed
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD     := build
-CELLS     := efuse_bit
+CELLS     := efuse_bit sl_driver
 GDS       := $(CELLS:%=$(BUILD)/layout/%.gds)
+FUSE_GDS  := $(BUILD)/layout/efuse_bit.gds
 CONFIG    := signoff/otp16.toml
 CONTROL   := $(BUILD)/rtl/otp_ctrl.so
 SIZES     := design/otp16_sizes.toml
@@ -22,7 +23,8 @@ LUT       := $(BUILD)/lut/tables.done
 .PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-fuse-hand check-program-hand \
         check-trip-sweep check-trip-hand check-trip-mismatch check-sizes check-agreement \
         check-agreement-signoff sizing-report signoff kit clean \
-        study-crossings study-devices study-heads study-mismatch study-program study-sense-standby
+        study-crossings study-density study-devices study-heads study-mismatch study-program study-program-heads \
+        study-sense-standby
 
 all: netlists layout rtl lut $(PACKAGES)
 
@@ -94,6 +96,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES_TCL) | kit
 	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
 	    < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "no layout written for $*"; exit 1; }
+	@grep "^$* cell " $(@D)/$*.log || true
 
 # ------------------------------------------------------------------
 # Control model
@@ -119,8 +122,10 @@ test: netlists rtl $(LUT) $(PACKAGES)
 check-sizes: $(LUT)
 	$(WAKES) size --check
 
-check-fuse-well: $(GDS) $(PACKAGES)
-	$(PYTHON) -m wakes.fuse_well $(GDS)
+# Only cells that hold a fuse link, because the check fails a layout
+# without one.
+check-fuse-well: $(FUSE_GDS) $(PACKAGES)
+	$(PYTHON) -m wakes.fuse_well $(FUSE_GDS)
 
 signoff: netlists layout rtl $(PACKAGES)
 	signoff run $(CONFIG)
@@ -186,10 +191,18 @@ study-crossings: netlists layout rtl $(PACKAGES)
 	done
 
 # Wire resistance of the fuse heads in the bit cell, the extracted
-# figure of design/otp16_inputs.toml.
+# figure of design/otp16_inputs.toml, then a 2-D mesh of each head from
+# the layout beside it.
 study-heads: netlists layout $(PACKAGES)
 	signoff extract studies/heads.toml efuse_bit --out $(BUILD)/study/heads --to $(BUILD)/study/heads
 	$(PYTHON) -m wakes.heads $(BUILD)/study/heads/efuse_bit.spice
+	$(PYTHON) -m wakes.mesh $(BUILD)/layout/efuse_bit.gds --extracted $(BUILD)/study/heads/efuse_bit.spice
+
+# Each wire and cut of the bit cell's program path against the LEF
+# figures, at the largest program current of the schematic (21.6 mA by
+# the sizing at ff, 0 C, taken as 22 mA).
+study-density: layout $(PACKAGES)
+	$(PYTHON) -m wakes.density $(BUILD)/layout/efuse_bit.gds --current-ma 22
 
 study-devices: netlists layout
 	for corner in tt ss ff sf fs; do \
@@ -211,6 +224,12 @@ study-sense-standby: netlists
 	    signoff sim studies/sense_standby.toml sense_standby --corner $$corner \
 	        --at vdd=1.98,5.0 --at temp=125 || exit 1; \
 	done
+
+# Program current of the far bit at ss and fs, 125 C, with the fuse heads
+# of the sizing inputs and a met3 estimate of SL and the VSS return in
+# series, once as drawn and once with that bit's MN1 halved.
+study-program-heads: netlists layout rtl $(PACKAGES)
+	$(PYTHON) -m wakes.program_heads --out $(BUILD)/study/program_heads
 
 study-program: netlists $(PACKAGES)
 	for corner in tt ss ff sf fs; do \

@@ -29,10 +29,11 @@ and DR-51 to DR-57 by the review of the read-path sizing of the tool
 (commit f265f93). These reviews ran small ngspice decks of their own,
 the second also an rc extraction of efuse_bit and a 2-D mesh of one
 fuse head, and the third the project's own read equations and Monte
-Carlo code in a folder of its own. DR-46 to DR-50 belong to the review
-of the layout step in Design review of the otp16 plan and are entered
-with the layout work. The
-figures of the findings and of their fixes come from these reviews and
+Carlo code in a folder of its own. DR-46 to DR-50 are from the review
+of the layout step in Design review of the otp16 plan (Later findings),
+which ran short decks of its own and an extraction of efuse_bit as the
+sign-off does it, and are entered with the layout of the program path.
+The figures of the findings and of their fixes come from these reviews and
 readings, not from a project command, unless a command and the commit it
 ran on are named beside them. "Planned with" names the part of the work
 that will build the test, and every such item stands in
@@ -274,7 +275,31 @@ The findings are listed below.
      - low
      - The standby bench starts from a latch state set by a read or by a node set, as `make study-sense-standby` does.
      - The operating point of the program bench starts the latch from a set state (test_static_deck in tests/test_bench.py). Standby bench at both latch states: planned with the benches at the pin-timing limits.
-
+   * - DR-46
+     - Magic writes the extracted head and wire resistors at the nominal sheet, and only the device models follow the corner. At ss, 125 C and the far bit the first extraction gave 54.8 ohm of heads and about 4.1 ohm of wiring, so the program bench would read 16.27 mA where the heads and wiring scaled to the corner give 14.67 mA, and program_nmos_halved could not be caught.
+     - high
+     - The heads are redrawn (DR-50) and stated by extraction and by a mesh that is rerun from the layout (`make study-heads`). The extraction misses the crowding of the current where the link meets the head, so it reads XXEXTRACT ohm for both heads against XXMESH ohm by the mesh, and the sizing takes the mesh, scaled to the corner's poly sheet and temperature. The program bench is still to scale the extracted resistors of the program path to the corner and print the factors, and the tool is to predict with the same values.
+     - `make study-heads` and `make study-program-heads` on commit XXCOMMIT (doc/program_path.rst, section 5). Unit tests of the head figure in tests/test_size.py and of the mesh in tests/test_mesh.py. Program current after extraction, the agreement check on the extracted netlist and program_nmos_halved: open until the otp16 layout exists (signoff/pending).
+   * - DR-47
+     - efuse_bit runs SL, BL and VSS on met3 over its full height, so stacked cells join by abutment. The dummy cell of the replica row has both fuse ends on VSS, so abutted into the column it would tie BL and SL to VSS, and RWL_REP would drive nothing (DR-40).
+     - high
+     - The replica row is placed beside bl_sense as a dummy-cell variant without the column straps, and bl_sense gates its load enables with RWL_REP.
+     - Open until the sense-path and otp16 layouts exist: lvs of otp16 and the access bench with the replica in the path (signoff/pending, wakes:case:replica_rwl).
+   * - DR-48
+     - On the schematic the benches already cost about 42 core-minutes and the three spec faults about 19.5, each with its own re-extraction, before any extraction cost is added. A raw extraction of the bit cell alone holds 2051 resistors and 430 capacitors for 13 devices.
+     - high
+     - One trip run and one access run are to be timed on an rc netlist before the column is assembled, the trip search starts from a bracket around the tool's prediction, and CI is timed on two cores at every step that adds layout or extraction.
+     - `taskset -c 0,1 bash .ci/run` on a clean clone at each such landing (README). Bench times on an rc netlist: open until the sense-path layout exists.
+   * - DR-49
+     - The fault loads_swapped edits only the schematic template. Once the rows run on the extraction of an unchanged bl_sense layout, trip_ratio passes and only LVS fails, which is not the check that the fault names.
+     - medium
+     - The patch is to swap the two load gates in the layout script of bl_sense as well, built with `make netlists layout`.
+     - Open until the bl_sense layout exists (faults check of `signoff run`).
+   * - DR-50
+     - In the bit cell as first drawn each inner MN1 drain strip carried 4.2 mA at 21 mA with its vias to FN only in the upper 3.5 um of the finger, so about 2.5 mA ran in 0.23 um of met1 (10.8 mA/um against 2.8). The FN vias carried 0.38 mA each (0.29 allowed), each head's mcon, via and via2 0.53, 0.53 and 0.88 mA, and the SL column was 2.4 um wide.
+     - medium
+     - MN1 strips widened to 0.58 um with two via columns, crossed by four met2 bands, FN and VSS in turn, with VSS rising into the VSS column over the left part of MN1 and FN into a met3 plate over the right part. Heads with XXHEADCUTS. SL column 3.3 um wide.
+     - Current-density table of doc/program_path.rst (section 4), from `make study-density` on commit XXCOMMIT. Shortfalls, if any, in signoff/pending.
    * - DR-51
      - The checks that guard the tool allowed more error than the 10 % margin of the read sizing covers (15 % in the agreement check, 10 % in the hand check, a Monte Carlo sigma down to 0.71 of the tool's). A tool reading 13 % low at ss, 1.62 V, 125 C, as the tool did before the width axis of the tables, would put the real trip at three sigma at 12.3 kohm.
      - high

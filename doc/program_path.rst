@@ -124,6 +124,151 @@ neglects that both resistances rise a little with current, so it reads
 the sign-off at tt, 0 and 125 C, and at tt, 27 C against a program
 bench of its own and the tool's prediction (section 3).
 
+2.3 Fuse head mesh
+------------------
+
+The kit model of res_generic_po holds no head resistance, so each head
+is stated twice, from the rc extraction of efuse_bit and from a 2-D mesh
+of the head drawn in build/layout/efuse_bit.gds (wakes.mesh). The fuse
+body is the poly under the resistor marker (66/20 under 66/13), and each
+head is the poly beyond one end of it. The edge that the head shares
+with the body is its terminal, held at one potential across the link
+width. Head poly and the li1 over its contacts are meshed as two sheets
+on one square grid, with a cell corner on the terminal. Each licon cut
+joins the poly and li1 cells under it, and each mcon cut joins li1 to
+metal1, with the resistance of the cut shared over its cells by area.
+Every cut is counted as drawn in the GDS and must be a square of the
+size that its kit figure is for.
+
+Metal1 is taken as one node. Its sheet of 0.124 ohm/sq gives at most
+0.2 ohm across the 2 by 3 um metal1 island of a head, even if the whole
+current crossed it end to end, which is below the convergence limit.
+The via cuts to met2 and, on the anode, the via2 cuts to met3 are added
+in parallel after metal1. The anode is the head whose stack reaches
+met3 (SL), and the cathode ends on met2 (FN).
+
+The mesh uses the nominal figures of the kit listed below, read from
+the sky130A resistor parameters as wakes.size reads them.
+
+============== ========== =========Element        Parameter  Value
+============== ========== ================
+Poly sheet     sw_rp1     48.2 ohm/sq
+li1 sheet      sw_rl1     12.3 ohm/sq
+licon on poly  sw_rcp1    145 ohm per cut
+mcon           sw_rcl1    9.3 ohm per cut
+via            sw_rcvia   4.5 ohm per cut
+via2           sw_rcvia2  3.41 ohm per cut
+============== ========== ================
+
+The sparse system is solved with scipy at a step of 0.01 um and again
+at 0.02 um. The figure converges at first order in the step, so the
+change between the two runs is about the error left at 0.01 um. A
+change of more than 2 % in either head fails the run, because 2 % of
+both heads (1.3 ohm) moves the program current by about 0.4 %, a small
+part of the 5 % margin of the sizing. The run also ends with a single
+MESH FAIL line when the GDS is missing or unreadable, when it holds no
+fuse body or more than one, when a head has no licon cut, when a stack
+can't be traced from li1 to met2, or when the anode can't be told.
+
+`make study-heads` runs the extraction and then the mesh, and prints
+both figures for each head and for both heads with the larger one. On
+commit 8c06cd3, with the heads of 2.7 by 3.2 um that
+layout/efuse_bit.tcl draws there, it gave the figures below, all at the
+nominal sheet.
+
+========== ======================== ========= ========= ========== =======
+Head       licon, mcon, via, via2   Mesh,     Mesh,     Extracted  Larger
+                                    0.01 um   0.02 um
+========== ======================== ========= ========= ========== =======
+Cathode    54, 40, 40, 0            33.15     33.28     27.30      mesh
+Anode      54, 40, 40, 24           33.29     33.42     27.52      mesh
+Both       108, 80, 80, 24          66.44     66.69     54.82      mesh
+========== ======================== ========= ========= ========== =======
+
+The figures are in ohm. At 0.005 um (`python -m wakes.mesh
+build/layout/efuse_bit.gds --step 0.005` on the same commit) the heads
+are 33.09 and 33.23 ohm, 0.19 % below the 0.01 um figures. The mesh is
+11.6 ohm (21 %) above the extraction for both heads.
+=======
+2.3 Heads and column wiring at the far bit
+------------------------------------------
+
+The schematic holds neither the fuse heads nor the column wiring.
+`make study-program-heads` (wakes.program_heads) adds both to a copy of
+the flat otp16 netlist and runs the program bench on it, so the margin
+of the laid-out column is known before the column is drawn. The far bit
+is taken as bit 15, with the source-line driver beside bit 0, because
+the floorplan does not yet fix which row sits next to the driver.
+
+The heads are the figure of the sizing, wakes.size.head_ohms with the
+[program.heads] table of design/otp16_inputs.toml and the fuse width of
+efuse_bit, at the resistor corner of each process corner and 125 C. SL
+and the VSS return each run on met3, 3.2 um wide, over 16 cell heights
+from the driver to the far bit. The cell height is the height of the
+bounding box of build/layout/efuse_bit.gds. Each rail is::
+
+    R = R_sheet (16 h / W) (1 + tc1 (T - tref) + tc2 (T - tref)^2)
+
+with W = 3.2 um, the met3 sheet of the high resistor corner, and tc1,
+tc2 and tref (30 C) as the kit states them for
+sky130_fd_pr__res_generic_m3. The wiring is lumped at the far bit.
+
+The fuse of bit 15 is found as the bench finds it, from WWL15 through
+its MN1 fingers. The heads and the SL rail are placed in series between
+SL and the fuse, and the sources of its MN1 fingers are moved to a
+return node that the VSS rail joins to the VSS port. The program bench
+(wakes.bench program) then runs unchanged on the copy, with the 10 ohm
+routing and the stimulus of the sign-off, at ss and fs, 5.0 V and
+125 C, each with its own resistor and capacitor corner (res high at
+both). A second copy has half of the MN1 fingers of bit 15 removed, as
+the fault program_nmos_halved removes them. Both copies and every run
+folder are under build/study/program_heads.
+
+The results below are from `make study-program-heads` on commit
+6209917. The cell height is 12.870 um, so each rail is 205.92 um long
+(64.35 squares) and comes to 0.0530 ohm per square times a temperature
+factor of 1.3183, 4.496 ohm.
+
+======== ====== ======== ========= ========== ============ ============== ===========
+Corner   Temp   Heads    SL rail   VSS rail   Current      MN1 halved     Fault
+         (C)    (ohm)    (ohm)     (ohm)      (mA)         (mA)
+======== ====== ======== ========= ========== ============ ============== ===========
+ss       125    69.25    4.496     4.496      15.305       13.879         caught
+fs       125    69.25    4.496     4.496      15.345       13.914         caught
+======== ====== ======== ========= ========== ============ ============== ===========
+
+The far bit keeps 2.0 % above the 15 mA limit at ss, 125 C. The 5 %
+margin of the sizing was set for a few ohm of wiring, and the estimate
+here is 9.0 ohm for both rails. With MN1 halved the current falls to
+13.88 mA, so program_nmos_halved is expected to be caught once the
+extracted otp16 carries heads and wiring of this size, scaled to the
+corner as DR-46 asks.
+
+The estimate omits the via stacks between each cell and the rails. The
+bounding box of efuse_bit is 0.37 um taller than the 12.5 um at which
+layout/efuse_bit.tcl abuts the cells, so the rails read about 3 % long.
+The heads are the larger of the contact estimate and the extraction
+that head_ohms returns today, and the 2-D mesh of DR-41 (34.2 ohm a
+head at the nominal sheet) is not part of it yet. With the mesh figure
+for both heads, 86.44 ohm at res high and 125 C, the far bit reads
+14.551 mA at ss, 125 C, below the limit (own run of the study functions
+on commit 6209917 with the heads replaced), so the 5 % margin does not
+cover the mesh figure and the wiring together as DR-41 assumed.
+
+The study is checked against a second simulation at ss, 125 C: a plain
+deck of the path alone, with the 59 SL PMOS fingers, the heads as one
+resistor, the 200 ohm fuse, the ten MN1 fingers and each rail as the
+kit device sky130_fd_pr__res_generic_m3, 3.2 um wide and 205.92 um
+long. It gives 15.289 mA, and the study is 0.104 % above it, against a
+limit of 0.5 %. Note that ngspice ignores the tref of the kit model,
+refers the temperature coefficients to 27 C and takes twice the model's
+width bias off the rail, so the kit device is 3.7 % above the rail
+figure (4.661 against 4.496 ohm), which accounts for the difference.
+With the head figure doubled or halved the study moves by -17.2 % and
++11.7 %, and with the wiring figure doubled or halved by -2.7 % and
++1.5 % (own runs of the study functions on commit 6209917 with each
+figure scaled), so either error fails the check.
+
 3 Verification
 ==============
 
@@ -192,3 +337,9 @@ The rows are measured on the schematic only, which has no fuse heads.
 The program current of the extracted otp16, with its heads and column
 wiring, is checked once the otp16 layout exists, and program_nmos_halved
 is expected to be caught there.
+
+The sizing counts the heads as the larger of the contact estimate and
+the extracted figure (doc/sizing.rst, 3.2), which is 54.8 ohm for both
+heads at the nominal sheet. The mesh figure of 66.4 ohm is larger and
+is not yet an input of the sizing.
+is expected to be caught there (2.3).

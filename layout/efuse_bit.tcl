@@ -30,9 +30,15 @@ foreach {name drawn} {mn1_w 10.0 mn1_l 0.5 mn2_w 7.5 mn2_l 0.5 mn2_fingers 2} {
     }
 }
 
-# generator geometry of nfet_g5v0d10v5 at l = 0.5
+if {$mn1_fingers < 5 || $mn1_fingers > 16} {
+    error "mn1 has $mn1_fingers fingers in $sizes_file, but the floorplan takes 5 to 16"
+}
+
+# generator geometry of nfet_g5v0d10v5 at l = 0.5 and w = 10
 set finger_pitch  0.79
 set diff_overhang 0.145
+set diff_y0       -5.155
+set diff_y1       4.845
 set gate_pad_y    5.005
 
 # floorplan
@@ -43,12 +49,17 @@ set device_gap    1.2
 set mn2_y         5.5
 set mn1_y         6.3
 set well_gap      1.5
-set well_y0       3.5
-set well_y1       11.0
-set head_len      2.7
-set head_half     1.6
-set cont_gap      0.6
+set well_margin   1.0
 set fuse_y        6.25
+set strap_half    0.29
+
+# Fuse heads. The contact rows start at the poly.9 spacing from the
+# resistor body, because the poly between them and the link carries
+# most of the head resistance.
+set head_gap      0.48
+set head_contact  2.9
+set head_half     2.2
+set head_len      [expr {$head_gap + $head_contact + 0.1}]
 
 proc half_width {fingers} {
     return [expr {$fingers * $::finger_pitch / 2.0 + $::diff_overhang}]
@@ -64,13 +75,15 @@ set well_x0 [expr {$ring_x1 + $well_gap}]
 set strip0    [expr {$mn1_x - $mn1_fingers * $finger_pitch / 2.0}]
 set strip_end [expr {$strip0 + $mn1_fingers * $finger_pitch}]
 set gate_last [expr {$strip_end - $finger_pitch / 2.0}]
+set diff_bot  [expr {$mn1_y + $diff_y0}]
+set diff_top  [expr {$mn1_y + $diff_y1}]
 
-set fuse_x0    [expr {$well_x0 + 0.5 + $head_len}]
+set cathode_x0 [expr {$well_x0 + $well_margin}]
+set fuse_x0    [expr {$cathode_x0 + $head_len}]
 set fuse_x1    [expr {$fuse_x0 + $fuse_l}]
-set cathode_x0 [expr {$fuse_x0 - $head_len}]
 set anode_x1   [expr {$fuse_x1 + $head_len}]
-set anode_c0   [expr {$fuse_x1 + $cont_gap}]
-set well_x1    [expr {$anode_x1 + 0.5}]
+set well_x1    [expr {$anode_x1 + $well_margin}]
+set cell_w     $well_x1
 
 cellname rename (UNNAMED) efuse_bit
 
@@ -93,15 +106,6 @@ foreach {x0 y0 x1 y1} [list 0 0 $ring_x1 $ring_w \
     rect mvpsc [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# ring to VSS along the bottom and right sides
-set vss_x0 [expr {$strip0 - 0.2}]
-rect metal1 $vss_x0 0.05 [expr {$ring_x1 - 0.05}] 0.45
-rect metal1 [expr {$ring_x1 - 0.45}] 0.05 [expr {$ring_x1 - 0.05}] 6.45
-rect mcon [expr {$vss_x0 + 0.1}] 0.12 [expr {$ring_x1 - 0.12}] 0.38
-rect mcon [expr {$ring_x1 - 0.38}] 0.12 [expr {$ring_x1 - 0.12}] 6.3
-rect m2c [expr {$vss_x0 + 0.2}] 0.12 [expr {$ring_x1 - 0.12}] 0.38
-rect m2c [expr {$ring_x1 - 0.38}] 0.6 [expr {$ring_x1 - 0.12}] 6.3
-
 # ------------------------------------------------------------------
 # Word lines
 # ------------------------------------------------------------------
@@ -110,34 +114,89 @@ rect metal1 0 [expr {$mn1_y + $gate_pad_y}] [expr {$gate_last + 0.23}] [expr {$m
 rect metal1 0 [expr {$mn2_y - 4.3}] [expr {$mn2_x + 0.625}] [expr {$mn2_y - 3.755}]
 
 # ------------------------------------------------------------------
-# Source and drain straps
+# MN1 straps
 # ------------------------------------------------------------------
 
-# MN1 strips, even to VSS and odd to FN
+# The drain and source strips are widened to two via columns. Bands of
+# met2 cross the fingers, FN and VSS in turn, so that no strip carries
+# its current further than half a band on met1. VSS leaves upwards into
+# the VSS column over the left part of MN1, and FN through a met3 plate
+# over the right part, so each band carries about half the current
+# sideways.
+# wide met2 and met3 keep 0.28 and 0.4 um apart (met2.3b, met3.3d)
+set band_gap 0.3
+set band_h   [expr {($diff_top - $diff_bot - 3 * $band_gap) / 4.0}]
+set bands {}
+for {set k 0} {$k < 4} {incr k} {
+    set y0 [expr {$diff_bot + $k * ($band_h + $band_gap)}]
+    lappend bands [expr {$k % 2 == 0 ? "FN" : "VSS"}] $y0 [expr {$y0 + $band_h}]
+}
+
+# split between the VSS column and the FN plate, after a source strip
+set split [expr {2 * int(($mn1_fingers + 2) / 4)}]
+set vss_x0 [expr {$strip0 - $strap_half}]
+set vss_x1 [expr {$strip0 + $split * $finger_pitch + $strap_half + 0.1}]
+if {$vss_x1 - $vss_x0 < 3.2} {
+    set vss_x1 [expr {$vss_x0 + 3.2}]
+}
+set plate_x0 [expr {$vss_x1 + 0.4}]
+set band_x1  [expr {$strip_end + $strap_half + 0.06}]
+
 for {set k 0} {$k <= $mn1_fingers} {incr k} {
     set x [expr {$strip0 + $k * $finger_pitch}]
-    if {$k % 2 == 0} {
-        rect m2c [expr {$x - 0.16}] [expr {$mn1_y - 4.95}] [expr {$x + 0.16}] [expr {$mn1_y + 0.1}]
-    } else {
-        rect m2c [expr {$x - 0.16}] [expr {$mn1_y + 0.9}] [expr {$x + 0.16}] [expr {$mn1_y + 4.4}]
+    rect metal1 [expr {$x - $strap_half}] $diff_bot [expr {$x + $strap_half}] $diff_top
+    set net [expr {$k % 2 == 0 ? "VSS" : "FN"}]
+    foreach {band y0 y1} $bands {
+        if {$band eq $net} {
+            rect m2c [expr {$x - $strap_half}] [expr {$y0 + 0.03}] [expr {$x + $strap_half}] [expr {$y1 - 0.03}]
+        }
     }
 }
 
+# Bands. The outer FN band and the outer VSS band reach over the ring
+# for their sideways current, and the upper FN band reaches over MN2.
+set fn_x1 [expr {$cathode_x0 + $head_contact}]
+foreach {band y0 y1} $bands {
+    if {$band eq "VSS"} {
+        if {$y1 == [lindex $bands end]} {
+            set y1 [expr {$cell_h - 0.05}]
+        }
+        rect metal2 $vss_x0 $y0 $band_x1 $y1
+        rect m3c [expr {$vss_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$vss_x1 - 0.1}] [expr {$y1 - 0.1}]
+    } else {
+        set x0 $vss_x0
+        if {$y0 == [lindex $bands 1]} {
+            set y0 0.2
+        } else {
+            set x0 [expr {$mn2_x - 1.035}]
+        }
+        rect metal2 $x0 $y0 $fn_x1 $y1
+        rect m3c [expr {$plate_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$band_x1 - 0.1}] [expr {$y1 - 0.1}]
+    }
+}
+
+# FN bar from MN1 to the cathode head, and the FN plate above it
+set bar_x0 [expr {$band_x1 + $band_gap}]
+rect metal2 $bar_x0 0.2 $fn_x1 [expr {$cell_h - 0.2}]
+rect m3c [expr {$bar_x0 + 0.1}] 0.3 [expr {$well_x0 - 0.1}] [expr {$cell_h - 0.3}]
+set plate_x1 [expr {$fuse_x0 - $head_gap}]
+rect metal3 $plate_x0 0.2 $plate_x1 [expr {$cell_h - 0.2}]
+
+# ring to VSS along the top side
+set ring_y0 [expr {$cell_h - $ring_w}]
+rect metal1 $vss_x0 [expr {$ring_y0 + 0.05}] $band_x1 [expr {$cell_h - 0.05}]
+rect mcon [expr {$vss_x0 + 0.1}] [expr {$ring_y0 + 0.12}] [expr {$band_x1 - 0.1}] [expr {$cell_h - 0.12}]
+rect m2c [expr {$vss_x0 + 0.1}] [expr {$ring_y0 + 0.1}] [expr {$band_x1 - 0.1}] [expr {$cell_h - 0.1}]
+
 # MN2 outer strips to FN, middle strip to BL
+set fn_band_y0 [lindex $bands 7]
+set fn_band_y1 [lindex $bands 8]
 foreach dx [list [expr {-$finger_pitch}] $finger_pitch] {
     set x [expr {$mn2_x + $dx}]
-    rect m2c [expr {$x - 0.16}] [expr {$mn2_y + 1.7}] [expr {$x + 0.16}] [expr {$mn2_y + 3.7}]
+    rect m2c [expr {$x - 0.16}] [expr {$fn_band_y0 + 0.05}] [expr {$x + 0.16}] [expr {$fn_band_y1 - 0.05}]
 }
-rect m2c [expr {$mn2_x - 0.16}] [expr {$mn2_y - 3.4}] [expr {$mn2_x + 0.16}] [expr {$mn2_y + 1.1}]
-
-# VSS bar and BL pad
-rect metal2 [expr {$vss_x0 - 0.1}] 0.05 $ring_x1 [expr {$mn1_y + 0.3}]
-rect metal2 [expr {$mn2_x - 0.3}] [expr {$mn2_y - 3.5}] [expr {$mn2_x + 0.3}] [expr {$mn2_y + 1.2}]
-
-# FN bar from MN2 over MN1 to the cathode head
-set fn_x1 [expr {$fuse_x0 - $cont_gap}]
-rect metal2 [expr {$mn2_x - 1.035}] [expr {$mn2_y + 1.5}] $fn_x1 [expr {$mn1_y + 4.6}]
-rect metal2 [expr {$well_x0 + 0.1}] [expr {$fuse_y - $head_half + 0.1}] $fn_x1 [expr {$mn1_y + 4.6}]
+rect metal2 [expr {$mn2_x - 0.3}] [expr {$mn2_y - 3.5}] [expr {$mn2_x + 0.3}] [expr {$fn_band_y0 - $band_gap}]
+rect m2c [expr {$mn2_x - 0.16}] [expr {$mn2_y - 3.4}] [expr {$mn2_x + 0.16}] [expr {$fn_band_y0 - 0.3}]
 
 # ------------------------------------------------------------------
 # Fuse link
@@ -146,19 +205,21 @@ rect metal2 [expr {$well_x0 + 0.1}] [expr {$fuse_y - $head_half + 0.1}] $fn_x1 [
 set hy0 [expr {$fuse_y - $head_half}]
 set hy1 [expr {$fuse_y + $head_half}]
 
-rect nwell $well_x0 $well_y0 $well_x1 $well_y1
+rect nwell $well_x0 [expr {$hy0 - $well_margin}] $well_x1 11.0
 rect mrp1 $fuse_x0 [expr {$fuse_y - $fuse_w / 2.0}] $fuse_x1 [expr {$fuse_y + $fuse_w / 2.0}]
 rect poly $cathode_x0 $hy0 $fuse_x0 $hy1
 rect poly $fuse_x1 $hy0 $anode_x1 $hy1
 
-# Contacts stay 0.6 um back from the link so that the link, not a
-# head, carries the highest current density when the fuse is blown.
-foreach {x0 x1} [list [expr {$cathode_x0 + 0.1}] $fn_x1 $anode_c0 [expr {$anode_x1 - 0.1}]] {
+# head stacks, each level inset from the one below
+set cathode_c1 [expr {$fuse_x0 - $head_gap}]
+set anode_c0   [expr {$fuse_x1 + $head_gap}]
+foreach {x0 x1} [list [expr {$cathode_c1 - $head_contact}] $cathode_c1 \
+                      $anode_c0 [expr {$anode_c0 + $head_contact}]] {
     contact pc $x0 [expr {$hy0 + 0.1}] $x1 [expr {$hy1 - 0.1}]
     contact mcon [expr {$x0 + 0.1}] [expr {$hy0 + 0.2}] [expr {$x1 - 0.1}] [expr {$hy1 - 0.2}]
     contact m2c [expr {$x0 + 0.2}] [expr {$hy0 + 0.3}] [expr {$x1 - 0.2}] [expr {$hy1 - 0.3}]
 }
-contact m3c [expr {$anode_c0 + 0.3}] [expr {$hy0 + 0.3}] [expr {$anode_x1 - 0.3}] [expr {$hy1 - 0.3}]
+contact m3c [expr {$anode_c0 + 0.3}] [expr {$hy0 + 0.3}] [expr {$anode_c0 + $head_contact - 0.3}] [expr {$hy1 - 0.3}]
 
 # well tap on its own metal island
 set tap_x [expr {($fuse_x0 + $fuse_x1) / 2.0}]
@@ -170,13 +231,11 @@ contact mcon [expr {$tap_x - 0.25}] 9.65 [expr {$tap_x + 0.25}] 10.15
 # Column lines
 # ------------------------------------------------------------------
 
-set vss_x1 [expr {$strip_end + 0.2}]
-set sl_x0  [expr {$anode_c0 - 0.2}]
-set sl_x1  [expr {$anode_x1 + 0.1}]
+set sl_x0 [expr {$anode_c0 - 0.1}]
+set sl_x1 [expr {$sl_x0 + 3.3}]
 rect metal3 [expr {$mn2_x - 0.5}] 0 [expr {$mn2_x + 0.5}] $cell_h
-rect m3c [expr {$mn2_x - 0.2}] [expr {$mn2_y - 3.3}] [expr {$mn2_x + 0.2}] [expr {$mn2_y + 1.0}]
+rect m3c [expr {$mn2_x - 0.2}] [expr {$mn2_y - 3.3}] [expr {$mn2_x + 0.2}] [expr {$fn_band_y0 - 0.4}]
 rect metal3 $vss_x0 0 $vss_x1 $cell_h
-rect m3c [expr {$vss_x0 + 0.1}] 0.1 [expr {$vss_x1 - 0.1}] [expr {$mn1_y + 0.1}]
 rect metal3 $sl_x0 0 $sl_x1 $cell_h
 
 # ------------------------------------------------------------------
@@ -189,7 +248,8 @@ pin BL  metal3 [expr {$mn2_x - 0.5}] $pin_y0 [expr {$mn2_x + 0.5}] $cell_h
 pin VSS metal3 $vss_x0 $pin_y0 $vss_x1 $cell_h
 pin WWL metal1 0 [expr {$mn1_y + $gate_pad_y}] 0.5 [expr {$mn1_y + 5.435}] input
 pin RWL metal1 0 [expr {$mn2_y - 4.3}] 0.5 [expr {$mn2_y - 3.755}] input
-net_label FN metal2 [expr {$well_x0 + 0.1}] [expr {$mn1_y + 3.6}] $fn_x1 [expr {$mn1_y + 4.6}]
+net_label FN metal2 $bar_x0 1.0 [expr {$bar_x0 + 0.5}] 2.0
 
+puts [format "efuse_bit cell %.3f x %.3f um" $cell_w $cell_h]
 write_cell efuse_bit
 quit -noprompt

@@ -37,10 +37,19 @@ def test_printed_sum(tmp_path, capsys):
     assert "both heads    54.77 ohm" in capsys.readouterr().out
 
 
-def test_branching_chain_fails(tmp_path):
+def test_chain_ends_at_the_first_branch(tmp_path):
     text = EXTRACTED.replace("Rw3 fn fn__label0xt5 3.0", "Rw3 fn__label0xn4 fn__label0xt5 3.0")
-    with pytest.raises(heads.HeadsError, match="2 wires from fn__label0xn4"):
+    found = heads.heads(saved(tmp_path, text))
+    assert found[0] == ("fn__label0xn4", pytest.approx(20.0))
+
+
+def test_branch_at_the_terminal_and_dead_end_fail(tmp_path):
+    text = EXTRACTED.replace("Rw3 fn fn__label0xt5 3.0", "Rw3 fn__label0xt9 fn__label0xt5 3.0")
+    with pytest.raises(heads.HeadsError, match="2 wires from fn__label0xt9"):
         heads.heads(saved(tmp_path, text))
+    dead = EXTRACTED.replace("Rw2 fn fn__label0xn4", "Rw2 fn__label0xn5 fn__label0xn6")
+    with pytest.raises(heads.HeadsError, match="0 wires from fn__label0xn4"):
+        heads.heads(saved(tmp_path, dead))
 
 
 def test_no_fuse_and_two_fuses_fail(tmp_path):

@@ -84,8 +84,7 @@ def test_least_sl_width_without_voltage_left(tmp_path):
 
 PROGRAM = {"margin": 0.1, "finger_width": 10.0, "length": 0.5, "mn1_fingers": [3, 12],
            "sl_fingers": [1, 100],
-           "heads": {"gap": 0.6, "head_width": 3.2, "extracted": 1.0,
-                     "cathode": {"rcp1": 54}, "anode": {"rcp1": 54}}}
+           "heads": {"extracted": 1.0, "mesh": 0.5}}
 CELLS_FUSE = {"efuse_bit": {"fuse": {"w": 0.8, "l": 1.65, "fingers": 1}}}
 
 
@@ -142,59 +141,20 @@ def test_sizing_fails_when_no_count_reaches_the_target(tmp_path):
 # Fuse heads
 # ------------------------------------------------------------------
 
-def test_kit_contact_figures():
+def test_kit_poly_sheets():
     needs_kit()
-    assert size.kit_resistances("typical")["sw_rcp1"] == pytest.approx(145.0)
-    assert size.kit_resistances("high")["sw_rcp1"] == pytest.approx(229.0)
-    assert size.kit_resistances("low")["sw_rcp1"] == pytest.approx(61.0)
+    assert size.kit_resistances("typical")["sw_rp1"] == pytest.approx(48.2)
+    assert size.kit_resistances("high")["sw_rp1"] == pytest.approx(55.6)
+    assert size.kit_resistances("low")["sw_rp1"] == pytest.approx(42.1)
 
 
-def test_head_resistance_by_hand():
+@pytest.mark.parametrize("extracted, mesh", [(45.6, 58.2), (58.2, 45.6)])
+def test_heads_take_the_larger_figure_at_corner_and_temperature(extracted, mesh):
     needs_kit()
-    heads = {"gap": 0.6, "head_width": 3.2,
-             "cathode": {"rcp1": 54, "rcl1": 40, "rcvia": 40},
-             "anode": {"rcp1": 54, "rcl1": 40, "rcvia": 40, "rcvia2": 24}}
-    figures = size.kit_resistances("typical")
-    hand = (2 * (145.0 / 54 + 9.3 / 40 + 4.5 / 40) + 3.41 / 24
-            + 2 * figures["sw_rp1"] * 0.6 / 2.0)
-    assert figures["sw_rp1"] == pytest.approx(48.2)
-    assert size.contact_estimate(heads, 0.8, "typical") == pytest.approx(hand, rel=1e-9)
-
-
-@pytest.mark.parametrize("extracted, larger", [(54.8, "extracted"), (1.0, "contacts")])
-def test_heads_take_the_larger_figure_at_corner_and_temperature(extracted, larger):
-    needs_kit()
-    heads = {"gap": 0.6, "head_width": 3.2, "extracted": extracted,
-             "cathode": {"rcp1": 54, "rcl1": 40, "rcvia": 40},
-             "anode": {"rcp1": 54, "rcl1": 40, "rcvia": 40, "rcvia2": 24}}
+    heads = {"extracted": extracted, "mesh": mesh}
     warm = 1 + 8.916e-4 * 98 + 8.443e-7 * 98 ** 2
-    if larger == "extracted":
-        hand = 54.8 * (48.2 + 7.4) / 48.2 * warm
-    else:
-        hand = size.contact_estimate(heads, 0.8, "high") * warm
-    assert size.head_ohms(heads, 0.8, "high", 125.0) == pytest.approx(hand, rel=1e-6)
-    assert size.head_ohms(heads, 0.8, "typical", 27.0) == \
-        pytest.approx(max(extracted, size.contact_estimate(heads, 0.8, "typical")), rel=1e-9)
-
-
-def test_head_contacts_must_be_counts():
-    needs_kit()
-    heads = {"gap": 0.6, "head_width": 3.2, "extracted": 54.8,
-             "cathode": {"rcp1": 0}, "anode": {"rcp1": 54}}
-    with pytest.raises(size.SizeError, match="positive count"):
-        size.head_ohms(heads, 0.8, "typical", 27.0)
-    heads["cathode"] = {"nothing": 5}
-    with pytest.raises(size.SizeError, match="no figure sw_nothing"):
-        size.head_ohms(heads, 0.8, "typical", 27.0)
-
-
-def test_head_geometry_is_that_of_the_layout():
-    script = (ROOT / "layout" / "efuse_bit.tcl").read_text()
-    drawn = {name: float(value) for name, value in
-             re.findall(r"^set\s+(head_half|cont_gap)\s+([0-9.]+)", script, re.MULTILINE)}
-    _, program, _ = size.read_inputs(INPUTS)
-    assert program["heads"]["gap"] == drawn["cont_gap"]
-    assert program["heads"]["head_width"] == 2 * drawn["head_half"]
+    assert size.head_ohms(heads, "high", 125.0) == pytest.approx(58.2 * 55.6 / 48.2 * warm, rel=1e-6)
+    assert size.head_ohms(heads, "typical", 27.0) == pytest.approx(58.2, rel=1e-9)
 
 
 # ------------------------------------------------------------------
@@ -229,9 +189,10 @@ def edited_inputs(tmp_path, old, new):
     ("margin       = 0.05", "margin       = \"ten\"", "margin must be a number"),
     ("mn1_fingers  = [3, 16]", "mn1_fingers  = [16, 3]", "least, most"),
     ("sl_fingers   = [1, 120]", "", "sl_fingers is missing"),
-    ("extracted  = 54.8", "", "program.heads needs"),
-    ("extracted  = 54.8", "extracted  = 0", "program.heads needs"),
-    ("gap        = 0.6", "gaps       = 0.6", "program.heads needs"),
+    ("extracted = 45.55", "", "program.heads needs"),
+    ("extracted = 45.55", "extracted = 0", "program.heads needs"),
+    ("extracted = 45.55", "extracted = \"low\"", "program.heads needs"),
+    ("extracted = 45.55", "extract   = 45.55", "program.heads needs"),
     ("length       = 0.5", "length       = 0.5\nspare        = 1", "unknown key program.spare"),
     ("[program", "[programme", "no \\[program\\] table"),
 ])

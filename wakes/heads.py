@@ -26,11 +26,18 @@ def elements(text):
 
 
 def wire_chain(start, wires):
-    """Ohms from a fuse terminal along wire resistors to the first node that is not a piece."""
+    """Ohms from a fuse terminal along wire resistors to the net.
+
+    The head ends at the first node that is not a piece, or at the first
+    piece where the wiring branches, which is where Magic joins the head
+    to the rest of the net.
+    """
     node, total, seen = start, 0.0, {start}
     while "__" in node:
         steps = [(other, ohms) for ends, ohms in wires for other in ends
                  if node in ends and other != node and other not in seen]
+        if len(steps) > 1 and node != start:
+            break
         if len(steps) != 1:
             raise HeadsError(f"fuse terminal {start}: {len(steps)} wires from {node}, 1 expected")
         node, ohms = steps[0]

@@ -110,35 +110,15 @@ def poly_temperature_factor(temp, kit_name=kit.KIT):
     return 1 + float(found["tc1rsgpu"]) * delta + float(found["tc2rsgpu"]) * delta ** 2
 
 
-def contact_estimate(heads, link_width, res, kit_name=kit.KIT):
-    """Both fuse heads from their contact counts and the poly gap to the link."""
-    figures = kit_resistances(res, kit_name)
-    total = 0.0
-    for head in ("cathode", "anode"):
-        for layer, count in heads[head].items():
-            name = f"sw_{layer}"
-            if name not in figures:
-                raise SizeError(f"kit has no figure {name} at res {res}")
-            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                raise SizeError(f"{head} contacts {layer} must be a positive count")
-            total += figures[name] / count
-
-    # The current spreads from the link into the head across the gap, so
-    # the gap is counted at the mean of the two widths.
-    squares = heads["gap"] / ((link_width + heads["head_width"]) / 2)
-    return total + 2 * figures["sw_rp1"] * squares
-
-
-def head_ohms(heads, link_width, res, temp, kit_name=kit.KIT):
+def head_ohms(heads, res, temp, kit_name=kit.KIT):
     """Both fuse heads at one resistor corner and temperature.
 
-    The larger of the contact estimate and the extracted figure is taken.
-    The extraction holds the nominal poly sheet at every corner, so it is
-    scaled to the corner's sheet, and both follow the poly's temperature.
+    The larger of the extracted and the mesh figure is taken. Both hold
+    the nominal poly sheet, so the figure is scaled to the corner's sheet
+    and to the poly's temperature.
     """
     sheet = kit_resistances(res, kit_name)["sw_rp1"] / kit_resistances("typical", kit_name)["sw_rp1"]
-    larger = max(contact_estimate(heads, link_width, res, kit_name), heads["extracted"] * sheet)
-    return larger * poly_temperature_factor(temp, kit_name)
+    return max(heads["extracted"], heads["mesh"]) * sheet * poly_temperature_factor(temp, kit_name)
 
 
 # ------------------------------------------------------------------
@@ -224,9 +204,8 @@ def size_program(inputs, conditions, limit, tables, kit_name=kit.KIT):
     program = inputs["program"]
     finger, length = program["finger_width"], program["length"]
     target = limit * (1 + program["margin"])
-    link = inputs["efuse_bit"]["fuse"]["w"]
     heads = {(condition.res, condition.temp):
-             head_ohms(program["heads"], link, condition.res, condition.temp, kit_name)
+             head_ohms(program["heads"], condition.res, condition.temp, kit_name)
              for condition in conditions}
     fuse, route = bench.PROGRAM_FUSE_OHMS, bench.ROUTE_OHMS
     choices = []
@@ -535,12 +514,10 @@ def read_inputs(path):
                 or bounds[0] > bounds[1]:
             raise SizeError(f"{path}: program.{key} must be [least, most] finger counts")
     heads = program["heads"]
-    if set(heads) != {"cathode", "anode", "gap", "head_width", "extracted"} \
-            or not all(isinstance(heads[head], dict) for head in ("cathode", "anode")) \
-            or not all(isinstance(heads[key], (int, float)) and not isinstance(heads[key], bool)
-                       and heads[key] > 0 for key in ("gap", "head_width", "extracted")):
-        raise SizeError(f"{path}: program.heads needs cathode and anode contacts and a positive "
-                        f"gap, head_width and extracted")
+    if set(heads) != {"extracted", "mesh"} \
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                       for value in heads.values()):
+        raise SizeError(f"{path}: program.heads needs a positive extracted and mesh figure")
     if not 0 <= program["margin"] < 1 or program["finger_width"] <= 0 or program["length"] <= 0:
         raise SizeError(f"{path}: program margin, finger width or length out of range")
     return cells, program, settings

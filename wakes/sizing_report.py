@@ -223,8 +223,7 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
 
     # Program path
     heads = {(condition.res, condition.temp):
-             size.head_ohms(program_inputs["heads"], cells["efuse_bit"]["fuse"]["w"], condition.res,
-                            condition.temp, kit_name)
+             size.head_ohms(program_inputs["heads"], condition.res, condition.temp, kit_name)
              for condition in conditions}
     rows = size.predictions(cells, conditions, tables, heads)
     for row in rows:

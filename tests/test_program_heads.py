@@ -1,0 +1,541 @@
+# ------------------------------------------------------------------
+# test_program_heads.py
+# Cases of the far-bit program study with heads
+# ------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from wakes import bench, netlist, program_heads, size
+from wakes.netlist import NetlistError
+from wakes.program_heads import Metal, Point, StudyError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+RC_CASE = CASES / "otp16_rc.spice"
+LIMITS = ROOT / "signoff" / "otp16.limits.toml"
+INPUTS = ROOT / "design" / "otp16_inputs.toml"
+CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
+FAR = program_heads.FAR_BIT
+HEADS, SL, VSS = 69.25, 4.5, 4.4
+
+# met3 at the high resistor corner: 0.046 + 0.007 ohm/sq, tc1 3.424e-3,
+# tc2 -7.739e-7 and tref 30 from models_resistors.spice.
+HIGH_METAL = Metal(0.053, 3.424e-3, -7.739e-7, 30.0)
+
+
+# ------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------
+
+def schematic_path(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in CELL_FILES))
+    return path
+
+
+def saved(tmp_path, text, name="case.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def by_name(macro):
+    return {element.name: element for element in macro.elements}
+
+
+def far_fingers(macro, bit=FAR):
+    return [element for element in macro.elements
+            if element.name[0] == "x" and element.model == netlist.PROGRAM_NMOS
+            and netlist.net_of(element.nodes[1]) == f"wwl{bit}"]
+
+
+@pytest.fixture(params=["schematic", "rc"])
+def macro(request, tmp_path):
+    path = schematic_path(tmp_path) if request.param == "schematic" else RC_CASE
+    return netlist.read(path, "otp16")
+
+
+# ------------------------------------------------------------------
+# Netlist edit
+# ------------------------------------------------------------------
+
+def test_edit_puts_heads_and_wiring_in_series(tmp_path, macro):
+    fuse = netlist.find_fuses(macro)[FAR]
+    edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+    path = tmp_path / "edited.spice"
+    program_heads.dump(edited, path)
+    again = netlist.read(path, "otp16")
+    elements = by_name(again)
+
+    assert len(again.elements) == len(macro.elements) + 3
+    assert elements["rfar_sl_wiring"].nodes == (fuse.sl_node, "sl__far_wiring")
+    assert elements["rfar_heads"].nodes == ("sl__far_wiring", "sl__far_heads")
+    assert elements["rfar_vss_wiring"].nodes == ("vss__far_return", "vss")
+    assert [float(elements[name].tail[0]) for name in program_heads.RESISTORS] == [SL, HEADS, VSS]
+
+    fuses = netlist.find_fuses(again)
+    assert fuses[FAR].device == fuse.device and fuses[FAR].sl_node == "sl__far_heads"
+    assert fuses[FAR].cell_node == fuse.cell_node
+    assert [item.sl_node for item in fuses[:FAR]] == [item.sl_node for item in netlist.find_fuses(macro)[:FAR]]
+
+    fingers = far_fingers(again)
+    assert len(fingers) == 10
+    for finger in fingers:
+        assert "vss__far_return" in (finger.nodes[0], finger.nodes[2])
+        assert netlist.net_of(finger.nodes[3]) == "vss"
+    assert sum("vss__far_return" in element.nodes for element in again.elements) == 11
+    assert all("vss__far_return" not in finger.nodes for finger in far_fingers(again, 14))
+
+
+def test_edit_leaves_the_rest_unchanged(macro):
+    edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+    touched = {netlist.find_fuses(macro)[FAR].device, *(finger.name for finger in far_fingers(macro))}
+    before, after = by_name(macro), by_name(edited)
+    assert all(after[name] == element for name, element in before.items() if name not in touched)
+
+
+def test_halved_keeps_half_the_far_fingers(tmp_path, macro):
+    edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS, halved=True)
+    assert len(far_fingers(edited)) == 5
+    assert [finger.name for finger in far_fingers(edited)] == \
+        [finger.name for finger in far_fingers(macro)][:5]
+    assert all(len(far_fingers(edited, bit)) == 10 for bit in range(15))
+    assert len(edited.elements) == len(macro.elements) + 3 - 5
+
+
+def test_edited_netlist_takes_the_bench_ammeters(tmp_path, macro):
+    edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+    path = tmp_path / "edited.spice"
+    program_heads.dump(edited, path)
+    dut = tmp_path / "dut.spice"
+    netlist.write(netlist.read(path, "otp16"), dut, {0: 200.0, FAR: 200.0})
+    text = dut.read_text()
+    assert re.search(rf"^vfuse{FAR} sl__far_heads fuse{FAR}_anode 0$", text, re.MULTILINE)
+    assert re.search(rf"^rfuse{FAR} fuse{FAR}_anode \S+ 200\.0$", text, re.MULTILINE)
+
+
+def test_far_bit_without_fuse_fails(tmp_path):
+    lines = RC_CASE.read_text().splitlines()
+    fuse = next(index for index, line in enumerate(lines)
+                if "res_generic_po" in line and re.search(rf"\bxbit{FAR}_fn__", line))
+    del lines[fuse]
+    macro = netlist.read(saved(tmp_path, "\n".join(lines) + "\n"), "otp16")
+    with pytest.raises(NetlistError, match=f"bit {FAR}: no fuse"):
+        program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+
+
+def test_far_word_line_missing_fails(tmp_path):
+    text = schematic_path(tmp_path).read_text().replace(f"WWL{FAR} ", f"WWLX{FAR} ")
+    macro = netlist.read(saved(tmp_path, text), "otp16")
+    with pytest.raises(NetlistError, match=f"bit {FAR}: no net wwl{FAR}"):
+        program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+
+
+def test_bit_past_the_column_fails(macro):
+    with pytest.raises(StudyError, match="no fuse of bit 16"):
+        program_heads.series_edit(macro, 16, HEADS, SL, VSS)
+
+
+@pytest.mark.parametrize("which", range(3))
+@pytest.mark.parametrize("ohms", [0, -1.0, math.nan, math.inf, True, "4.5", None])
+def test_ohms_that_are_not_positive_numbers_fail(macro, which, ohms):
+    values = [HEADS, SL, VSS]
+    values[which] = ohms
+    with pytest.raises(StudyError, match="is not a positive number"):
+        program_heads.series_edit(macro, FAR, *values)
+
+
+def test_odd_finger_count_keeps_the_larger_half(tmp_path):
+    lines = RC_CASE.read_text().splitlines()
+    finger = next(index for index, line in enumerate(lines)
+                  if re.search(rf"\bWWL{FAR}__\S+", line) and "nfet" in line)
+    del lines[finger]
+    macro = netlist.read(saved(tmp_path, "\n".join(lines) + "\n"), "otp16")
+    assert len(far_fingers(macro)) == 9
+    edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS, halved=True)
+    assert len(far_fingers(edited)) == 5
+
+
+@pytest.mark.parametrize("node", ["sl__far_wiring", "vss__far_return"])
+def test_taken_node_fails(tmp_path, node):
+    text = schematic_path(tmp_path).read_text().replace(".ends otp16", f"Rextra bl {node} 1\n.ends otp16")
+    macro = netlist.read(saved(tmp_path, text), "otp16")
+    with pytest.raises(StudyError, match=f"node {node} already exists"):
+        program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+
+
+def test_taken_device_name_fails(tmp_path):
+    text = schematic_path(tmp_path).read_text().replace(".ends otp16", "rfar_heads bl vss 1\n.ends otp16")
+    macro = netlist.read(saved(tmp_path, text), "otp16")
+    with pytest.raises(StudyError, match="device rfar_heads already exists"):
+        program_heads.series_edit(macro, FAR, HEADS, SL, VSS)
+
+
+# ------------------------------------------------------------------
+# Column wiring
+# ------------------------------------------------------------------
+
+def test_wiring_against_hand_figure():
+    # 16 x 12.87 um = 205.92 um, 64.35 squares of 3.2 um, 3.4106 ohm at
+    # tref; 95 K above tref gives 1 + 0.32528 - 0.00698 = 1.31830, so
+    # 4.4961 ohm.
+    wiring = program_heads.column_wiring(12.87, HIGH_METAL, 125.0)
+    assert wiring.length == pytest.approx(205.92)
+    assert wiring.squares == pytest.approx(64.35)
+    assert wiring.temp_factor == pytest.approx(1.31830, abs=1e-5)
+    assert wiring.ohms == pytest.approx(4.4961, abs=2e-4)
+
+
+def test_wiring_at_tref_is_the_sheet():
+    wiring = program_heads.column_wiring(12.5, HIGH_METAL, 30.0)
+    assert wiring.temp_factor == 1
+    assert wiring.ohms == pytest.approx(0.053 * 200 / 3.2)
+
+
+@pytest.mark.parametrize("height", [0, -12.5, math.nan, None, "12.5"])
+def test_wiring_height_that_is_not_positive_fails(height):
+    with pytest.raises(StudyError, match="not a positive number"):
+        program_heads.column_wiring(height, HIGH_METAL, 125.0)
+
+
+def test_kit_met3_figures():
+    assert program_heads.metal_model("high") == HIGH_METAL
+    typical = program_heads.metal_model("typical")
+    assert typical.sheet == pytest.approx(0.046) and typical.tref == 30.0
+
+
+def fake_kit(tmp_path, monkeypatch, model_line, params=None):
+    """A kit named fake whose models_resistors.spice holds model_line."""
+    continuous = tmp_path / "pdk" / "fake" / "libs.tech" / "combined" / "continuous"
+    continuous.mkdir(parents=True)
+    (continuous / "parameters_res_high.spice").write_text(
+        ".param sw_sky130_fd_pr__res_generic_m3_rs = {0.046+corner_factor*0.007}\n")
+    if params is None:
+        params = (".param   tc1sky130_fd_pr__res_generic_m3=   3.424e-3\n"
+                  ".param   tc2sky130_fd_pr__res_generic_m3=  -7.739e-7\n")
+    (continuous / "models_resistors.spice").write_text(params + model_line + "\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return "fake"
+
+
+MODEL_LINE = (".model sky130_fd_pr__res_generic_m3 r tc1 = {tc1sky130_fd_pr__res_generic_m3} "
+              "tc2 = {tc2sky130_fd_pr__res_generic_m3} rsh = {sw_sky130_fd_pr__res_generic_m3_rs} "
+              "dw = {\"-sw_m3_dw/2-m3_dw/2\"} tref = 30")
+
+
+def test_fake_kit_reads_like_the_kit(tmp_path, monkeypatch):
+    name = fake_kit(tmp_path, monkeypatch, MODEL_LINE)
+    assert program_heads.metal_model("high", name) == HIGH_METAL
+
+
+def test_kit_tref_is_taken_as_stated(tmp_path, monkeypatch):
+    name = fake_kit(tmp_path, monkeypatch, MODEL_LINE.replace("tref = 30", "tref = 25"))
+    assert program_heads.metal_model("high", name).tref == 25.0
+
+
+BROKEN_KITS = {
+    "no_tref": (MODEL_LINE.replace(" tref = 30", ""), None, "has no tref"),
+    "no_tc2": (MODEL_LINE.replace("tc2 = {tc2sky130_fd_pr__res_generic_m3} ", ""), None, "has no tc2"),
+    "tc_not_set": (MODEL_LINE, ".param tc1sky130_fd_pr__res_generic_m3 = 3.424e-3\n",
+                   "tc2sky130_fd_pr__res_generic_m3, which the kit does not set"),
+    "tc_set_twice": (MODEL_LINE, ".param tc1sky130_fd_pr__res_generic_m3 = 3.424e-3\n" * 2
+                     + ".param tc2sky130_fd_pr__res_generic_m3 = -7.739e-7\n", "set twice"),
+    "sheet_not_at_corner": (MODEL_LINE.replace("generic_m3_rs", "generic_m4_rs"), None,
+                            "which the kit does not set at res high"),
+    "tref_garbled": (MODEL_LINE.replace("tref = 30", "tref = thirty"), None, "tref of"),
+    "no_model": ("", None, "0 models"),
+    "model_twice": (MODEL_LINE + "\n" + MODEL_LINE, None, "2 models"),
+}
+
+
+@pytest.mark.parametrize("name", BROKEN_KITS)
+def test_broken_kit_fails(tmp_path, monkeypatch, name):
+    line, params, says = BROKEN_KITS[name]
+    kit_name = fake_kit(tmp_path, monkeypatch, line, params)
+    with pytest.raises(StudyError, match=re.escape(says)):
+        program_heads.metal_model("high", kit_name)
+
+
+def test_missing_kit_file_fails(tmp_path, monkeypatch):
+    kit_name = fake_kit(tmp_path, monkeypatch, MODEL_LINE)
+    (tmp_path / "pdk" / "fake" / "libs.tech" / "combined" / "continuous"
+     / "models_resistors.spice").unlink()
+    with pytest.raises(StudyError, match="models_resistors.spice"):
+        program_heads.metal_model("high", kit_name)
+
+
+# ------------------------------------------------------------------
+# Cell height
+# ------------------------------------------------------------------
+
+def gds(tmp_path, cells, name="cell.gds"):
+    """A layout with, in each named cell, an implant box of (width, height)
+    um reaching 0.185 um past the cell and a met3 SL column of the height."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    implant = layout.layer(94, 20)
+    metal = layout.layer(70, 20)
+    pin = layout.layer(70, 16)
+    for cell, (width, height) in cells.items():
+        made = layout.create_cell(cell)
+        if width and height:
+            made.shapes(implant).insert(kdb.DBox(-0.185, -0.185, width, height + 0.185))
+            made.shapes(metal).insert(kdb.DBox(width - 3.2, 0, width, height))
+            made.shapes(pin).insert(kdb.DText("SL", width - 1.0, height - 0.5))
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def test_cell_height_is_the_sl_column(tmp_path):
+    assert program_heads.cell_height(gds(tmp_path, {"efuse_bit": (23.03, 12.5)})) == \
+        pytest.approx(12.5)
+
+
+LAYOUT_FAULTS = {
+    "two_tops": ({"efuse_bit": (10, 12.5), "other": (1, 1)}, "expected efuse_bit alone"),
+    "other_name": ({"efuse_cell": (10, 12.5)}, "expected efuse_bit alone"),
+    "empty": ({"efuse_bit": (0, 0)}, "no met3 SL column"),
+}
+
+
+@pytest.mark.parametrize("name", LAYOUT_FAULTS)
+def test_layout_faults(tmp_path, name):
+    cells, says = LAYOUT_FAULTS[name]
+    with pytest.raises(StudyError, match=says):
+        program_heads.cell_height(gds(tmp_path, cells))
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(StudyError, match="no such layout"):
+        program_heads.cell_height(tmp_path / "efuse_bit.gds")
+
+
+def test_garbled_layout_fails(tmp_path):
+    path = saved(tmp_path, "not a layout\n", "efuse_bit.gds")
+    with pytest.raises(StudyError, match="unreadable layout"):
+        program_heads.cell_height(path)
+
+
+# ------------------------------------------------------------------
+# Conditions and heads
+# ------------------------------------------------------------------
+
+def test_points_of_the_limits():
+    limit, points = program_heads.study_points(LIMITS)
+    assert limit == 15
+    assert points == [Point("ss", "ss", "high", "high", 5.0, 125.0),
+                      Point("fs", "fs", "high", "low", 5.0, 125.0)]
+
+
+LIMIT_FAULTS = {
+    "no_row": ('name   = "program_current"', 'name   = "program_current_x"', "no single row"),
+    "no_min": ("min    = 15\n", "", "no numeric minimum"),
+    "text_min": ("min    = 15\n", 'min    = "15"\n', "no numeric minimum"),
+    "two_supplies": ("at     = {vdd = 5.0, temp = [0, 125]}",
+                     "at     = {vdd = [4.5, 5.0], temp = [0, 125]}", "one numeric supply"),
+    "no_125": ("at     = {vdd = 5.0, temp = [0, 125]}", "at     = {vdd = 5.0, temp = [0, 120]}",
+               "not run at 125 C"),
+    "text_temp": ("at     = {vdd = 5.0, temp = [0, 125]}",
+                  'at     = {vdd = 5.0, temp = [0, "125"]}', "numeric temperatures"),
+    "no_fs": ('name    = "fs"', 'name    = "fs2"', "no corner fs"),
+    "unknown_res": ('res     = "high"\ncap     = "low"', 'res     = "hot"\ncap     = "low"',
+                    "corner fs has an unknown process, res or cap"),
+    "garbled": ("[[corner]]", "[[corner]", "unreadable limits"),
+}
+
+
+@pytest.mark.parametrize("name", LIMIT_FAULTS)
+def test_limit_faults(tmp_path, name):
+    old, new, says = LIMIT_FAULTS[name]
+    text = LIMITS.read_text()
+    assert old in text, f"{old!r} is not in the limits"
+    path = saved(tmp_path, text.replace(old, new, 1), "limits.toml")
+    with pytest.raises(StudyError, match=says):
+        program_heads.study_points(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(StudyError, match="limits.toml"):
+        program_heads.study_points(tmp_path / "limits.toml")
+
+
+def test_head_figure_is_the_sizing_figure():
+    cells, program, _ = size.read_inputs(INPUTS)
+    expected = size.head_ohms(program["heads"], "high", 125.0)
+    assert program_heads.head_figure(INPUTS, "high", 125.0) == expected
+    assert 40 < expected < 100
+
+
+def test_head_figure_follows_the_corner():
+    assert program_heads.head_figure(INPUTS, "low", 125.0) < \
+        program_heads.head_figure(INPUTS, "high", 125.0)
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(StudyError, match="fuse heads"):
+        program_heads.head_figure(tmp_path / "inputs.toml", "high", 125.0)
+
+
+def test_garbled_inputs_fail(tmp_path):
+    text = INPUTS.read_text()
+    assert "[program.heads]" in text
+    text = text.replace("[program.heads]", "[program.heads")
+    with pytest.raises(StudyError, match="fuse heads"):
+        program_heads.head_figure(saved(tmp_path, text, "inputs.toml"), "high", 125.0)
+
+
+@pytest.mark.parametrize("figure", [math.nan, -3.0, 0.0, (55.0, 68.0), None])
+def test_head_figure_not_a_positive_number_fails(monkeypatch, figure):
+    monkeypatch.setattr(size, "head_ohms", lambda *args, **kwargs: figure)
+    with pytest.raises(StudyError, match="is not a positive number"):
+        program_heads.head_figure(INPUTS, "high", 125.0)
+
+
+# ------------------------------------------------------------------
+# Bench result
+# ------------------------------------------------------------------
+
+def fake_run(figures):
+    def run(setting, cell):
+        return figures
+    return run
+
+
+def test_far_current_is_the_far_bit(monkeypatch):
+    monkeypatch.setattr(bench, "program_run", fake_run(
+        [("i_fuse_ma", 20.1), ("i_unselected_ua", 0.1), ("i_fuse_ma", 15.3), ("i_unselected_ua", 0.1)]))
+    assert program_heads.far_current(None) == 15.3
+
+
+def test_far_current_with_a_figure_missing_fails(monkeypatch):
+    monkeypatch.setattr(bench, "program_run", fake_run([("i_fuse_ma", 20.1), ("i_unselected_ua", 0.1)]))
+    with pytest.raises(StudyError, match="1 fuse currents"):
+        program_heads.far_current(None)
+
+
+def test_failed_bench_fails(monkeypatch, tmp_path):
+    def run(setting, cell):
+        raise bench.BenchError("ngspice exited with 1")
+    monkeypatch.setattr(bench, "program_run", run)
+    with pytest.raises(StudyError, match="ngspice exited with 1"):
+        program_heads.far_current(bench.Setting(tmp_path, tmp_path, tmp_path))
+
+
+def test_bit_the_bench_does_not_program_fails():
+    with pytest.raises(StudyError, match="not bit 7"):
+        program_heads.far_current(None, 7)
+
+
+# ------------------------------------------------------------------
+# Verdicts
+# ------------------------------------------------------------------
+
+SS = Point("ss", "ss", "high", "high", 5.0, 125.0)
+FS = Point("fs", "fs", "high", "low", 5.0, 125.0)
+
+
+def row(point, current, halved):
+    return {"point": point, "heads": HEADS, "sl": SL, "vss": VSS, "current": current, "halved": halved}
+
+
+def test_just_below_the_limit_is_a_miss_and_caught():
+    marked, least, halved = program_heads.verdicts([row(SS, 14.999, 14.999)], 15.0)
+    assert not marked[0]["met"] and marked[0]["caught"]
+    text = "\n".join(program_heads.table_lines([row(SS, 14.999, 14.999)], 15.0))
+    assert "14.999  miss" in text and "a miss, 0.0 % below the limit" in text
+    assert "would be caught" in text
+
+
+def test_at_the_limit_is_met_and_not_caught():
+    marked, _, _ = program_heads.verdicts([row(SS, 15.0, 15.0)], 15.0)
+    assert marked[0]["met"] and not marked[0]["caught"]
+    text = "\n".join(program_heads.table_lines([row(SS, 15.0, 15.0)], 15.0))
+    assert "miss" not in text and "would not be caught" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_in_both_orders(reverse):
+    rows = [row(SS, 15.30, 13.95), row(FS, 15.35, 13.90)]
+    rows = rows[::-1] if reverse else rows
+    _, least, halved = program_heads.verdicts(rows, 15.0)
+    assert least["point"] == SS and halved["point"] == FS
+
+
+@pytest.mark.parametrize("key", ["current", "halved"])
+@pytest.mark.parametrize("value", [math.nan, None, "15.3"])
+def test_current_that_is_not_a_number_fails(key, value):
+    rows = [row(SS, 15.3, 13.9), row(FS, 15.35, 13.95)]
+    rows[1][key] = value
+    with pytest.raises(StudyError, match="is not a number"):
+        program_heads.verdicts(rows, 15.0)
+
+
+def test_no_rows_fail():
+    with pytest.raises(StudyError, match="no study points"):
+        program_heads.verdicts([], 15.0)
+
+
+# ------------------------------------------------------------------
+# Second simulation
+# ------------------------------------------------------------------
+
+LIMIT = program_heads.TOLERANCE
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_just_inside_passes(sign):
+    assert program_heads.agreement(15.0 * (1 + sign * LIMIT * 0.99), 15.0)[1]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_agreement_just_past_fails(sign):
+    assert not program_heads.agreement(15.0 * (1 + sign * LIMIT * 1.01), 15.0)[1]
+
+
+@pytest.mark.parametrize("study, second", [(math.nan, 15.0), (15.0, math.nan), (15.0, 0.0),
+                                           (None, 15.0), (15.0, -15.0)])
+def test_agreement_with_bad_figures_fails(study, second):
+    with pytest.raises(StudyError, match="can't compare"):
+        program_heads.agreement(study, second)
+
+
+def test_second_deck_holds_the_path(tmp_path):
+    devices = {"program": [(10.0, 0.5)] * 10, "source": [(10.0, 0.5)] * 59}
+    deck = program_heads.path_deck(tmp_path / "header.spice", devices, HEADS, 205.92)
+    assert deck.count("sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5") == 10
+    assert deck.count("sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5") == 59
+    assert "Rsl     sl far sky130_fd_pr__res_generic_m3 w=3.2 l=205.92" in deck
+    assert "Rvss    return 0 sky130_fd_pr__res_generic_m3 w=3.2 l=205.92" in deck
+    assert f"Rheads  far anode {HEADS!r}" in deck
+    assert "Rroute  vpp vdd 10" in deck and "Rfuse   anode fn 200" in deck
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+def run_study(*arguments):
+    return subprocess.run([sys.executable, "-m", "wakes.program_heads", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_command_without_layout_fails(tmp_path):
+    result = run_study("--gds", str(tmp_path / "efuse_bit.gds"), "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "PROGRAM-HEADS FAIL" in result.stdout and "no such layout" in result.stdout
+
+
+def test_command_without_cells_fails(tmp_path):
+    layout = gds(tmp_path, {"efuse_bit": (23.03, 12.685)})
+    result = run_study("--gds", str(layout), "--cells", str(tmp_path / "cells"),
+                       "--out", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "PROGRAM-HEADS FAIL" in result.stdout and "efuse_bit.spice" in result.stdout
