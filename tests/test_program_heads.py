@@ -86,11 +86,11 @@ def test_edit_puts_heads_and_wiring_in_series(tmp_path, macro):
     assert [item.sl_node for item in fuses[:FAR]] == [item.sl_node for item in netlist.find_fuses(macro)[:FAR]]
 
     fingers = far_fingers(again)
-    assert len(fingers) == 10
+    assert len(fingers) == len(far_fingers(macro)) > 1
     for finger in fingers:
         assert "vss__far_return" in (finger.nodes[0], finger.nodes[2])
         assert netlist.net_of(finger.nodes[3]) == "vss"
-    assert sum("vss__far_return" in element.nodes for element in again.elements) == 11
+    assert sum("vss__far_return" in element.nodes for element in again.elements) == len(fingers) + 1
     assert all("vss__far_return" not in finger.nodes for finger in far_fingers(again, 14))
 
 
@@ -102,12 +102,14 @@ def test_edit_leaves_the_rest_unchanged(macro):
 
 
 def test_halved_keeps_half_the_far_fingers(tmp_path, macro):
+    drawn = len(far_fingers(macro))
+    kept = (drawn + 1) // 2
     edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS, halved=True)
-    assert len(far_fingers(edited)) == 5
+    assert len(far_fingers(edited)) == kept
     assert [finger.name for finger in far_fingers(edited)] == \
-        [finger.name for finger in far_fingers(macro)][:5]
-    assert all(len(far_fingers(edited, bit)) == 10 for bit in range(15))
-    assert len(edited.elements) == len(macro.elements) + 3 - 5
+        [finger.name for finger in far_fingers(macro)][:kept]
+    assert all(len(far_fingers(edited, bit)) == drawn for bit in range(15))
+    assert len(edited.elements) == len(macro.elements) + 3 - (drawn - kept)
 
 
 def test_edited_netlist_takes_the_bench_ammeters(tmp_path, macro):
@@ -152,15 +154,17 @@ def test_ohms_that_are_not_positive_numbers_fail(macro, which, ohms):
         program_heads.series_edit(macro, FAR, *values)
 
 
-def test_odd_finger_count_keeps_the_larger_half(tmp_path):
+@pytest.mark.parametrize("removed", [1, 2])
+def test_odd_and_even_finger_counts_keep_the_larger_half(tmp_path, removed):
     lines = RC_CASE.read_text().splitlines()
-    finger = next(index for index, line in enumerate(lines)
-                  if re.search(rf"\bWWL{FAR}__\S+", line) and "nfet" in line)
-    del lines[finger]
+    for _ in range(removed):
+        finger = next(index for index, line in enumerate(lines)
+                      if re.search(rf"\bWWL{FAR}__\S+", line) and "nfet" in line)
+        del lines[finger]
     macro = netlist.read(saved(tmp_path, "\n".join(lines) + "\n"), "otp16")
-    assert len(far_fingers(macro)) == 9
+    drawn = len(far_fingers(macro))
     edited = program_heads.series_edit(macro, FAR, HEADS, SL, VSS, halved=True)
-    assert len(far_fingers(edited)) == 5
+    assert len(far_fingers(edited)) == (drawn + 1) // 2 == drawn - drawn // 2
 
 
 @pytest.mark.parametrize("node", ["sl__far_wiring", "vss__far_return"])
