@@ -34,8 +34,17 @@ proc contact {type x0 y0 x1 y1 {margin 0.08}} {
 }
 
 # device from the kit generator, placed with its origin at (x, y)
+#
+# The generator names its cell by a short hash of the parameter values,
+# and a second size with the same hash is drawn over the first cell.
+# Each device is therefore renamed after the parent cell at once.
+set device_count 0
+
 proc device {generator x y args} {
-    set name [magic::gencell_makecell sky130::$generator {*}$args]
+    set generated [magic::gencell_makecell sky130::$generator {*}$args]
+    set parent [cellname list self]
+    set name [format "%s_%s_%d" $parent [string map {sky130_fd_pr__ ""} $generator] [incr ::device_count]]
+    cellname rename $generated $name
     box [um $x] [um $y] [um $x] [um $y]
     getcell $name child 0 0 parent [um $x] [um $y]
     return $name
