@@ -8,8 +8,9 @@ PYTHON    := $(VENV)/bin/python
 PACKAGES  := $(VENV)/installed
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD     := build
-CELLS     := efuse_bit
+CELLS     := efuse_bit sl_driver
 GDS       := $(CELLS:%=$(BUILD)/layout/%.gds)
+FUSE_GDS  := $(BUILD)/layout/efuse_bit.gds
 CONFIG    := signoff/otp16.toml
 CONTROL   := $(BUILD)/rtl/otp_ctrl.so
 SIZES     := design/otp16_sizes.toml
@@ -119,8 +120,10 @@ test: netlists rtl $(LUT) $(PACKAGES)
 check-sizes: $(LUT)
 	$(WAKES) size --check
 
-check-fuse-well: $(GDS) $(PACKAGES)
-	$(PYTHON) -m wakes.fuse_well $(GDS)
+# Only cells that hold a fuse link, because the check fails a layout
+# without one.
+check-fuse-well: $(FUSE_GDS) $(PACKAGES)
+	$(PYTHON) -m wakes.fuse_well $(FUSE_GDS)
 
 signoff: netlists layout rtl $(PACKAGES)
 	signoff run $(CONFIG)
