@@ -88,6 +88,96 @@ XMP_1-59   pfet  59 x 10             SL PMOS
 XMN_1-4    nfet  4 x 10              SL hold to VSS
 ========== ===== =================== ==============================
 
+1.3 Source-line driver layout
+-----------------------------
+
+layout/sl_driver.tcl draws the driver from build/layout/otp16_sizes.tcl,
+with every transistor from the kit's Magic generator. MP is drawn in
+rows of at most 30 fingers, the fingers shared out evenly over the
+rows, so any count from 18 to 240 fingers is drawn without an edit.
+The script stops with an error for a finger count outside that range,
+for MP or MN fingers other than 10/0.5 um, for a buffer device of more
+than two fingers, and for a size that is missing or not a number. With
+today's 59 fingers MP takes two rows, of 30 and 29 fingers.
+
+The cell is 39.62 um wide and 53.07 um high (`make layout` on commit
+33eec37, which prints the size and the strap figures into
+build/layout/sl_driver.log), 2102.4 um2 in the area figure of the
+sign-off. The gate buffer lies along the bottom edge,
+each stage an NMOS beside a PMOS, and its VDD and VSS rails run on met2
+below it. The MP rows share one n-well above the buffer. MN sits beside
+the top row, on the same met1 gate bar and under the SL strap. GATE
+runs on met2 from the last buffer stage up the right side of the rows,
+so it is about 40 um long. Every device carries the generator's guard
+ring, joined in li1 to its source, which serves as the substrate or
+n-well tap.
+
+The VDD strap runs up the left edge on met3, and met3 buses between the
+rows alternate between VDD and SL, with VDD below the first row. Even
+strips of MP are VDD and odd strips are SL. Each strip holds vias and
+via2 over its length and a met3 tooth from the bus of its own net, so
+met1 and met2 carry only the current between neighbouring cuts. The SL
+buses join the SL strap on the right, which ends in the SL pin on the
+top edge, where the column lands. The VSS strap runs over the full
+height of the right edge, so the VSS return of the column passes the
+driver. The ports are listed below, in the order of the schematic.
+
+====== ========= ====== ===================================================
+Port   Direction Layer  Place
+====== ========= ====== ===================================================
+PGM_EN input     met1   left edge, y 3.565 to 3.84 um
+SL     inout     met3   top edge, x 28.50 to 35.015 um (6.515 um wide)
+VDD    inout     met3   bottom edge, x 0 to 3.60 um
+VSS    inout     met3   strap over the full height, x 36.015 to 39.615 um
+====== ========= ====== ===================================================
+
+The table below follows the path from the VDD pin through MP to the SL
+pin at 22 mA, the largest program current (ff, 0 C, with margin),
+against the DC figures of the technology LEF of sky130_fd_sc_hd
+(met1 and met2 2.8 mA/um, met3 6.8 mA/um, 0.36 mA per mcon, 0.29 mA
+per via, 0.48 mA per via2). An inner strip carries two fingers,
+2 x 22 / 59 = 0.746 mA, and a strip at the end of a row carries one.
+The cut counts are those of one inner strip of each net, counted by
+the script in its GDS output. They are the same on the VDD and SL
+strips.
+
+===================== ============= ============= ===========
+Segment               Drawn         Current (mA)  LEF (mA)
+===================== ============= ============= ===========
+VDD pin and strap     met3 3.60 um  22.0          24.5
+VDD bus, row of 30    met3 3.60 um  11.2          24.5
+tooth of a strip      met3 0.38 um  0.746         2.58
+via2 of a strip       23 cuts       0.746         11.0
+strip                 met2 0.32 um  at most 0.746 0.90
+via of a strip        31 cuts       0.746         8.99
+strip                 met1 0.32 um  at most 0.746 0.90
+mcon of a strip       27 cuts       0.746         9.72
+strip                 li1, 29 licon 0.746         no figure
+SL bus, both rows     met3 3.60 um  22.0          24.5
+SL strap and pin      met3 6.51 um  22.0          44.3
+VSS strap             met3 3.60 um  22.0          24.5
+===================== ============= ============= ===========
+
+Every segment with a LEF figure meets it. li1 and licon have no figure
+in that LEF, so their current is listed but not judged. Note that the
+3.2 um met3 of the column allows 21.8 mA, just under 22 mA, so the
+straps of the driver are drawn 3.60 um wide. The tooth sets the least
+finger count, because at 18 fingers an inner strip carries 2.44 mA
+against 2.58 mA. Below 50 fingers a strip carries more than a 0.32 um
+met1 or met2 strip allows, and the strips then rely on the cuts being
+spread along them, which no extraction has checked.
+
+`signoff run signoff/otp16.toml` on commit 932b06b passes drc (the
+kit's KLayout deck and Magic's full rules), lvs (71 devices and the
+ports in the order PGM_EN SL VDD VSS) and pex (386.2 fF of wiring) for
+sl_driver, and its verdict is OPEN with only rows of signoff/pending
+failing. The script of that commit also passed drc, lvs and pex
+(`signoff run signoff/otp16.toml --only drc,lvs,pex`) in a scratch copy
+whose sizes file held 18, 31, 61, 120, 121 and 240 MP fingers, and it
+stopped with its error at 17 and 241. The driver has not been extracted
+with parasitics = "rc", and the program bench still runs on the
+schematic, because otp16 has no layout.
+
 2 Sizing
 ========
 
@@ -192,3 +282,7 @@ The rows are measured on the schematic only, which has no fuse heads.
 The program current of the extracted otp16, with its heads and column
 wiring, is checked once the otp16 layout exists, and program_nmos_halved
 is expected to be caught there.
+
+The SL and VSS lines of the column are still to be landed on the pins
+of sl_driver in the otp16 layout. At fewer than 50 MP fingers the met1
+and met2 strips of the driver need an extraction of their current.
