@@ -174,9 +174,11 @@ sl_driver, and its verdict is OPEN with only rows of signoff/pending
 failing. The script of that commit also passed drc, lvs and pex
 (`signoff run signoff/otp16.toml --only drc,lvs,pex`) in a scratch copy
 whose sizes file held 18, 31, 61, 120, 121 and 240 MP fingers, and it
-stopped with its error at 17 and 241. The driver has not been extracted
-with parasitics = "rc", and the program bench still runs on the
-schematic, because otp16 has no layout.
+stopped with its error at 17 and 241. tests/test_sl_driver_layout.py
+draws the cell at both ends of the finger range and holds the printed
+cut counts to a count of every strip in the GDS. The driver has not
+been extracted with parasitics = "rc", and the program bench still
+runs on the schematic, because otp16 has no layout.
 
 2 Sizing
 ========
