@@ -63,7 +63,7 @@ sizes: $(LUT)
 # which RUN names with its commit. Not part of make or CI. RUN is quoted
 # singly, so the backquotes of a command name stay text.
 sizing-report: $(LUT) $(PACKAGES)
-	@test -n "$(RUN)" || { echo "give RUN, the sign-off run that made the values"; exit 1; }
+	@test -n '$(RUN)' || { echo "give RUN, the sign-off run that made the values"; exit 1; }
 	$(PYTHON) -m wakes.sizing_report $(BUILD)/signoff/otp16/spec/values.csv --run '$(RUN)'
 
 bench-lut: | $(PACKAGES) kit
@@ -96,7 +96,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl $(SIZES_TCL) | kit
 	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< \
 	    < /dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "no layout written for $*"; exit 1; }
-	@grep "^$* cell " $(@D)/$*.log || true
+	@grep -E "^$* (cell|size) " $(@D)/$*.log || true
 
 # ------------------------------------------------------------------
 # Control model

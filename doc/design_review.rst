@@ -83,7 +83,7 @@ The findings are listed below.
    * - DR-7
      - Halving an 80 um MN1 beside a 125 um SL PMOS lowers the program current by only 13 %, and by less with a larger PMOS.
      - medium
-     - `wakes size` chooses the least gate area of 16 MN1 and one SL PMOS, which gives MN1 the larger share of the drop (0.69 V against 0.28 V at ss, 125 C in the review of DR-41, at the 8/48 finger sizes). The sizing report prints the program current with MN1 halved, on the schematic and with the fuse heads. At the sizes of commit 4ec74c6 (MN1 100 um, SL PMOS 590 um) the halved design gives 17.40 mA at ss, 125 C on the schematic (tool and program bench agree), because the schematic has no fuse heads, and the tool predicts 14.25 mA with the heads. The fault is therefore a listed miss on the schematic, and the margin is kept.
+     - `wakes size` chooses the least gate area of 16 MN1 and one SL PMOS, which gives MN1 the larger share of the drop (0.69 V against 0.28 V at ss, 125 C in the review of DR-41, at the 8/48 finger sizes). The sizing report prints the program current with MN1 halved, on the schematic and with the fuse heads. At the sizes of commit 4ec74c6 (MN1 100 um, SL PMOS 590 um) the halved design gives 17.40 mA at ss, 125 C on the schematic (tool and program bench agree), because the schematic has no fuse heads, and the tool predicts 14.25 mA with the heads. The fault is therefore a listed miss on the schematic, and the margin is kept. At the sizes of commit 4081ae4 (MN1 110 um, SL PMOS 740 um) the fault keeps six of eleven fingers, the tool predicts 18.45 mA on the schematic, and `make study-program-heads` gives 14.27 mA at the far bit with the heads and the column wiring.
      - Fault program_nmos_halved in `signoff run` (not caught on the schematic, pending row otp16:faults:program_nmos_halved) and the sizing report of `make check-sizes`, both on commit 4ec74c6. Caught only after extraction: planned with the otp16 layout.
    * - DR-8
      - The first bench plan costs about 85 minutes on 2 cores against 25.
@@ -253,7 +253,7 @@ The findings are listed below.
    * - DR-41
      - The fuse heads were counted from their contact counts and the poly gap alone, 27.8 to 43.6 ohm for both heads. An rc extraction of efuse_bit gives 27.5 and 27.3 ohm (54.8 ohm), and a 2-D poly mesh of one head 34.2 ohm at the nominal sheet. With the extracted heads the 8/48 finger sizes gave 15.72 mA at ss, 125 C, not the 16.51 mA predicted.
      - high
-     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of WAKES architecture (section 2.1). The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the redrawn fuse heads.
+     - The tool takes the larger of the contact estimate and the extracted figure (`make study-heads`), scaled to the poly sheet of the resistor corner and to the poly temperature coefficient of the kit, 46.7 to 69.2 ohm. With a 5 % margin it sizes MN1 at 100 um and the SL PMOS at 590 um, beyond the 60 to 80 um of WAKES architecture (section 2.1). The mesh figure is 13 ohm above the extraction, which the margin covers with the column wiring. Shorter or wider heads are left to the redrawn fuse heads. Since commit 4081ae4 the tool takes the larger of the extraction and the mesh of the redrawn heads (DR-46).
      - Unit tests of the head figures in tests/test_size.py and of the extraction reader in tests/test_heads.py. Program current on the rc extraction of otp16: planned with the otp16 layout.
    * - DR-42
      - program_nmos_halved is not caught on the schematic, because the sizing holds fuse heads that the schematic lacks.
@@ -278,8 +278,8 @@ The findings are listed below.
    * - DR-46
      - Magic writes the extracted head and wire resistors at the nominal sheet, and only the device models follow the corner. At ss, 125 C and the far bit the first extraction gave 54.8 ohm of heads and about 4.1 ohm of wiring, so the program bench would read 16.27 mA where the heads and wiring scaled to the corner give 14.67 mA, and program_nmos_halved could not be caught.
      - high
-     - The heads are redrawn (DR-50) and stated by extraction and by a mesh that is rerun from the layout (`make study-heads`). The extraction misses the crowding of the current where the link meets the head, so it reads XXEXTRACT ohm for both heads against XXMESH ohm by the mesh, and the sizing takes the mesh, scaled to the corner's poly sheet and temperature. The program bench is still to scale the extracted resistors of the program path to the corner and print the factors, and the tool is to predict with the same values.
-     - `make study-heads` and `make study-program-heads` on commit XXCOMMIT (doc/program_path.rst, section 5). Unit tests of the head figure in tests/test_size.py and of the mesh in tests/test_mesh.py. Program current after extraction, the agreement check on the extracted netlist and program_nmos_halved: open until the otp16 layout exists (signoff/pending).
+     - The heads are redrawn (DR-50) and stated by extraction and by a mesh that is rerun from the layout (`make study-heads`). The extraction misses the crowding of the current where the link meets the head, so it reads 45.55 ohm for both heads against 58.81 ohm by the mesh, and the sizing takes the mesh, scaled to the corner's poly sheet and temperature. The program bench is still to scale the extracted resistors of the program path to the corner and print the factors, and the tool is to predict with the same values.
+     - `make study-heads` and `make study-program-heads` on commit 4081ae4 (doc/program_path.rst, section 5). Unit tests of the head figure in tests/test_size.py and of the mesh in tests/test_mesh.py. Program current after extraction, the agreement check on the extracted netlist and program_nmos_halved: open until the otp16 layout exists (signoff/pending).
    * - DR-47
      - efuse_bit runs SL, BL and VSS on met3 over its full height, so stacked cells join by abutment. The dummy cell of the replica row has both fuse ends on VSS, so abutted into the column it would tie BL and SL to VSS, and RWL_REP would drive nothing (DR-40).
      - high
@@ -298,8 +298,8 @@ The findings are listed below.
    * - DR-50
      - In the bit cell as first drawn each inner MN1 drain strip carried 4.2 mA at 21 mA with its vias to FN only in the upper 3.5 um of the finger, so about 2.5 mA ran in 0.23 um of met1 (10.8 mA/um against 2.8). The FN vias carried 0.38 mA each (0.29 allowed), each head's mcon, via and via2 0.53, 0.53 and 0.88 mA, and the SL column was 2.4 um wide.
      - medium
-     - MN1 strips widened to 0.58 um with two via columns, crossed by four met2 bands, FN and VSS in turn, with VSS rising into the VSS column over the left part of MN1 and FN into a met3 plate over the right part. Heads with XXHEADCUTS. SL column 3.3 um wide.
-     - Current-density table of doc/program_path.rst (section 4), from `make study-density` on commit XXCOMMIT. Shortfalls, if any, in signoff/pending.
+     - MN1 strips widened to 0.58 um with two via columns, crossed by four met2 bands, FN and VSS in turn, with VSS rising into the VSS column over the left part of MN1 and FN into a met3 plate over the right part. Heads with contact rows from 0.48 um of the link, 108 licon, 88 mcon and 96 via cuts each, and 54 via2 on the anode. SL column 3.3 um wide.
+     - Current-density tables of doc/program_path.rst (sections 1.4 and 4), from `make study-density` and the layout log of sl_driver on commit 4081ae4, with no shortfall in efuse_bit or sl_driver at 22 mA. Tests in tests/test_density.py and tests/test_sl_driver_layout.py. The met3 columns of otp16: open until the otp16 layout exists.
    * - DR-51
      - The checks that guard the tool allowed more error than the 10 % margin of the read sizing covers (15 % in the agreement check, 10 % in the hand check, a Monte Carlo sigma down to 0.71 of the tool's). A tool reading 13 % low at ss, 1.62 V, 125 C, as the tool did before the width axis of the tables, would put the real trip at three sigma at 12.3 kohm.
      - high

@@ -23,7 +23,7 @@ The devices are listed below.
 Device   Kit device                     Size                         Terminals
 ======== ============================== ============================ =========
 XR1      sky130_fd_pr__res_generic_po   W 0.8 um, L 1.65 um          SL, FN
-XMN1_n   sky130_fd_pr__nfet_g5v0d10v5   10 fingers of 10/0.5 um      FN, WWL, VSS
+XMN1_n   sky130_fd_pr__nfet_g5v0d10v5   11 fingers of 10/0.5 um      FN, WWL, VSS
 XMN2_n   sky130_fd_pr__nfet_g5v0d10v5   2 fingers of 7.5/0.5 um      BL, RWL, FN
 ======== ============================== ============================ =========
 
@@ -68,23 +68,21 @@ values above are those it prints in `make check` at commit c5d0c81.
 
 In a program access the selected fuse is modelled as 200 ohm with
 10 ohm of routing in series, so 15 mA drops 3.15 V of the 5.0 V supply.
-The rest is shared by the fuse heads, MN1 and the SL PMOS. Each head
-holds 54 poly contacts, 40 local-interconnect contacts and 40 vias
-(and 24 via2 on the anode), but most of its resistance is the poly
-between the contacts and the link, where the current spreads from the
-0.8 um link into the 3.2 um head. The rc extraction of the cell
-(`make study-heads` on commit 4ec74c6) gives 27.52 ohm on the SL side
-and 27.30 ohm on the FN side, and the sizing scales that figure to the
-corner and temperature, 46.7 to 69.2 ohm for both heads (DR-41).
+The rest is shared by the fuse heads, MN1 and the SL PMOS. The heads are
+stated in doc/program_path.rst (section 2.3): 45.55 ohm for both by the
+rc extraction and 58.81 ohm by the mesh, at the nominal sheet. The
+sizing takes the mesh figure and scales it to the corner and
+temperature, 50.2 to 74.3 ohm.
 
-MN1 is sized by `wakes size` (doc/sizing.rst) at ten fingers of
+MN1 is sized by `wakes size` (doc/sizing.rst) at eleven fingers of
 10 um, above the 60 to 80 um of WAKES architecture (section 2.1),
-because the heads take about 1 V of the supply at ss and 125 C. The layout script reads the finger count
-from the sizes file and refuses any other finger size than 10/0.5 um.
-DRC and LVS of the cell were run clean with MN1 at 1 to 14, 16, 20 and
-24 fingers (`signoff run signoff/otp16.toml --only drc,lvs` on sizes
-files outside the repository, on the working tree before commit
-4ec74c6).
+because the heads take about 1.1 V of the supply at ss and 125 C. The
+layout script reads the finger count from the sizes file, takes 5 to
+16 fingers and refuses any other finger size than 10/0.5 um. DRC was
+run clean at 5 to 8, 10 to 14 and 16 fingers, and LVS and pex at 10 to
+12 fingers (`signoff run signoff/otp16.toml --only drc,lvs,pex` on
+sizes files outside the repository, on the working tree of commit
+4081ae4).
 
 2.3 Read NMOS
 -------------
@@ -116,26 +114,41 @@ fs     -40 C          0.413 V     281.1 ohm
 
 The cell is drawn by layout/efuse_bit.tcl into build/layout with the
 kit's Magic generators for the transistors and painted layers for the
-link. Its boundary is 20.1 by 12.9 um (258 um2 in the lvs figure of
-`signoff run signoff/otp16.toml` at commit c5d0c81). MN2 and MN1 sit
-inside one HV P+ substrate ring tied to VSS, and the link sits to the
-right in its well.
+link. It abuts its neighbours at a pitch of 26.38 by 12.5 um. The
+substrate implant of its ring reaches 0.185 um further on every side,
+so the boundary in the lvs figure of `signoff run` is 341.9 um2. The
+layout step prints the cell size. MN2 and MN1 sit inside one HV P+
+substrate ring tied to VSS, and the link sits to the right in its well.
 
 The row lines WWL and RWL run in met1 from the left edge, where the
 word-line drivers will abut, to the gate contacts of MN1 (top) and MN2
 (bottom). The column lines SL, BL and VSS run the full cell height in
-met3, so stacked cells join them. MN1 drains and both outer strips of
-MN2 meet the cathode head on a met2 bar (FN). MN1 sources reach a met2
-bar under the VSS column, which also collects the substrate ring.
+met3, so stacked cells join them. SL is 3.3 um wide and VSS 5.42 um.
 
-The fuse heads are 2.7 by 3.2 um of poly, much wider than the link.
-Each head holds 54 poly contacts, 40 li-to-met1 contacts and 40 vias
-(counted with KLayout in the GDS that `make` wrote at commit c5d0c81),
-so a 15 mA program pulse puts about 0.28 mA through each contact. The
-anode reaches SL through 24 more vias to met3. The contacts stop 0.6 um
-short of the link.
+The program current enters MN1 along its drain strips and leaves along
+its source strips, so each strip is widened to 0.58 um of metal1 with
+two columns of vias. Four met2 bands cross the fingers, FN and VSS in
+turn from the bottom, and each strip is tied to the bands of its own
+net. No strip then carries its current further than one band on
+metal1. VSS rises into the VSS column over the left part of MN1, and
+FN into a met3 plate over the right part, so each set of bands carries
+only about half the current sideways. Right of MN1, FN continues as a
+met2 bar of the full cell height under the plate to the cathode head.
+The outer strips of MN2 join the upper FN band, and its middle strip
+reaches BL through a met2 pad. The substrate ring joins the upper VSS
+band along the top side.
 
-The n-well under the link encloses it by 2.35 um on the narrowest side.
+Each fuse head is 3.48 by 4.4 um of poly, much wider than the link,
+and its contact rows start 0.48 um from the resistor body, the least
+spacing that poly.9 allows. Most of the head resistance is the poly
+between the link and the first rows, where the current spreads from
+the 0.8 um link. Each head holds 108 poly contacts, 88 li-to-met1
+contacts and 96 vias, and the anode another 54 via2 to SL (counted by
+`make study-density` on commit 4081ae4). Section 4 of
+doc/program_path.rst compares every wire and cut group of the cell
+with the current-density figures.
+
+The n-well under the link encloses it by 2.8 um on the narrowest side.
 Magic's full rules require a metal-connected N+ tap in every n-well
 (nwell.4), so the well holds one 0.8 um N+ tap, 2.85 um from the link,
 tied to a li and met1 island that reaches no other net. Its extracted
@@ -144,17 +157,17 @@ netlist keeps the well as a net of its own.
 4 Verification
 ==============
 
-The results below are from `make check` on a clean clone of commit
-c5d0c81.
+The results below are from `make check` on commit b03ad85.
 
 =================== ====================================================== ========
 Check               Result                                                 Status
 =================== ====================================================== ========
 drc                 no violation in the KLayout deck or Magic's full rules pass
-lvs                 9 devices and 5 ports match, sizes within 1 %          pass
-pex                 43.2 fF of wiring                                      pass
+lvs                 14 devices and 5 ports match, in the order of the      pass
+                    configuration
+pex                 78.1 fF of wiring                                      pass
 fuse_unblown        85.6 to 139.2 ohm over 5 corners at -40 and 125 C      pass
-fuse-well check     one fuse, least margin 2.35 um                         pass
+fuse-well check     one fuse, least margin 2.80 um                         pass
 nwell_removed fault fuse-well check fails with the well removed            caught
 hand calculation    largest difference 0.00 % against the formula of 2.1   pass
 =================== ====================================================== ========
@@ -168,7 +181,9 @@ The corner crossings of the fuse bench were run once outside CI with
 `make study-crossings` (studies/crossings.toml, commit c5d0c81), pairing
 each process corner with the opposite resistor corner or supply. They
 are listed below, and every value lies inside the range of the locked
-corners.
+corners. The same figures came from the redrawn cell
+(`signoff sim studies/crossings.toml fuse` at each crossing on the
+working tree of commit b03ad85), because the link is unchanged.
 
 ============= ======= ======= ========= ============ ============
 Crossing      Process VDD     res, cap  -40 C        125 C
@@ -181,6 +196,7 @@ tt_res_low    tt      1.62 V  low       88.1 ohm     102.3 ohm
 tt_res_high   tt      1.98 V  high      116.4 ohm    135.1 ohm
 ============= ======= ======= ========= ============ ============
 
-Not yet run on this cell: the program, trip and read-current rows, which
-need the word-line, source-line and sense cells of otp16, and an
-extraction with wire resistance, which otp16 uses.
+Not yet run on this cell: the program, trip and read-current rows,
+which need the word-line and sense cells and the otp16 layout, and an
+rc extraction of otp16. `make study-heads` extracts the cell alone with
+wire resistance for its heads.

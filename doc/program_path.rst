@@ -180,7 +180,7 @@ fingers a strip carries more than a 0.32 um met1 or met2 strip allows,
 and the strips then rely on the cuts being spread along them, which no
 extraction has checked.
 
-`signoff run signoff/otp16.toml` in `make check` on commit 4081ae4
+`signoff run signoff/otp16.toml` in `make check` on commit b03ad85
 passes drc (the kit's KLayout deck and Magic's full rules), lvs
 (86 devices and the ports in the order PGM_EN SL VDD VSS) and pex for
 sl_driver. The script also passed drc, lvs and pex (`signoff run
@@ -226,7 +226,7 @@ the resistance that a single-device operating point gives at 15 mA and
 4.85 V of gate drive (VPP less the routing drop at 15 mA). It takes the
 drawn finger sizes from the netlists in build/cells. The budget
 neglects that both resistances rise a little with current, so it reads
-0.4 to 0.6 % high. `make check` runs it against the program bench of
+0.3 to 0.6 % high. `make check` runs it against the program bench of
 the sign-off at tt, 0 and 125 C, and at tt, 27 C against a program
 bench of its own and the tool's prediction (section 3).
 
@@ -403,41 +403,48 @@ current of the operating point must equal the settled transient within
 0.2 %, so the two are the same access, and the largest current through
 the other 15 fuses is i_unselected_ua.
 
-The results below are from `make check` on commit b9dde31 (the
+The results below are from `make check` on commit b03ad85 (the
 sign-off run and the checks after it). All rows are measured on the
 schematic.
 
 ======================= ============================================================ ========
 Check                   Result                                                       Status
 ======================= ============================================================ ========
-program_current         20.03 to 21.21 mA over 5 corners at 0 and 125 C, least at    met
+program_current         20.47 to 21.52 mA over 5 corners at 0 and 125 C, least at    met
                         ss, 125 C
-unselected_fuse_current 0.00006 uA (fs, 0 C) to 0.114 uA (sf, 125 C)                 stretch
-peak_current, late PE   at most 0.253 mA (fs, 1.98 V, -40 C), no PGM_EN pulse        met
+unselected_fuse_current 0.00006 uA (fs, 0 C) to 0.126 uA (sf, 125 C)                 stretch
+peak_current, late PE   at most 0.223 mA (ff, 1.98 V, -40 C), no PGM_EN pulse        met
 pgm_en_unregistered     caught by peak_current                                       caught
-program_nmos_halved     17.40 mA at ss, 125 C, above the limit                       not caught
-hand calculation        0.40 and 0.62 % above the bench at tt, 0 and 125 C, and      pass
-                        0.44 % at 27 C, limit 2.5 %
+program_nmos_halved     not judged on the schematic, tool 18.45 mA at ss, 125 C      not caught
+hand calculation        0.34 and 0.54 % above the bench at tt, 0 and 125 C, and      pass
+                        0.38 % at 27 C, limit 2.5 %
 tool                    equal to the bench within 0.005 % at all ten conditions,     pass
                         limit 10 %
 ======================= ============================================================ ========
 
-The tool predicts the same leakage from its tables, 0.0001 to 0.112 uA
-(doc/sizing.rst). At 125 C the operating point lies 1.5 to 2.2 % above
-it at every corner, with the tool as printed to four decimals. At 0 C
-both are below 0.0003 uA, too small to compare at that resolution. tests/test_bench.py holds the bench to the tool at tt,
-125 C, within 1 % for the program current and 10 % for the unselected
-current.
+The tool predicts the same leakage from its tables, 0.0001 to 0.1247 uA
+(doc/otp16_sizing.rst). At 0 C both are below 0.0003 uA, too small to
+compare at the four decimals that the tool prints.
+tests/test_bench.py holds the bench to the tool at tt, 125 C, within
+1 % for the program current and 10 % for the unselected current.
 
-The program and access benches were also run once outside CI at the
-corner crossings of `make study-crossings` (studies/crossings.toml,
-commit d5646e4), where each process corner meets the opposite resistor
-corner. The program current stays at 20.03 mA or more, the unselected
-current at 0.114 uA or less and the late-PE peak current at 0.253 mA or
-less, the same extremes as the locked corners, because both benches
-replace or bypass every passive that the resistor corner moves. The
-study fails when the access bench crashes or leaves a peak current out
-at any supply and temperature (tests/test_studies.py).
+The fuse and program benches were run once more outside CI at the
+corner crossings of studies/crossings.toml at the sizes of this
+version (`signoff sim studies/crossings.toml fuse` and `program
+--schematic` at each crossing, on the working tree of commit b03ad85),
+where each process corner meets the opposite resistor corner. The
+program current stays at 20.47 mA or more and the unselected current
+at 0.126 uA or less, the same extremes as the locked corners, because
+the program bench replaces or bypasses every passive that the resistor
+corner moves. At fs_res_low the largest unselected current is
+0.0059 uA, which the sign-off first refused as a figure that seems to
+lack its unit prefix. The program bench therefore declares
+i_unselected_ua as printed in uA (as_printed in signoff/otp16.toml),
+and the crossing then met its row. The access bench was last run at
+the crossings on commit d5646e4, where the late-PE peak current stayed
+at 0.253 mA or less. The study fails when the access bench crashes or
+leaves a peak current out at any supply and temperature
+(tests/test_studies.py).
 
 4 Current density
 =================

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -92,3 +93,14 @@ def test_table_is_aligned_in_columns():
     lines = sizing_report.table(("Name", "Value"), [("a", "1.0"), ("longer", "22")])
     assert lines[0] == lines[2] == lines[-2] == "====== ====="
     assert lines[3] == "a      1.0" and lines[4] == "longer 22"
+
+
+def test_run_name_stays_text_in_the_recipe():
+    # A run name quotes its command in backquotes, which the shell would
+    # otherwise execute.
+    run = "`make check` on commit 0000000"
+    result = subprocess.run(["make", "-n", "sizing-report", f"RUN={run}"], cwd=ROOT,
+                            capture_output=True, text=True)
+    recipe = [line for line in result.stdout.splitlines() if run in line]
+    assert len(recipe) == 2, result.stdout
+    assert all(f"'{run}'" in line for line in recipe)

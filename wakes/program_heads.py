@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from wakes import bench, kit, netlist, program_hand, size
+from wakes import bench, fuse_well, kit, netlist, program_hand, size
 from wakes.values import CheckError, local_setting, read_limits, read_text
 
 ROW         = "program_current"
@@ -153,17 +153,13 @@ def cell_height(gds, cell=BIT_CELL):
     implant reaches past the cell edge.
     """
     path = Path(gds)
-    if not path.is_file():
-        raise StudyError(f"{path}: no such layout")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except Exception as error:
-        raise StudyError(f"{path}: unreadable layout ({error})") from error
-    names = [top.name for top in layout.top_cells()]
-    if names != [cell]:
-        raise StudyError(f"{path}: top cells {names}, expected {cell} alone")
-    top = layout.top_cells()[0]
+        layout, top = fuse_well.read_layout(path)
+    except fuse_well.CheckError as error:
+        names = str(error)
+        raise StudyError(f"{names}, expected {cell} alone" if "top cell" in names else names) from error
+    if top.name != cell:
+        raise StudyError(f"{path}: top cell {top.name}, expected {cell} alone")
     index = layout.find_layer(70, 20)
     metal = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index)).merged()
     heights = []

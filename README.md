@@ -56,9 +56,9 @@ build time of a reduced table both with one model load and with one
 ngspice run per point.
 
 `make study-devices`, `make study-program`, `make study-program-heads`,
-`make study-crossings`, `make study-heads`, `make study-mismatch` and
-`make study-sense-standby` run the studies quoted in doc/ and are not
-part of CI.
+`make study-crossings`, `make study-heads`, `make study-density`,
+`make study-mismatch` and `make study-sense-standby` run the studies
+quoted in doc/ and are not part of CI.
 
 ## Sign-off
 
@@ -88,7 +88,7 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| wakes/ | Python package: lookup tables, sizing, sizes file and cell generator, agreement check, bench driver, netlist reader, fuse-well check, fuse-head mesh, hand calculations and the second simulation of the trip |
+| wakes/ | Python package: lookup tables, sizing, sizes file and cell generator, agreement check, bench driver, netlist reader, fuse-well check, fuse-head mesh, current-density and far-bit program studies, hand calculations and the second simulation of the trip |
 | rtl/ | control logic of the macro |
 | cells/ | SPICE schematics, generated from the templates in cells/templates except otp16.spice |
 | design/ | sizing inputs (otp16_inputs.toml) and the generated device sizes (otp16_sizes.toml) |
