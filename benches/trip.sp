@@ -17,6 +17,11 @@
 * dynamic gmin stepping. The guess of VDD at the supply avoids that.
 .nodeset v(vdd)={vdd}
 
+* KLU solves the two copies of the macro about a third faster than
+* Sparse, with the same trips to the printed digits (nine runs at tt,
+* 1.98 V, 27 C compared).
+.options klu
+
 @dut@
 @reference@
 

@@ -76,11 +76,19 @@ the cells, benches, faults and tool parts that do not exist yet, because
 the sign-off accepts an `otp16:` row only for an item that it runs.
 
 CI must end within 60 minutes on two cores. `taskset -c 0,1 bash .ci/run`
-on a clean clone of commit a3aa88b, with an empty HOME, took 47.6
-minutes (84 CPU-minutes): the lookup tables 169 s, the unit tests
-212 s, the sign-off benches 1447 s and the faults 735 s. All rows are
-still measured on the schematic, so about 12 minutes are left for the
-extraction of otp16 and the benches still to come.
+on a clean clone of commit e2feedf, with an empty HOME, took 58.1
+minutes (103 CPU-minutes): the unit tests 293 s, the sign-off benches
+1688 s and the faults 1004 s. A second CI run used the other six cores
+at the same time, and the lookup tables took 206 s against 169 s on
+commit a3aa88b for the same work, so the machine was shared. A run of
+commit f00cf63 alone on two cores was stopped in its faults, after the
+sign-off benches had taken 1892 s, because it was heading past 60
+minutes. The larger program path (eleven MN1 fingers in every cell and
+74 SL PMOS fingers) made each trip run about a third dearer. The trip
+bench therefore solves with KLU, which cut a trip run by a third with
+the same figures, and the two-core time of that commit is given with its
+landing. All rows are still measured on the schematic, so the
+extraction of otp16 must take its time out of the benches.
 
 ## Repository
 
