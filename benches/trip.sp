@@ -7,7 +7,6 @@
 
 .include @header@
 .include @swept@
-.include @drawn@
 
 * supply
 @supply@
@@ -17,13 +16,12 @@
 * dynamic gmin stepping. The guess of VDD at the supply avoids that.
 .nodeset v(vdd)={vdd}
 
-* KLU solves the two copies of the macro about a third faster than
-* Sparse, with the same trips to the printed digits (nine runs at tt,
-* 1.98 V, 27 C compared).
+* KLU solves the macro about a third faster than Sparse, with the same
+* trips to the printed digits (nine runs at tt, 1.98 V, 27 C compared
+* on the deck with two copies of the macro).
 .options klu
 
 @dut@
-@reference@
 
 * control inputs, all at 0 V until the bench sets a read
 @sources@

@@ -162,12 +162,19 @@ and SAENB at VSS), so the latch is transparent. VDD is fed through
 the 10 ohm routing of the specification, as in the program bench, and
 every operating point starts from VDD at the supply voltage, because at
 some mismatch samples the first one from 0 V otherwise fails its
-dynamic gmin stepping. It loads the macro twice in one ngspice process, once with the fuses of bits 0 and 15
-replaced by resistors and once with every fuse as drawn. For each bit
-and read mode it finds the fuse resistance at which OUTPUT crosses half
-the supply by bisection on log R between 100 ohm and 1 Mohm, to 1 %,
-with alter and op. The read current is the current of the drawn fuse
-of the selected bit in a normal read, and V_M is the BL voltage at the
+dynamic gmin stepping. It loads one copy of the macro in one ngspice
+process, with the fuses of bits 0 and 15 replaced by resistors. For
+each bit and read mode it finds the fuse resistance at which OUTPUT
+crosses half the supply by bisection on log R to 1 %, with alter and op.
+The first search (bit 0, normal read) spans 100 ohm to 1 Mohm. The test
+read of bit 0 starts from 1.5 to 2.7 times its normal trip, about the
+load ratio of 2, and each search of bit 15 starts within 3 % of bit 0 in
+the same mode. A start that does not hold the crossing is widened by 4
+on both sides until it does, up to the whole range, and an OUTPUT that
+changes more than once along the resistances read fails the search. The
+read current is the current of the fuse of the next bit inward (bit 1
+for bit 0, bit 14 for bit 15), which stays the kit device as drawn, in
+a normal read of that bit, and V_M is the BL voltage at the
 two ends of the final bracket. A search without a crossing, an OUTPUT
 that is high below the trip, a read current of the wrong sign, any
 ngspice error and any line of ngspice output that the bench does not
@@ -185,6 +192,17 @@ trip_ratio               test-read trip over normal-read trip
 i_read_ua          uA    current of the selected unblown fuse, normal read
 v_m_v              V     BL voltage at the normal-read trip
 ================== ===== ==================================================
+
+The read bits stand in for bits 0 and 15. With every fuse as drawn,
+at tt, 1.8 V and 27 C on the schematic, bits 0, 1, 14 and 15 read
+58.427 uA each, and tests/test_bench.py holds each read bit to its trip
+bit within 0.1 % on the schematic and on the rc case of tests/cases.
+The bench of commit dbe0a18, which took the read current from a second
+copy of the macro, read 58.346 uA there, 0.14 % less, because both
+copies drew their current through the same 10 ohm routing. At a
+mismatch sample the read bit has its own draw, and in the dbe0a18 bench
+the second copy had its own draw of every device, so the read currents
+of a sample are two draws of the same spread and differ by up to 4.7 %.
 
 `make check-trip-sweep` (wakes.trip_sweep) checks the figures that the
 sign-off recorded at tt, 1.98 V and 27 C by other means. It reads the

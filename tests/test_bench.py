@@ -558,6 +558,58 @@ def test_bisect_log_bad_range(low, high):
         bench.bisect_log(lambda ohms: ohms > 500.0, low, high)
 
 
+@pytest.mark.parametrize("crossing, reads", [(6e3, 2), (5.9e3, 4), (6.3e3, 4), (150.0, 8), (9e5, 9)],
+                         ids=["inside", "just_below", "just_above", "low_end", "high_end"])
+def test_bracket_log_widens_until_it_holds_the_crossing(crossing, reads):
+    reads_high, asked = counted(lambda ohms: ohms > crossing)
+    below, above = bench.bracket_log(reads_high, 5.95e3, 6.2e3)
+    assert below < crossing <= above
+    assert len(asked) == len(set(asked)) == reads
+    assert above / below <= bench.WIDEN or (below, above) == (5.95e3, 6.2e3)
+
+
+def test_bracket_log_widening_reaches_both_ends_of_the_range():
+    reads_high, asked = counted(lambda ohms: ohms >= bench.TRIP_HIGH)
+    assert bench.bracket_log(reads_high, 5e3, 6e3)[1] == bench.TRIP_HIGH
+    assert min(asked) == bench.TRIP_LOW and max(asked) == bench.TRIP_HIGH
+
+
+@pytest.mark.parametrize("level", [False, True], ids=["low", "high"])
+def test_bracket_log_without_crossing(level):
+    reads_high, asked = counted(lambda ohms: level)
+    state = "high" if level else "low"
+    with pytest.raises(BenchError, match=f"no crossing between 100 and 1e\\+06 ohm, the output is {state}"):
+        bench.bracket_log(reads_high, 5e3, 6e3)
+    assert min(asked) == bench.TRIP_LOW and max(asked) == bench.TRIP_HIGH
+    # two reads a widening, six widenings from 5 to 6 kohm to the whole range
+    assert len(asked) <= 2 + 2 * 6
+
+
+def test_bracket_log_two_changes_fail():
+    with pytest.raises(BenchError, match="changes more than once"):
+        bench.bracket_log(lambda ohms: 3e3 < ohms < 1.5e4, 5e3, 6e3)
+
+
+def test_bracket_log_falling_output_is_bracketed():
+    assert bench.bracket_log(lambda ohms: ohms < 2e3, 5e3, 6e3) == (1250.0, 5e3)
+
+
+@pytest.mark.parametrize("low, high, widen", [(6e3, 5e3, 4.0), (50.0, 6e3, 4.0), (5e3, 2e6, 4.0),
+                                              (5e3, 6e3, 1.0), (5e3, float("nan"), 4.0)],
+                         ids=["falling", "below_range", "above_range", "no_widening", "nan"])
+def test_bracket_log_bad_start(low, high, widen):
+    with pytest.raises(BenchError, match="not increasing|not above 1"):
+        bench.bracket_log(lambda ohms: ohms > 5.5e3, low, high, widen=widen)
+
+
+@pytest.mark.parametrize("ohms, factors, bracket",
+                         [(6e3, (0.5, 2.0), (3e3, 12e3)), (150.0, (0.5, 2.0), (100.0, 300.0)),
+                          (8e5, (0.5, 2.0), (4e5, 1e6)), (1e6, (1.5, 2.7), (100.0, 1e6))],
+                         ids=["inside", "clipped_low", "clipped_high", "empty"])
+def test_around(ohms, factors, bracket):
+    assert bench.around(ohms, factors) == pytest.approx(bracket)
+
+
 @pytest.mark.parametrize("mode, load", [("normal", "load_n"), ("test", "load_t")])
 @pytest.mark.parametrize("bit", [0, 15])
 def test_select_drives_word_enable_and_load(bit, mode, load):
@@ -600,6 +652,20 @@ def test_trip_search_finds_crossing(bit):
     assert session.batches[0] == bench.select(bit, "test", 1.8)
 
 
+def test_trip_search_from_a_bracket_reads_less():
+    session = CurveSession(0, lambda ohms: ohms > 6.1e3)
+    trip, _ = bench.trip_search(session, 0, "normal", 1.8, bench.around(6e3, bench.NEIGHBOUR_BRACKET))
+    assert trip == pytest.approx(6.1e3, rel=bench.TRIP_TOLERANCE)
+    # two ends and three halvings of a 6 % bracket, against twelve reads over the range
+    assert len(session.batches) == 1 + 2 + 3
+
+
+def test_trip_search_widens_a_bracket_that_misses():
+    session = CurveSession(0, lambda ohms: ohms > 9e3)
+    trip, _ = bench.trip_search(session, 0, "normal", 1.8, (5e3, 6e3))
+    assert trip == pytest.approx(9e3, rel=bench.TRIP_TOLERANCE)
+
+
 def test_trip_search_falling_output_fails():
     session = CurveSession(15, lambda ohms: ohms < 6e3)
     with pytest.raises(BenchError, match="bit 15, normal read: OUTPUT is high below the trip"):
@@ -611,16 +677,15 @@ def test_trip_deck(tmp_path, form):
     setting = setting_for(tmp_path, netlist_source(tmp_path, form))
     deck = bench.trip_deck(setting, "otp16")
     assert not bench.PLACEHOLDER.search(deck)
-    for name in ("header.spice", "run/swept.spice", "run/drawn.spice"):
+    for name in ("header.spice", "run/swept.spice"):
         assert f".include {(tmp_path / name).resolve()}\n" in deck
+    assert deck.count(".include") == 2
 
     instances = {line.split()[0]: line.split()[1:] for line in deck.splitlines()
                  if line.startswith("X")}
-    assert sorted(instances) == ["Xdrawn", "Xdut"]
+    assert sorted(instances) == ["Xdut"]
     *dut, dut_cell = instances["Xdut"]
-    *drawn, drawn_cell = instances["Xdrawn"]
-    assert (dut_cell, drawn_cell) == ("otp16", "otp16_drawn")
-    assert [port.replace("output", "output_drawn") for port in dut] == drawn
+    assert dut_cell == "otp16"
     for port in dut:
         if port not in ("vdd", "0", "output"):
             assert re.search(rf"^V{port}\s+{port}\s+0\s+0$", deck, re.MULTILINE), port
@@ -628,11 +693,19 @@ def test_trip_deck(tmp_path, form):
     assert "Vsupply vpp 0 {vdd}\nRroute  vpp vdd 10\n" in deck
     assert ".nodeset v(vdd)={vdd}\n" in deck
     swept = (setting.folder / "swept.spice").read_text().splitlines()
-    reference = (setting.folder / "drawn.spice").read_text().splitlines()
     blown = sorted(line.split()[0] for line in swept if line.startswith("rfuse"))
     assert blown == ["rfuse0", "rfuse15"]
-    assert not [line for line in reference if line.startswith("rfuse")]
-    assert sum(line.startswith("vfuse") for line in reference) == bench.BITS
+    assert sum(line.startswith("vfuse") for line in swept) == bench.BITS
+    # The read bits keep the kit device.
+    for bit in bench.READ_BITS.values():
+        anode = [line for line in swept if f" fuse{bit}_anode " in f" {line} "]
+        assert len(anode) == 2 and any(bench.netlist.FUSE_LINK in line for line in anode), bit
+
+
+def test_read_bits_are_neighbours_and_kept_drawn():
+    assert set(bench.READ_BITS) == set(bench.TRIP_BITS)
+    for bit, neighbour in bench.READ_BITS.items():
+        assert abs(bit - neighbour) == 1 and neighbour not in bench.TRIP_BITS
 
 
 def fake_ngspice(tmp_path, reply="", ends=False):
@@ -750,6 +823,20 @@ def test_trip_search_converges_at_a_mismatch_sample(tmp_path, monkeypatch):
     assert trip > 0
 
 
+# The bench reads the current of the next bit inward, because the fuses
+# of bits 0 and 15 are swept. With every fuse as drawn it must equal the
+# current of bits 0 and 15 themselves.
+@pytest.mark.parametrize("form", ["schematic", "rc"])
+def test_read_bits_carry_the_current_of_the_trip_bits(tmp_path, monkeypatch, form):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    setting = setting_for(tmp_path, netlist_source(tmp_path, form))
+    setting.header.write_text(kit.header("tt") + ".temp 27\n.param vdd=1.8\n")
+    with bench.Session(bench.trip_deck(setting, "otp16", bits=()), setting.folder / "trip") as session:
+        for bit, neighbour in bench.READ_BITS.items():
+            selected = bench.read_current(session, bit, 1.8)
+            assert bench.read_current(session, neighbour, 1.8) == pytest.approx(selected, rel=1e-3)
+
+
 def test_trip_bench_runs(tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
     header.write_text(kit.header("tt") + ".temp 27\n.param vdd=1.8\n")
@@ -774,4 +861,5 @@ def test_trip_bench_runs(tmp_path, monkeypatch, capsys):
         assert bit["trip_ratio"] == pytest.approx(load_ratio, rel=0.25), captured.out
         assert 0 < bit["v_m_v"] < 1.8 and bit["i_read_ua"] > 0, captured.out
     assert bits[1]["r_trip_normal_kohm"] == pytest.approx(bits[0]["r_trip_normal_kohm"], rel=0.01)
+    assert bits[1]["i_read_ua"] == pytest.approx(bits[0]["i_read_ua"], rel=1e-3)
     assert (folder / "trip" / "deck.sp").is_file()

@@ -480,14 +480,24 @@ class Session:
 # Trip bench
 # ------------------------------------------------------------------
 
-# Static reads of bits 0 and 15 with the latch transparent. The fuse of
-# the selected bit is swept in the macro under test, and the same macro
-# with every fuse as drawn sits beside it for the read current.
+# Static reads of bits 0 and 15 with the latch transparent, in one copy
+# of the macro. The fuses of the swept bits are resistors, and each read
+# current is taken at the next bit inward, whose fuse stays the kit device
+# as drawn.
 TRIP_BITS = (0, 15)
+READ_BITS = {0: 1, 15: 14}
 TRIP_LOW = 100.0
 TRIP_HIGH = 1e6
 TRIP_TOLERANCE = 0.01
 TRIP_STEPS = 40
+
+# Search brackets. The first search spans the whole range, the test read
+# starts from the normal trip times the load ratio of about 2, and bit 15
+# from bit 0 in the same mode. A bracket without a crossing is widened by
+# WIDEN on both sides, up to the whole range.
+TEST_BRACKET = (1.5, 2.7)
+NEIGHBOUR_BRACKET = (1 / 1.03, 1.03)
+WIDEN = 4.0
 
 
 def bisect_log(reads_high, low, high, tolerance=TRIP_TOLERANCE, steps=TRIP_STEPS):
@@ -512,24 +522,51 @@ def bisect_log(reads_high, low, high, tolerance=TRIP_TOLERANCE, steps=TRIP_STEPS
     return low, high, at_high
 
 
-def trip_deck(setting, cell):
+def bracket_log(reads_high, low, high, least=TRIP_LOW, most=TRIP_HIGH, widen=WIDEN):
+    """Pair of neighbouring resistances between least and most at which reads_high
+    differs, found from low to high and widened until the pair holds the one change.
+
+    Every resistance read lies in a sorted list, and two changes along it
+    fail the search, because the output must change once between the ends.
+    """
+    if not 0 < least < most:
+        raise BenchError(f"search range {least!r} to {most!r} is not increasing and positive")
+    if not least <= low < high <= most:
+        raise BenchError(f"start {low!r} to {high!r} is not increasing inside {least:g} to {most:g} ohm")
+    if not widen > 1:
+        raise BenchError(f"widening factor {widen!r} is not above 1")
+    read = {}
+    while True:
+        for ohms in (low, high):
+            if ohms not in read:
+                read[ohms] = reads_high(ohms)
+        points = sorted(read)
+        changes = [(below, above) for below, above in zip(points, points[1:])
+                   if read[below] != read[above]]
+        if len(changes) > 1:
+            found = ", ".join(f"{below:g} to {above:g}" for below, above in changes)
+            raise BenchError(f"the output changes more than once, between {found} ohm")
+        if changes:
+            return changes[0]
+        if low == least and high == most:
+            state = "high" if read[low] else "low"
+            raise BenchError(f"no crossing between {least:g} and {most:g} ohm, the output is {state} at both")
+        low, high = max(least, low / widen), min(most, high * widen)
+
+
+def trip_deck(setting, cell, bits=TRIP_BITS):
     macro = netlist.read(setting.netlist, cell)
     swept = setting.folder / "swept.spice"
-    drawn = setting.folder / "drawn.spice"
-    netlist.write(macro, swept, {bit: 1e3 for bit in TRIP_BITS})
-    netlist.write(macro, drawn, subckt=f"{cell}_drawn")
+    netlist.write(macro, swept, {bit: 1e3 for bit in bits})
     ports = [{"vss": "0", "output": "output"}.get(port, port) for port in macro.ports]
-    drawn_ports = [{"output": "output_drawn"}.get(port, port) for port in ports]
     sources = [f"V{port:<8} {port:<8} 0 0" for port in macro.ports
                if port not in ("vdd", "vss", "output")]
     return render(BENCHES / "trip.sp", {
         "title": "Static read trip of the selected fuse",
         "header": setting.header.resolve(),
         "swept": swept.resolve(),
-        "drawn": drawn.resolve(),
         "supply": supply(),
         "dut": f"Xdut   {' '.join(ports)} {cell}",
-        "reference": f"Xdrawn {' '.join(drawn_ports)} {cell}_drawn",
         "sources": "\n".join(sources),
     })
 
@@ -545,28 +582,41 @@ def select(bit, mode, vdd):
             for name in names]
 
 
-def trip_search(session, bit, mode, vdd):
-    """Trip resistance of one bit in one mode and the bit-line voltage there."""
+def trip_search(session, bit, mode, vdd, start=(TRIP_LOW, TRIP_HIGH)):
+    """Trip resistance of one bit in one mode and the bit-line voltage there, the
+    search starting from the bracket `start`."""
     session.measure(select(bit, mode, vdd), [])
-    levels = {}
+    levels, states = {}, {}
 
     def reads_high(ohms):
-        values = session.measure([f"alter r.xdut.rfuse{bit} = {ohms!r}", "op",
-                                  "let m_output = v(output)", "let m_bl = v(xdut.bl)",
-                                  "print m_output m_bl"], ["m_output", "m_bl"])
-        levels[ohms] = values["m_bl"]
-        return values["m_output"] > vdd / 2
+        if ohms not in states:
+            values = session.measure([f"alter r.xdut.rfuse{bit} = {ohms!r}", "op",
+                                      "let m_output = v(output)", "let m_bl = v(xdut.bl)",
+                                      "print m_output m_bl"], ["m_output", "m_bl"])
+            levels[ohms] = values["m_bl"]
+            states[ohms] = values["m_output"] > vdd / 2
+        return states[ohms]
 
-    below, above, rising = bisect_log(reads_high, TRIP_LOW, TRIP_HIGH)
+    low, high = bracket_log(reads_high, *start)
+    below, above, rising = bisect_log(reads_high, low, high)
     if not rising:
         raise BenchError(f"bit {bit}, {mode} read: OUTPUT is high below the trip and low above it")
     return math.sqrt(below * above), (levels[below] + levels[above]) / 2
 
 
+def around(ohms, factors):
+    """Start bracket of ohms times each factor, held inside the search range."""
+    low, high = (min(max(ohms * factor, TRIP_LOW), TRIP_HIGH) for factor in factors)
+    if low >= high:
+        return TRIP_LOW, TRIP_HIGH
+    return low, high
+
+
 def read_current(session, bit, vdd):
-    """Current of the drawn fuse in a normal read, positive from the cell node to SL."""
+    """Current of the drawn fuse of `bit` in a normal read, positive from the cell
+    node to SL."""
     session.measure(select(bit, "normal", vdd), [])
-    values = session.measure(["op", f"let m_fuse = -i(v.xdrawn.vfuse{bit})", "print m_fuse"],
+    values = session.measure(["op", f"let m_fuse = -i(v.xdut.vfuse{bit})", "print m_fuse"],
                              ["m_fuse"])
     if not values["m_fuse"] > 0:
         raise BenchError(f"bit {bit}: read current of {values['m_fuse']:.3e} A does not flow "
@@ -576,16 +626,23 @@ def read_current(session, bit, vdd):
 
 def trip_run(setting, cell, program="ngspice", bits=TRIP_BITS):
     """Figures of the trip bench, in the order of `bits`."""
-    deck = trip_deck(setting, cell)
+    unknown = [bit for bit in bits if bit not in READ_BITS]
+    if unknown:
+        raise BenchError(f"no drawn bit to read beside bit {unknown[0]}")
+    deck = trip_deck(setting, cell, bits)
     figures = []
+    found = {}
     with Session(deck, setting.folder / "trip", program) as session:
         vdd = session.measure(["let m_vdd = @vsupply[dc]", "print m_vdd"], ["m_vdd"])["m_vdd"]
         if not vdd > 0:
             raise BenchError(f"supply of {vdd!r} V")
         for bit in bits:
-            normal, level = trip_search(session, bit, "normal", vdd)
-            test, _ = trip_search(session, bit, "test", vdd)
-            current = read_current(session, bit, vdd)
+            start = around(found["normal"], NEIGHBOUR_BRACKET) if found else (TRIP_LOW, TRIP_HIGH)
+            normal, level = trip_search(session, bit, "normal", vdd, start)
+            start = around(found["test"], NEIGHBOUR_BRACKET) if found else around(normal, TEST_BRACKET)
+            test, _ = trip_search(session, bit, "test", vdd, start)
+            found = {"normal": normal, "test": test}
+            current = read_current(session, READ_BITS[bit], vdd)
             figures += [("r_trip_normal_kohm", normal / 1e3), ("r_trip_test_kohm", test / 1e3),
                         ("trip_ratio", test / normal), ("i_read_ua", current * 1e6),
                         ("v_m_v", level)]
