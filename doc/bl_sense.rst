@@ -203,6 +203,10 @@ copies drew their current through the same 10 ohm routing. At a
 mismatch sample the read bit has its own draw, and in the dbe0a18 bench
 the second copy had its own draw of every device, so the read currents
 of a sample are two draws of the same spread and differ by up to 4.7 %.
+Every trip of the 110 runs of `signoff sim signoff/otp16.toml trip
+--schematic` on commit 8b17459 lies within 0.9 % of the same run on
+commit dbe0a18, inside one bisection step of 1 %, and every read
+current of a run without mismatch within 0.07 to 0.21 % of it.
 
 `make check-trip-sweep` (wakes.trip_sweep) checks the figures that the
 sign-off recorded at tt, 1.98 V and 27 C by other means. It reads the
