@@ -3,6 +3,8 @@
 # Fuse head resistance of an extracted bit cell
 # ------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from wakes import heads
@@ -66,3 +68,41 @@ def test_garbled_wire_and_missing_file_fail(tmp_path, capsys):
         heads.heads(saved(tmp_path, EXTRACTED.replace("27.5173", "27.5x")))
     assert heads.main([str(tmp_path / "none.spice")]) == 1
     assert "HEADS FAIL" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("value", ["nan", "NaN", "inf", "-inf", "-27.5173", "-1e-300", "0", "-0.0"])
+def test_wire_not_finite_and_positive_fails(tmp_path, capsys, value):
+    path = saved(tmp_path, EXTRACTED.replace("27.5173", value))
+    with pytest.raises(heads.HeadsError, match=f"wire Rw0 of {re.escape(value)} ohm"):
+        heads.heads(path)
+    assert heads.main([str(path)]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith("HEADS FAIL") and "both heads" not in out
+
+
+def test_tiny_wire_passes(tmp_path):
+    found = heads.heads(saved(tmp_path, EXTRACTED.replace("27.5173", "1e-300")))
+    assert found[1] == ("SL", 1e-300)
+
+
+@pytest.mark.parametrize("text", ["27.5x", "27.5173e", "27,5173", "ohm"])
+def test_garbled_wire_fails(tmp_path, text):
+    with pytest.raises(heads.HeadsError, match="unreadable wire Rw0"):
+        heads.heads(saved(tmp_path, EXTRACTED.replace("27.5173", text)))
+
+
+def test_wire_without_value_fails(tmp_path):
+    with pytest.raises(heads.HeadsError, match="unreadable wire Rw0"):
+        heads.heads(saved(tmp_path, EXTRACTED.replace(" 27.5173", "")))
+
+
+def test_head_sum_past_the_float_range_fails(tmp_path):
+    text = EXTRACTED.replace("fn__label0xt9 20.0", "fn__label0xt9 1e308").replace("+ 7.25", "+ 1e308")
+    with pytest.raises(heads.HeadsError, match="head from fn__label0xt9 to fn of inf ohm"):
+        heads.heads(saved(tmp_path, text))
+
+
+def test_terminal_on_its_net_fails(tmp_path):
+    text = EXTRACTED.replace("X10 fn__label0xt9 SL__label1xt0", "X10 fn__label0xt9 SL")
+    with pytest.raises(heads.HeadsError, match="head from SL to SL of 0 ohm"):
+        heads.heads(saved(tmp_path, text))

@@ -192,6 +192,25 @@ def test_larger_of_mesh_and_extraction_in_both_orders(tmp_path, capsys, offset):
     assert f"anode      {found['anode'].fine:8.2f} ohm {sl_ohms:8.2f} ohm  {anode}" in out
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-27.0", "-1e-300", "0", "27.0x"])
+def test_extracted_head_not_finite_and_positive_fails(tmp_path, capsys, value):
+    drawing = Drawing()
+    drawing.fuse()
+    netlist = extraction(tmp_path, value, 27.0)
+    line = failing(tmp_path, capsys, drawing, "--extracted", netlist)
+    assert line.startswith("MESH FAIL extraction") and "wire Rw1" in line
+
+
+def test_tiny_extracted_head_passes(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.fuse()
+    path = drawing.write(tmp_path / "bar.gds")
+    netlist = extraction(tmp_path, 1e-300, 27.0)
+    code, out = run(capsys, path, "--step", STEP, "--extracted", netlist)
+    assert code == 0, out
+    assert f"cathode    {results(path)['cathode'].fine:8.2f} ohm     0.00 ohm  mesh" in out
+
+
 def test_larger_picks_the_greater_figure():
     assert mesh.larger(30.0, 27.0) == "mesh"
     assert mesh.larger(27.0, 30.0) == "extraction"

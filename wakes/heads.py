@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -23,6 +24,10 @@ def elements(text):
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw)
     return [line.split() for line in lines if not line.startswith(".")]
+
+
+def resistance(ohms):
+    return math.isfinite(ohms) and ohms > 0
 
 
 def wire_chain(start, wires):
@@ -58,10 +63,22 @@ def heads(path):
     for words in elements(text):
         if words[0].lower().startswith("rw"):
             try:
-                wires.append(((words[1], words[2]), float(words[3])))
+                ohms = float(words[3])
             except (IndexError, ValueError) as error:
                 raise HeadsError(f"{path}: unreadable wire {' '.join(words)}") from error
-    return [wire_chain(terminal, wires) for terminal in fuses[0][1:3]]
+            if not resistance(ohms):
+                raise HeadsError(f"{path}: wire {words[0]} of {words[3]} ohm is not a resistance")
+            wires.append(((words[1], words[2]), ohms))
+
+    # A chain of huge wires can sum past the float range, and a terminal
+    # named for its net has no wire at all.
+    found = []
+    for terminal in fuses[0][1:3]:
+        net, ohms = wire_chain(terminal, wires)
+        if not resistance(ohms):
+            raise HeadsError(f"{path}: head from {terminal} to {net} of {ohms:g} ohm is not a resistance")
+        found.append((net, ohms))
+    return found
 
 
 def main(argv=None):
