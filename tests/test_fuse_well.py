@@ -3,30 +3,17 @@
 # Cases for the fuse-well check
 # ------------------------------------------------------------------
 
-import klayout.db as kdb
 import pytest
 
+from gds_tools import Drawing
 from wakes import fuse_well
-from wakes.fuse_well import LAYERS, MARGIN_UM
+from wakes.fuse_well import MARGIN_UM
 
 BODY_W = 0.8
 BODY_L = 1.65
 
 
-class Drawing:
-    def __init__(self):
-        self.layout = kdb.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("probe")
-
-    def rect(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*LAYERS[layer])
-        self.top.shapes(index).insert(kdb.DBox(x0, y0, x1, y1))
-
-    def label(self, text, layer, x, y):
-        index = self.layout.layer(layer, 5)
-        self.top.shapes(index).insert(kdb.DText(text, x, y))
-
+class Well(Drawing):
     def fuse(self, x, y, margins=(2.0, 2.0, 2.0, 2.0), well=True, tap=True):
         """Fuse body at (x, y) with its well; margins left, bottom, right, top."""
         left, bottom, right, top = margins
@@ -46,10 +33,6 @@ class Drawing:
         self.rect("mcon", x + 0.165, y + 0.165, x + 0.335, y + 0.335)
         self.rect("met1", x, y, x + 0.5, y + 0.5)
 
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
-
 
 def run(capsys, *paths):
     code = fuse_well.main([str(path) for path in paths])
@@ -57,7 +40,7 @@ def run(capsys, *paths):
 
 
 def test_floating_tap_passes(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0)
     code, out = run(capsys, drawing.write(tmp_path / "ok.gds"))
     assert code == 0, out
@@ -65,7 +48,7 @@ def test_floating_tap_passes(tmp_path, capsys):
 
 
 def test_well_removed_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0, well=False, tap=False)
     code, out = run(capsys, drawing.write(tmp_path / "nowell.gds"))
     assert code == 1
@@ -75,7 +58,7 @@ def test_well_removed_fails(tmp_path, capsys):
 def one_side(tmp_path, capsys, side, margin):
     margins = [2.0] * 4
     margins[side] = margin
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0, margins=tuple(margins))
     return run(capsys, drawing.write(tmp_path / "side.gds"))
 
@@ -95,7 +78,7 @@ def test_margin_just_above_passes(tmp_path, capsys, side):
 
 
 def test_well_tied_to_supply_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0)
     # island strapped in metal1 to a substrate tap labelled VSS
     drawing.rect("met1", 0.4, 1.4, 8.0, 1.9)
@@ -104,7 +87,7 @@ def test_well_tied_to_supply_fails(tmp_path, capsys):
     drawing.rect("licon", 7.665, 1.565, 7.835, 1.735)
     drawing.rect("li1", 7.5, 1.4, 8.0, 1.9)
     drawing.rect("mcon", 7.665, 1.565, 7.835, 1.735)
-    drawing.label("VSS", 68, 7.75, 1.65)
+    drawing.label("VSS", "met1", 7.75, 1.65)
     code, out = run(capsys, drawing.write(tmp_path / "tied.gds"))
     assert code == 1
     assert "well is tied to the substrate" in out
@@ -112,18 +95,18 @@ def test_well_tied_to_supply_fails(tmp_path, capsys):
 
 
 def test_well_tied_through_upper_metal_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0)
     drawing.rect("via", 0.575, 1.575, 0.725, 1.725)
     drawing.rect("met2", 0.4, 1.4, 6.0, 1.9)
-    drawing.label("VDD", 69, 5.5, 1.65)
+    drawing.label("VDD", "met2", 5.5, 1.65)
     code, out = run(capsys, drawing.write(tmp_path / "strap.gds"))
     assert code == 1
     assert "well is tied to net VDD" in out
 
 
 def test_other_diffusion_inside_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0)
     drawing.rect("diff", -1.5, -1.5, -1.0, -1.0)
     code, out = run(capsys, drawing.write(tmp_path / "diff.gds"))
@@ -132,7 +115,7 @@ def test_other_diffusion_inside_fails(tmp_path, capsys):
 
 
 def test_p_tap_inside_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.fuse(0, 0)
     drawing.rect("tap", -1.5, -1.5, -1.0, -1.0)
     drawing.rect("psdm", -1.6, -1.6, -0.9, -0.9)
@@ -142,7 +125,7 @@ def test_p_tap_inside_fails(tmp_path, capsys):
 
 
 def two_fuses(tmp_path, capsys, order):
-    drawing = Drawing()
+    drawing = Well()
     for index, margin in enumerate(order):
         drawing.fuse(index * 20.0, 0, margins=(margin, 2.0, 2.0, 2.0))
     return run(capsys, drawing.write(tmp_path / "pair.gds"))
@@ -164,7 +147,7 @@ def test_least_of_two_passing(tmp_path, capsys, order):
 
 
 def test_no_fuse_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Well()
     drawing.rect("met1", 0, 0, 1, 1)
     code, out = run(capsys, drawing.write(tmp_path / "empty.gds"))
     assert code == 1

@@ -6,8 +6,8 @@
 import klayout.db as kdb
 import pytest
 
+from gds_tools import Drawing
 from wakes import mesh
-from wakes.fuse_well import LAYERS
 
 FIGURES = {"poly": 48.2, "li1": 12.3, "licon": 145.0, "mcon": 9.3, "via": 4.5, "via2": 3.41}
 BODY_L  = 1.65
@@ -18,19 +18,7 @@ EDGE    = 0.165
 STEP    = 0.02
 
 
-class Drawing:
-    def __init__(self):
-        self.layout = kdb.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("probe")
-
-    def rect(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*LAYERS[layer])
-        self.top.shapes(index).insert(kdb.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(self, layer, x, y, side):
-        self.rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
+class Bar(Drawing):
     def stack(self, x, top, omit=(), licon=0.17, shift=0.0):
         """Column of CUTS contacts centred on the bar at x, up to top, with mcon and above shift along."""
         cuts = {"licon": licon, "mcon": 0.17, "via": 0.15}
@@ -59,10 +47,6 @@ class Drawing:
         self.stack(x - left + EDGE, left_top, omit_left, shift=-shift)
         self.stack(x + BODY_L + right - EDGE, right_top, omit_right, shift=shift)
 
-    def write(self, path):
-        self.layout.write(str(path))
-        return path
-
 
 def hand(length, top, shift=0.0):
     """Head bar as sheet times squares to the contact column, and each cut kind in parallel."""
@@ -88,7 +72,7 @@ def results(path, step=STEP):
 # ------------------------------------------------------------------
 
 def test_straight_heads_match_the_hand_calculation(tmp_path):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse(left=2.4, right=3.0)
     found = mesh.head_results(drawing.write(tmp_path / "bar.gds"), FIGURES, 0.01)
     cathode, anode = found
@@ -102,7 +86,7 @@ def test_straight_heads_match_the_hand_calculation(tmp_path):
 
 def test_cathode_net_rising_to_met3_away_from_the_head(tmp_path):
     # FN runs on met2 to a met3 plate over MN1, as in the bit cell
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     x = -2.4 + EDGE
     drawing.rect("met2", x - 6.0, 0.2, x + 0.2, 1.0)
@@ -114,7 +98,7 @@ def test_cathode_net_rising_to_met3_away_from_the_head(tmp_path):
 
 
 def test_li1_run_matches_the_hand_calculation(tmp_path):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse(shift=1.5)
     cathode, anode = mesh.head_results(drawing.write(tmp_path / "run.gds"), FIGURES, 0.01)
     assert cathode.fine == pytest.approx(hand(2.4, "met2", 1.5), rel=0.01)
@@ -122,16 +106,16 @@ def test_li1_run_matches_the_hand_calculation(tmp_path):
 
 
 def test_shaped_head_with_two_contact_groups(tmp_path):
-    plain = Drawing()
+    plain = Bar()
     plain.fuse()
     straight = results(plain.write(tmp_path / "plain.gds"), 0.01)["cathode"]
 
     # chamfered lobe under the cathode and a second column halfway along it
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     lobe = kdb.DPolygon([kdb.DPoint(-2.4, 0), kdb.DPoint(-0.3, 0), kdb.DPoint(-0.8, -0.5),
                          kdb.DPoint(-2.4, -0.5)])
-    drawing.top.shapes(drawing.layout.layer(*LAYERS["poly"])).insert(lobe)
+    drawing.shapes("poly").insert(lobe)
     drawing.stack(-1.2, "met2")
     shaped = results(drawing.write(tmp_path / "shaped.gds"), 0.01)["cathode"]
     assert shaped.cuts == {"licon": 6, "mcon": 6, "via": 6, "via2": 0}
@@ -146,7 +130,7 @@ def test_larger_head_in_both_orders(tmp_path, capsys, anode, longer):
     lengths[longer] = 3.5
     left, right = ((lengths["anode"], lengths["cathode"]) if anode == "left"
                    else (lengths["cathode"], lengths["anode"]))
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse(left=left, right=right, anode=anode)
     path = drawing.write(tmp_path / "unequal.gds")
 
@@ -177,7 +161,7 @@ Rw1 {fn} {fn}__label0xt9 {fn_ohms}
 
 @pytest.mark.parametrize("offset", [-5.0, 5.0])
 def test_larger_of_mesh_and_extraction_in_both_orders(tmp_path, capsys, offset):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     path = drawing.write(tmp_path / "bar.gds")
     found = results(path)
@@ -194,7 +178,7 @@ def test_larger_of_mesh_and_extraction_in_both_orders(tmp_path, capsys, offset):
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-27.0", "-1e-300", "0", "27.0x"])
 def test_extracted_head_not_finite_and_positive_fails(tmp_path, capsys, value):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     netlist = extraction(tmp_path, value, 27.0)
     line = failing(tmp_path, capsys, drawing, "--extracted", netlist)
@@ -202,7 +186,7 @@ def test_extracted_head_not_finite_and_positive_fails(tmp_path, capsys, value):
 
 
 def test_tiny_extracted_head_passes(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     path = drawing.write(tmp_path / "bar.gds")
     netlist = extraction(tmp_path, 1e-300, 27.0)
@@ -224,7 +208,7 @@ def test_larger_picks_the_greater_figure():
 @pytest.mark.parametrize("coarse", [30.0 * (1 + mesh.CONVERGENCE) + 0.01,
                                     30.0 * (1 - mesh.CONVERGENCE) - 0.01])
 def test_change_just_past_the_limit_fails(tmp_path, capsys, monkeypatch, coarse):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     path = drawing.write(tmp_path / "bar.gds")
     monkeypatch.setattr(mesh, "mesh_ohms", lambda head, figures, step, dbu:
@@ -238,7 +222,7 @@ def test_change_just_past_the_limit_fails(tmp_path, capsys, monkeypatch, coarse)
 @pytest.mark.parametrize("coarse", [30.0 * (1 + mesh.CONVERGENCE) - 0.01,
                                     30.0 * (1 - mesh.CONVERGENCE) + 0.01])
 def test_change_just_inside_the_limit_passes(tmp_path, capsys, monkeypatch, coarse):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     path = drawing.write(tmp_path / "bar.gds")
     monkeypatch.setattr(mesh, "mesh_ohms", lambda head, figures, step, dbu:
@@ -249,7 +233,7 @@ def test_change_just_inside_the_limit_passes(tmp_path, capsys, monkeypatch, coar
 
 
 def test_equal_heads_name_neither(tmp_path, capsys, monkeypatch):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     monkeypatch.setattr(mesh, "mesh_ohms", lambda head, figures, step, dbu:
                         30.0 - mesh.stack_ohms(head, figures))
@@ -259,7 +243,7 @@ def test_equal_heads_name_neither(tmp_path, capsys, monkeypatch):
 
 
 def test_step_off_the_layout_unit_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     code, out = run(capsys, drawing.write(tmp_path / "bar.gds"), "--step", 0.0125)
     assert code == 1
@@ -293,21 +277,21 @@ def test_garbled_layout_fails(tmp_path, capsys):
 
 
 def test_no_fuse_body_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
-    drawing.layout.clear_layer(drawing.layout.layer(*LAYERS["polyres"]))
+    drawing.clear("polyres")
     assert "0 fuse bodies" in failing(tmp_path, capsys, drawing)
 
 
 def test_two_fuse_bodies_fail(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     drawing.fuse(x=20.0)
     assert "2 fuse bodies" in failing(tmp_path, capsys, drawing)
 
 
 def test_one_head_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.rect("poly", 0, 0, BODY_L + 2.4, WIDTH)
     drawing.rect("polyres", 0, 0, BODY_L, WIDTH)
     drawing.stack(BODY_L + 2.4 - EDGE, "met3")
@@ -316,7 +300,7 @@ def test_one_head_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_head_without_licon_fails(tmp_path, capsys, side):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse(**{f"omit_{side}": ("licon",)})
     assert "no licon cut" in failing(tmp_path, capsys, drawing)
 
@@ -329,36 +313,36 @@ def test_head_without_licon_fails(tmp_path, capsys, side):
     ("met2", "no via cut from its metal1 to met2"),
 ])
 def test_untraced_stack_fails(tmp_path, capsys, layer, message):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse(omit_left=(layer,))
     line = failing(tmp_path, capsys, drawing)
     assert message in line and "stack can't be traced" in line
 
 
 def test_anode_untold_fails(tmp_path, capsys):
-    both = Drawing()
+    both = Bar()
     both.fuse(left_top="met3", right_top="met3")
     assert "both heads reach met3, so the anode can't be told" in failing(tmp_path, capsys, both)
-    neither = Drawing()
+    neither = Bar()
     neither.fuse(left_top="met2", right_top="met2")
     assert "neither head reaches met3" in failing(tmp_path, capsys, neither)
 
 
 def test_via2_without_met3_is_not_an_anode(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse(omit_right=("met3",))
     assert "neither head reaches met3" in failing(tmp_path, capsys, drawing)
 
 
 def test_shorted_heads_fail(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     drawing.rect("met1", -2.4, 0, BODY_L + 2.4, 0.1)
     assert "both heads reach the same metal1" in failing(tmp_path, capsys, drawing)
 
 
 def test_cut_of_other_size_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     drawing.rect("licon", -1.0, 0.2, -0.83, 0.54)
     line = failing(tmp_path, capsys, drawing)
@@ -366,7 +350,7 @@ def test_cut_of_other_size_fails(tmp_path, capsys):
 
 
 def test_wrong_extracted_nets_fail(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     netlist = extraction(tmp_path, 27.0, 27.0, fn="net7")
     line = failing(tmp_path, capsys, drawing, "--extracted", netlist)
@@ -374,14 +358,14 @@ def test_wrong_extracted_nets_fail(tmp_path, capsys):
 
 
 def test_missing_extraction_fails(tmp_path, capsys):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     line = failing(tmp_path, capsys, drawing, "--extracted", tmp_path / "absent.spice")
     assert "extraction" in line
 
 
 def test_missing_kit_figure_fails(tmp_path, capsys, monkeypatch):
-    drawing = Drawing()
+    drawing = Bar()
     drawing.fuse()
     figures = {name: 1.0 for name in mesh.FIGURES.values() if name != "sw_rcp1"}
     monkeypatch.setattr(mesh, "kit_resistances", lambda res: figures)
