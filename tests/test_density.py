@@ -57,7 +57,7 @@ def bit(plates=((3.7, 9.5),), sl_width=3.3, anode_via2=True, fn_vias=FN_VIAS["to
     cell.label("FN", "met2", 8.0, 1.0)
     for x0, x1 in plates:
         cell.rect("met3", x0, 0.2, x1, 11.8)
-    cell.cuts("via2", 5.2, 4.0, 8, 10, 0.2, 0.4)
+    cell.cuts("via2", 5.2, 0.4, 4, 20, 0.2, 0.4)
 
     # FN band over the upper vias of the FN strip
     if max(fn_vias) > 3.4:
@@ -105,6 +105,14 @@ def test_longest_run_wherever_it_lies(tmp_path, place):
     assert strip.current_ma == pytest.approx(20.0 * FN_RUN[place] / 10.0)
 
 
+def test_cut_off_the_head_stack_is_not_counted(tmp_path):
+    # via2 from a met2 island of its own to SL, inside the anode's outline
+    cell = bit()
+    cell.rect("met2", 13.7, 6.8, 14.4, 7.6)
+    cell.rect("via2", 13.9, 7.0, 14.1, 7.2)
+    assert found(tmp_path, cell)["anode head via2"].measure == 20
+
+
 # segment, layer, allowed current by hand, share of the program current
 FIGURES = [
     ("MN1 strip 1 (FN) met1",      "met1", 0.58 * MET1, FN_RUN["top"] / 10.0),
@@ -140,7 +148,7 @@ def test_main_reports_a_shortfall(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("change, message", [
-    ("no_via2", "anode head has no via2"),
+    ("no_via2", "neither head reaches met3"),
     ("no_label", "no SL label on met3"),
     ("no_body", "0 fuse bodies"),
 ])

@@ -5,12 +5,13 @@
 """Compares each wire and cut group of the bit cell's program path with
 the DC figures of the kit's technology LEF for sky130_fd_sc_hd.
 
-The segments are found from the drawn shapes: the fuse heads beside the
-resistor body, the MN1 strips (met1 wider than 0.5 um and longer than
-5 um), the SL and VSS columns by their met3 labels, FN by its met2
-label, and the FN plate as the largest unlabelled met3 shape. A strip
-takes twice the finger current (once at the ends), and the bands and
-the plate carry what reaches them from the strips on the far side.
+The segments are found from the drawn shapes: the fuse heads and the
+cuts of their stacks as wakes.mesh traces them, the MN1 strips (met1
+wider than 0.5 um and longer than 5 um), the SL and VSS columns by
+their met3 labels, FN by its met2 label, and the FN plate as the
+largest unlabelled met3 shape. A strip takes twice the finger current
+(once at the ends), and the bands and the plate carry what reaches them
+from the strips on the far side.
 """
 
 import argparse
@@ -19,7 +20,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from wakes import fuse_well
+from wakes import fuse_well, mesh
 
 # Iavg_max at Tj = 90 C, sky130_fd_sc_hd technology LEF
 WIRE_MA_PER_UM = {"met1": 2.8, "met2": 2.8, "met3": 6.8}
@@ -65,23 +66,11 @@ def labelled(regions, labels, conductor, name):
     return shapes
 
 
-def cuts(regions, layer, window):
-    return (regions[layer] & window).count()
-
-
 def cross_section(region, x, dbu):
     """Length of region along the vertical line at x, in um."""
     box = region.bbox()
     line = kdb.Region(kdb.Box(x, box.bottom - 1, x + 1, box.top + 1))
     return sum(piece.bbox().height() for piece in (region & line).merged().each()) * dbu
-
-
-def heads(regions, body):
-    """Poly of the cathode (lower x) and anode head beside the body."""
-    found = sorted(((regions["poly"] - body).interacting(body)).each(), key=lambda piece: piece.bbox().left)
-    if len(found) != 2:
-        raise DensityError(f"{len(found)} fuse heads beside the body, 2 expected")
-    return [kdb.Region(piece) for piece in found]
 
 
 def strips(regions, dbu):
@@ -114,10 +103,10 @@ def segments(path, current_ma):
     dbu = layout.dbu
     regions = fuse_well.flat_regions(layout, top)
     labels = fuse_well.flat_labels(layout, top)
-    bodies = (regions["poly"] & regions["polyres"]).merged()
-    if bodies.count() != 1:
-        raise DensityError(f"{bodies.count()} fuse bodies, 1 expected")
-    cathode, anode = heads(regions, bodies)
+    try:
+        cathode, anode = mesh.layout_heads(path, regions, dbu)
+    except mesh.MeshError as error:
+        raise DensityError(str(error)) from error
     sl_column = labelled(regions, labels, "met3", "SL")
     vss_column = labelled(regions, labels, "met3", "VSS")
     fn_met2 = labelled(regions, labels, "met2", "FN")
@@ -130,21 +119,16 @@ def segments(path, current_ma):
 
     # column lines and heads
     found.append(Segment("SL column", "met3", sl_column.bbox().width() * dbu, current_ma))
-    for name, head, levels in (("anode", anode, ("via2", "via", "mcon")),
-                               ("cathode", cathode, ("via", "mcon"))):
-        window = kdb.Region(head.bbox())
+    for head, levels in ((anode, ("via2", "via", "mcon")), (cathode, ("via", "mcon"))):
         for layer in levels:
-            count = cuts(regions, layer, window)
-            if count == 0:
-                raise DensityError(f"{name} head has no {layer} cut")
-            found.append(Segment(f"{name} head {layer}", layer, count, current_ma))
+            found.append(Segment(f"{head.name} head {layer}", layer, getattr(head, layer).count(), current_ma))
 
     # FN from the cathode back to MN1
     drawn = strips(regions, dbu)
     fingers = len(drawn) - 1
     finger_ma = current_ma / fingers
     right = drawn[-1].right
-    bar_x = (right + cathode.bbox().left) // 2
+    bar_x = (right + cathode.poly.bbox().left) // 2
     found.append(Segment("FN met2 beside MN1", "met2", cross_section(fn_met2, bar_x, dbu), current_ma))
     found.append(Segment("FN plate", "met3", cross_section(plate, bar_x, dbu), current_ma))
     plate_box = plate.bbox()

@@ -132,8 +132,11 @@ def find_heads(path):
         layout, top = fuse_well.read_layout(path)
     except fuse_well.CheckError as error:
         raise MeshError(str(error)) from error
-    dbu = layout.dbu
-    regions = fuse_well.flat_regions(layout, top)
+    return (layout.dbu, *layout_heads(path, fuse_well.flat_regions(layout, top), layout.dbu))
+
+
+def layout_heads(path, regions, dbu):
+    """Cathode and anode in the flat regions of the layout at path."""
     body = (regions["poly"] & regions["polyres"]).merged()
     if body.count() != 1:
         raise MeshError(f"{path}: {body.count()} fuse bodies (poly under 66/13), one expected")
@@ -162,7 +165,7 @@ def find_heads(path):
         raise MeshError(f"{path}: {state} met3, so the anode can't be told")
     cathode = next(head for head, _ in traced if head is not anodes[0])
     cathode.name, anodes[0].name = "cathode", "anode"
-    return dbu, cathode, anodes[0]
+    return cathode, anodes[0]
 
 
 # ------------------------------------------------------------------
