@@ -85,24 +85,25 @@ def test_tiny_wire_passes(tmp_path):
     assert found[1] == ("SL", 1e-300)
 
 
-@pytest.mark.parametrize("text", ["27.5x", "27.5173e", "27,5173", "ohm"])
-def test_garbled_wire_fails(tmp_path, text):
-    with pytest.raises(heads.HeadsError, match="unreadable wire Rw0"):
-        heads.heads(saved(tmp_path, EXTRACTED.replace("27.5173", text)))
+BROKEN = {
+    "letter":      ([("27.5173", "27.5x")], "unreadable wire Rw0"),
+    "exponent":    ([("27.5173", "27.5173e")], "unreadable wire Rw0"),
+    "comma":       ([("27.5173", "27,5173")], "unreadable wire Rw0"),
+    "word":        ([("27.5173", "ohm")], "unreadable wire Rw0"),
+    "no value":    ([(" 27.5173", "")], "unreadable wire Rw0"),
+    "sum too big": ([("fn__label0xt9 20.0", "fn__label0xt9 1e308"), ("+ 7.25", "+ 1e308")],
+                    "head from fn__label0xt9 to fn of inf ohm"),
+    "no wire":     ([("X10 fn__label0xt9 SL__label1xt0", "X10 fn__label0xt9 SL")],
+                    "head from SL to SL of 0 ohm"),
+}
 
 
-def test_wire_without_value_fails(tmp_path):
-    with pytest.raises(heads.HeadsError, match="unreadable wire Rw0"):
-        heads.heads(saved(tmp_path, EXTRACTED.replace(" 27.5173", "")))
-
-
-def test_head_sum_past_the_float_range_fails(tmp_path):
-    text = EXTRACTED.replace("fn__label0xt9 20.0", "fn__label0xt9 1e308").replace("+ 7.25", "+ 1e308")
-    with pytest.raises(heads.HeadsError, match="head from fn__label0xt9 to fn of inf ohm"):
-        heads.heads(saved(tmp_path, text))
-
-
-def test_terminal_on_its_net_fails(tmp_path):
-    text = EXTRACTED.replace("X10 fn__label0xt9 SL__label1xt0", "X10 fn__label0xt9 SL")
-    with pytest.raises(heads.HeadsError, match="head from SL to SL of 0 ohm"):
+@pytest.mark.parametrize("case", BROKEN)
+def test_broken_extraction_fails(tmp_path, case):
+    edits, message = BROKEN[case]
+    text = EXTRACTED
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(heads.HeadsError, match=message):
         heads.heads(saved(tmp_path, text))
