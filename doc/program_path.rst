@@ -456,15 +456,17 @@ mcon, 0.29 mA per via, 0.48 mA per via2), which are average figures at
 a junction temperature of 90 C. The largest program current is that of
 the schematic at ff, 0 C, 21.52 mA by the sizing, taken as 22 mA. The
 heads and wiring lower it after extraction, so the figure is
-conservative. li1 and licon have no figure in that LEF, so their
-current is listed but not judged.
+conservative. li1 and licon have no figure in that LEF, so they are
+not checked.
 
 `make study-density` (wakes.density) reads the bit cell from its GDS,
-finds the heads beside the link, the MN1 strips, the SL and VSS columns
+takes the heads and their cuts from the trace of the head mesh
+(wakes.mesh), finds the MN1 strips, the SL and VSS columns
 by their labels, FN by its label and the FN plate, and compares each
 with its figure. A strip carries two fingers (one at either end of
-MN1), and its metal1 carries the current that is collected between its
-far end and the nearest via. The FN bands at the edge of the plate
+MN1), and its metal1 carries the current that is collected over its
+longest stretch to the nearest via, either an end of the strip or half
+the gap between two vias. The FN bands at the edge of the plate
 carry the drain current collected to their left, and the VSS bands at
 the edge of the column the source current collected to their right.
 The results below are from `make study-density` on commit 4081ae4,
