@@ -3,6 +3,7 @@
 # Agreement of the tool with simulation and the sign-off figures
 # ------------------------------------------------------------------
 
+import csv
 import json
 import shutil
 import subprocess
@@ -23,6 +24,12 @@ READ_TEMPS = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.62, 1.98)
 NOMINAL = {"normal": 6.0, "test": 12.0, "ratio": 2.0, "read": 100.0, "vm": 0.5}
 ROWS = {"trip_normal": "normal", "trip_ratio": "ratio", "read_current": "read"}
+
+# Trip and read rows of a recorded sign-off run, and the spread allowed
+# on the tool against them. A factor of 2 or a swap of the read modes
+# moves a figure by 50 % or more.
+RECORDED        = ROOT / "tests" / "cases" / "trip_values.csv"
+RECORDED_SPREAD = 0.10
 
 
 class FakeTool:
@@ -333,11 +340,29 @@ def real_tool():
     return agree.Tool(ROOT / "design" / "otp16_sizes.toml", ROOT / "build" / "lut")
 
 
-def test_tool_figures_at_the_typical_corner():
-    figures = real_tool().read("tt", "tt", "typical", 1.8, 27.0)
-    assert 3.0 < figures["normal"] < 12.0 and 1.5 < figures["ratio"] < 3.0
-    assert figures["test"] == pytest.approx(figures["normal"] * figures["ratio"])
-    assert 0 < figures["vm"] < 1.8 and 0 < figures["read"] < 200
+def recorded(row, where):
+    """One schematic value of the recorded sign-off run."""
+    with RECORDED.open(newline="") as handle:
+        found = [float(line["value"]) for line in csv.DictReader(handle)
+                 if line["row"] == row and line["where"] == where]
+    assert len(found) == 1, f"{RECORDED.name} holds {len(found)} {row} values at {where}"
+    return found[0]
+
+
+@pytest.mark.parametrize("vdd", SUPPLIES)
+def test_tool_figures_beside_the_recorded_run(vdd):
+    figures = real_tool().read("tt", "tt", "typical", vdd, 27.0)
+    for row, key in ROWS.items():
+        assert figures[key] == pytest.approx(recorded(row, f"tt temp=27 vdd={vdd:g}"),
+                                             rel=RECORDED_SPREAD), row
+
+
+def test_tool_figures_between_the_supplies():
+    low, middle, high = (real_tool().read("tt", "tt", "typical", vdd, 27.0) for vdd in (1.62, 1.8, 1.98))
+    assert low["normal"] > middle["normal"] > high["normal"]
+    assert low["read"] < middle["read"] < high["read"]
+    assert low["vm"] < middle["vm"] < high["vm"] < 1.8
+    assert middle["test"] == pytest.approx(middle["normal"] * middle["ratio"])
 
 
 def patched_trip(tmp_path, patch):

@@ -3,6 +3,7 @@
 # Cases for the hand calculation of the read trip
 # ------------------------------------------------------------------
 
+import csv
 import math
 import sys
 from pathlib import Path
@@ -20,6 +21,13 @@ LUT = ROOT / "build" / "lut"
 BITS = list(bench.TRIP_BITS)
 PLACE = "tt 1.8 V 27 C"
 SINK = "XMNS  SO    ND     VSS  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1   l=2"
+
+# Trip rows of a recorded sign-off run. The trip falls as the supply
+# rises, so the hand figures at 1.8 V are held to the rows at 1.62 and
+# 1.98 V, widened by a spread that a factor of 2 or a swap of the read
+# modes still falls far outside.
+RECORDED    = ROOT / "tests" / "cases" / "trip_values.csv"
+HAND_SPREAD = 0.20
 
 # plain devices of the kind the kit gives at 1.8 V
 NMOS = Fit(0.6, 100e-6)
@@ -298,10 +306,21 @@ def test_fits_are_plausible(fit_folder):
     assert fits["mnv"].factor > fits["mpv"].factor
 
 
-def test_hand_figures_are_plausible(hand):
+def recorded_span(row):
+    """Least and greatest value of a row at tt, 27 C over both supplies of the recorded run."""
+    with RECORDED.open(newline="") as handle:
+        values = [float(line["value"]) for line in csv.DictReader(handle)
+                  if line["row"] == row and line["where"].startswith("tt temp=27 ")]
+    assert len(values) == 2, f"{RECORDED.name} holds {len(values)} {row} values at tt 27 C"
+    return min(values) * (1 - HAND_SPREAD), max(values) * (1 + HAND_SPREAD)
+
+
+def test_hand_figures_beside_the_recorded_run(hand):
     assert 0 < hand["v_m_v"] < SUPPLY / 2
-    assert 3 < hand["r_trip_normal_kohm"] < 12
-    assert 1.8 < hand["r_trip_test_kohm"] / hand["r_trip_normal_kohm"] < 2.3
+    low, high = recorded_span("trip_normal")
+    assert low < hand["r_trip_normal_kohm"] < high
+    low, high = recorded_span("trip_ratio")
+    assert low < hand["r_trip_test_kohm"] / hand["r_trip_normal_kohm"] < high
 
 
 def fake_ngspice(tmp_path, monkeypatch, script):
