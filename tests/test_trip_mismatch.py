@@ -36,12 +36,16 @@ def rows_with(ratios):
 
 def fake_ngspice(tmp_path, replies):
     """Executable that prints replies[word] for every command starting with word,
-    or ends there if that reply is None, and echoes the text of every echo."""
+    or ends there if that reply is None, and echoes the text of every echo.
+    Every command it reads is kept in tmp_path/commands."""
     path = tmp_path / "ngspice"
     path.write_text(f"#!{sys.executable}\n"
                     "import sys\n"
                     f"replies = {replies!r}\n"
+                    f"kept = open({str(tmp_path / 'commands')!r}, 'a')\n"
                     "for line in sys.stdin:\n"
+                    "    kept.write(line)\n"
+                    "    kept.flush()\n"
                     "    words = line.split()\n"
                     "    if not words:\n"
                     "        continue\n"
@@ -55,6 +59,10 @@ def fake_ngspice(tmp_path, replies):
     return path
 
 
+def received(tmp_path):
+    return (tmp_path / "commands").read_text().splitlines()
+
+
 RELOAD = "\n".join(["ngspice 12 -> reset", "Reset re-loads circuit static read trip",
                     "Circuit: static read trip", "",
                     "option SCALE: Scale is set to 1e-06 for instance and model parameters"])
@@ -65,7 +73,10 @@ RELOAD = "\n".join(["ngspice 12 -> reset", "Reset re-loads circuit static read t
 # ------------------------------------------------------------------
 
 def test_band_from_the_seed_count():
-    assert BAND == pytest.approx(3 / math.sqrt(2 * (len(trip_mismatch.SEEDS) - 1)))
+    # mean of sample sigma over sigma, exact from the chi distribution
+    count = len(trip_mismatch.SEEDS)
+    c4 = math.sqrt(2 / (count - 1)) * math.exp(math.lgamma(count / 2) - math.lgamma((count - 1) / 2))
+    assert BAND == pytest.approx(3 * math.sqrt(1 - c4 ** 2) / c4, rel=0.01)
     assert trip_mismatch.band_text() == "0.71 to 1.40"
 
 
@@ -223,10 +234,14 @@ def test_deck_reads_one_macro(tmp_path):
 # ngspice replies
 # ------------------------------------------------------------------
 
-def test_draw_passes(tmp_path):
+def test_draw_sets_each_seed_and_reloads(tmp_path):
     ngspice = fake_ngspice(tmp_path, {"reset": RELOAD})
     with bench.Session("* deck\n", tmp_path / "mc", ngspice) as session:
-        trip_mismatch.draw(session, 1001)
+        assert trip_mismatch.draw(session, 1001) is None
+        assert trip_mismatch.draw(session, 1002) is None
+    batch = ["destroy all", "setseed {}", "reset", f"echo {bench.DONE}"]
+    draws = [line.format(seed) for seed in (1001, 1002) for line in batch]
+    assert received(tmp_path) == ["set num_threads=1", f"echo {bench.DONE}", *draws, "quit"]
 
 
 @pytest.mark.parametrize("reply, says", [
