@@ -199,8 +199,9 @@ study-heads: netlists layout $(PACKAGES)
 	$(PYTHON) -m wakes.mesh $(BUILD)/layout/efuse_bit.gds --extracted $(BUILD)/study/heads/efuse_bit.spice
 
 # Each wire and cut of the bit cell's program path against the LEF
-# figures, at the largest program current of the schematic (21.6 mA by
-# the sizing at ff, 0 C, taken as 22 mA).
+# figures, at the largest program current of the schematic, taken as
+# 22 mA. The otp16 sizing report (section 2, from the sign-off run of
+# `.ci/run` on e2feedf) gives 21.52 mA at ff, 0 C by bench and tool.
 study-density: layout $(PACKAGES)
 	$(PYTHON) -m wakes.density $(BUILD)/layout/efuse_bit.gds --current-ma 22
 

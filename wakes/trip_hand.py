@@ -38,9 +38,9 @@ The simplifications are these:
 - Only the selected cell, its load and the SL NMOS carry the bit-line
   current. MN0, the unselected cells and leakage are left out.
 
-At 27 C, where the sign-off does not run, the trip bench is run once on
-the schematic and both the hand figures and the sizing tool's are
-compared with it.
+The sign-off reads at 1.62 and 1.98 V, never at 1.8 V, so the trip
+bench is run once on the schematic at tt, 1.8 V and 27 C and both the
+hand figures and the sizing tool's are compared with it.
 """
 
 import argparse
@@ -78,12 +78,12 @@ DRAWN = {
     "mn":  ("sl_driver", NFET, "SL", "GATE", "VSS", "VSS"),
 }
 
-# Limits on figure over bench less 1, (hand, tool). The hand figures
-# read within 8 % of the bench (make check-trip-hand prints them). The
-# tool is held to the trip limit of the agreement check. Test over
-# normal trip is about 2, so a
-# swap of the two modes is an error of +100 % or -50 %, as is a factor
-# of 2, and both stay far outside every limit.
+# Limits on figure over bench less 1, (hand, tool). On dbe0a18,
+# `make check-trip-hand` gave hand errors of -1.78 % on V_M, -7.88 % on
+# the normal trip and -6.52 % on the test trip. The tool is held to the
+# trip limit of the agreement check. Test over normal trip is about 2,
+# so a swap of the two modes is an error of +100 % or -50 %, as is a
+# factor of 2, and both stay far outside every limit.
 FIGURES = {
     "v_m_v":              ("V_M",         "V",    0.10, 0.05),
     "r_trip_normal_kohm": ("normal trip", "kohm", 0.15, 0.05),
