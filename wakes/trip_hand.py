@@ -38,8 +38,9 @@ The simplifications are these:
 - Only the selected cell, its load and the SL NMOS carry the bit-line
   current. MN0, the unselected cells and leakage are left out.
 
-The sign-off reads at 1.62 and 1.98 V, never at 1.8 V, so the trip
-bench is run once on the schematic at tt, 1.8 V and 27 C and both the
+The sign-off reads trips at 1.62 and 1.98 V, and at 1.8 V only in the
+mismatch draws of tt at -40 and 125 C, so it never runs tt, 1.8 V and
+27 C. The trip bench is run there once on the schematic, and both the
 hand figures and the sizing tool's are compared with it.
 """
 
