@@ -28,9 +28,10 @@ def write(tmp_path, keep=lambda line: True, change=lambda line: line):
     return path
 
 
-def generate(tmp_path, capsys, values):
+def generate(tmp_path, capsys, values, limits=None):
     out = tmp_path / "report.rst"
-    status = sizing_report.main([str(values), "--run", RUN, "--out", str(out)])
+    options = ["--limits", str(limits)] if limits else []
+    status = sizing_report.main([str(values), "--run", RUN, "--out", str(out), *options])
     return status, capsys.readouterr().out, out
 
 
@@ -104,3 +105,198 @@ def test_run_name_stays_text_in_the_recipe():
     recipe = [line for line in result.stdout.splitlines() if run in line]
     assert len(recipe) == 2, result.stdout
     assert all(f"'{run}'" in line for line in recipe)
+
+
+# ------------------------------------------------------------------
+# Conditions of the limits
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("keep, says", [
+    (lambda line: "ss temp=27 vdd=1.62," not in line, "no trip_normal value at ss 27 C 1.62 V"),
+    (lambda line: not re.match(r"trip_(normal|ratio)_mismatch,sf temp=-40 ", line),
+     "no trip_normal_mismatch value at sf -40 C sample 1"),
+    (lambda line: not line.startswith("trip_ratio_mismatch,fs temp=125 sample 3,"),
+     "no trip_ratio_mismatch value at fs 125 C sample 3"),
+    (lambda line: not line.startswith("program_current,ff temp=0 "),
+     "no program_current value at ff 0 C 5 V")],
+    ids=["read-condition", "mismatch-condition", "sample", "program-condition"])
+def test_missing_condition_fails(tmp_path, capsys, keep, says):
+    needs_tables()
+    status, out, path = generate(tmp_path, capsys, write(tmp_path, keep=keep))
+    assert status == 1 and says in out and not path.exists()
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda line: line.replace("tt temp=-40 sample 8,", "tt temp=-40 sample 9,"),
+     "trip_normal_mismatch at tt -40 C sample 9, which the limits do not name"),
+    (lambda line: line.replace("trip_ratio,tt temp=27 vdd=1.98,", "trip_ratio,tt temp=27 vdd=1.8,"),
+     "which the limits do not name"),
+    (lambda line: line.replace("fs temp=125 sample 3,", "fs temp=125 sample three,"),
+     "unreadable place 'fs temp=125 sample three'")],
+    ids=["sample", "place", "garbled-sample"])
+def test_condition_outside_the_limits_fails(tmp_path, capsys, change, says):
+    needs_tables()
+    status, out, path = generate(tmp_path, capsys, write(tmp_path, change=change))
+    assert status == 1 and says in out and not path.exists()
+
+
+def test_rows_without_bench_are_named(report):
+    assert "Monte Carlo rows at tt 1.8 V -40 C and tt 1.8 V 125 C," in " ".join(report.split())
+    section = report.split("3 Read path")[1].split("4 Mismatch margin")[0]
+    bare = [line.split()[:3] for line in section.splitlines()
+            if line[:2] in ("tt", "ss", "ff", "sf", "fs") and len(line.split()) < 14]
+    assert bare == [["tt", "1.8", "-40"], ["tt", "1.8", "125"]]
+
+
+def test_every_sample_condition_in_limits_order(report):
+    section = report.split("4 Mismatch margin")[1]
+    rows = [line.split()[:3] for line in section.splitlines() if line[:2] in ("tt", "ss", "ff", "sf", "fs")]
+    assert [(corner, temp) for corner, _, temp in rows] == \
+        [(corner, temp) for corner in ("tt", "ss", "ff", "sf", "fs") for temp in ("-40", "125")]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as-run", "reversed"])
+def test_sample_range_in_either_order(tmp_path, capsys, reverse):
+    needs_tables()
+    lines = VALUES.read_text().splitlines()
+    draws = [line for line in lines if re.match(r"trip_\w+_mismatch,sf temp=-40 ", line)]
+    rest = [line for line in lines if line not in draws]
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(rest + (draws[::-1] if reverse else draws)) + "\n")
+    status, _, out = generate(tmp_path, capsys, values)
+    assert status == 0
+    section = out.read_text().split("4 Mismatch margin")[1]
+    row = next(line for line in section.splitlines() if line.startswith("sf     1.62    -40 "))
+    assert row.split()[3:6] == ["4.89", "to", "5.96"] and row.split()[9] == "1.827"
+
+
+# ------------------------------------------------------------------
+# Worse bit
+# ------------------------------------------------------------------
+
+# A second bit at each condition, unequal to the first and placed on
+# either side of it: the report must show the worse of the two, and the
+# error column must compare the tool with that bit.
+SECOND_BITS = [
+    ("program_current,ss temp=125 vdd=5.0,", "19.5", "mA", "ss     125 ", 2, "19.50", (3, 4)),
+    ("program_current,ff temp=0 vdd=5.0,", "23.0", "mA", "ff     0 ", 2, "21.21", (3, 4)),
+    ("trip_normal,ss temp=125 vdd=1.62,", "9.0", "kohm", "ss     1.62    125 ", 4, "10.045", (3, 5)),
+    ("trip_normal,sf temp=-40 vdd=1.98,", "4.0", "kohm", "sf     1.98    -40 ", 4, "4.000", (3, 5)),
+    ("trip_ratio,ff temp=27 vdd=1.62,", "1.9", "", "ff     1.62    27 ", 8, "1.900", None),
+    ("trip_ratio,fs temp=125 vdd=1.98,", "2.3", "", "fs     1.98    125 ", 8, "2.167", None),
+    ("read_current,fs temp=-40 vdd=1.98,", "110.0", "uA", "fs     1.98    -40 ", 12, "110.0", None),
+    ("read_current,tt temp=27 vdd=1.62,", "30.0", "uA", "tt     1.62    27 ", 12, "37.6", None)]
+
+
+def with_second_bits(tmp_path, added, first):
+    lines = VALUES.read_text().splitlines()
+    for prefix, value, unit in added:
+        index = next(number for number, line in enumerate(lines) if line.startswith(prefix))
+        lines.insert(index if first else index + 1, f"{prefix}{value},{unit},schematic")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["second-bit-first", "second-bit-last"])
+def test_bench_column_shows_the_worse_bit(tmp_path, capsys, first):
+    needs_tables()
+    values = with_second_bits(tmp_path, [entry[:3] for entry in SECOND_BITS], first)
+    status, _, out = generate(tmp_path, capsys, values)
+    assert status == 0
+    table = out.read_text().splitlines()
+    for _, _, _, start, column, shown, agreement in SECOND_BITS:
+        row = next(line for line in table if line.startswith(start)).split()
+        assert row[column] == shown
+        if agreement:
+            tool, error = agreement
+            expected = (float(row[tool]) / float(shown) - 1) * 100
+            assert float(row[error]) == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("first", [True, False], ids=["nan-first", "nan-last"])
+def test_second_bit_not_a_number_fails(tmp_path, capsys, first):
+    needs_tables()
+    values = with_second_bits(tmp_path, [("trip_ratio,sf temp=27 vdd=1.98,", "nan", "")], first)
+    status, out, path = generate(tmp_path, capsys, values)
+    assert status == 1 and "trip_ratio at sf 27 C 1.98 V is not a number" in out and not path.exists()
+
+
+@pytest.mark.parametrize("values, worse", [
+    ([11.9, 3.2], 11.9), ([3.2, 11.9], 11.9),
+    ([11.0, 3.1], 3.1), ([3.1, 11.0], 3.1),
+    ([12.1, 2.9], 2.9), ([2.9, 12.1], 2.9),
+    ([5.0, 0.0], 0.0), ([0.0, 5.0], 0.0)])
+def test_trip_nearest_its_window_edge(values, worse):
+    assert sizing_report.nearest_edge(3.0, 12.0)(values) == worse
+
+
+@pytest.mark.parametrize("currents, least", [
+    ((0.0150, 0.0144), 1), ((0.0144, 0.0150), 0),
+    ((0.0144, float("nan")), 1), ((float("nan"), 0.0144), 0)])
+def test_least_program_current(currents, least):
+    rows = [{"drawn_halved": current, "index": index} for index, current in enumerate(currents)]
+    assert sizing_report.least_current(rows)["index"] == least
+
+
+def test_least_program_current_named(report):
+    assert "least predicted current is 14.43 mA at ss, 125 C" in " ".join(report.split())
+
+
+# ------------------------------------------------------------------
+# Limits that part the sign-off rows from the predictions
+# ------------------------------------------------------------------
+
+LIMITS = ROOT / "signoff" / "otp16.limits.toml"
+ALL_CORNERS = 'corners = ["tt", "ss", "ff", "sf", "fs"]'
+NO_TT = 'corners = ["ss", "ff", "sf", "fs"]'
+
+
+def limits_copy(tmp_path, edit):
+    path = tmp_path / "limits.toml"
+    path.write_text(edit(LIMITS.read_text()))
+    return path
+
+
+def test_prediction_without_sign_off_row_fails(tmp_path, capsys):
+    needs_tables()
+    assert LIMITS.read_text().count(ALL_CORNERS) == 2
+    limits = limits_copy(tmp_path, lambda text: text.replace(ALL_CORNERS, NO_TT))
+    values = write(tmp_path, keep=lambda line: not re.match(r"trip_\w+_mismatch,tt ", line))
+    status, out, path = generate(tmp_path, capsys, values, limits)
+    assert status == 1 and "no sign-off row at tt 1.8 V -40 C" in out and not path.exists()
+
+
+def test_ratio_samples_without_trip_samples_fail(tmp_path, capsys):
+    needs_tables()
+    limits = limits_copy(tmp_path, lambda text: text.replace(ALL_CORNERS, NO_TT, 1))
+    values = write(tmp_path, keep=lambda line: not line.startswith("trip_normal_mismatch,tt "))
+    status, out, path = generate(tmp_path, capsys, values, limits)
+    assert status == 1 and "no trip_normal_mismatch values at tt -40 C" in out and not path.exists()
+
+
+def test_sign_off_row_without_prediction_fails(tmp_path, capsys):
+    needs_tables()
+    read_row = 'name   = "read_current"'
+    grid = "at     = {vdd = [1.62, 1.98], temp = [-40, 27, 125]}"
+    assert LIMITS.read_text().count(read_row) == 1
+
+    def wider(text):
+        head, tail = text.split(read_row)
+        return head + read_row + tail.replace(grid, grid.replace("1.98]", "1.98, 1.7]"), 1)
+
+    limits = limits_copy(tmp_path, wider)
+    values = write(tmp_path)
+    extra = [f"read_current,{corner} temp={temp} vdd=1.7,60.0,uA,schematic"
+             for corner in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 27, 125)]
+    values.write_text(values.read_text() + "\n".join(extra) + "\n")
+    status, out, path = generate(tmp_path, capsys, values, limits)
+    assert status == 1 and "no prediction at ff 1.7 V -40 C" in out and not path.exists()
+
+
+@pytest.mark.parametrize("count", ["", 'samples = "8"', "samples = 0"], ids=["missing", "text", "zero"])
+def test_garbled_sample_count_fails(tmp_path, capsys, count):
+    needs_tables()
+    limits = limits_copy(tmp_path, lambda text: text.replace("samples = 8", count, 1))
+    status, out, path = generate(tmp_path, capsys, VALUES, limits)
+    assert status == 1 and "trip_normal_mismatch has no sample count" in out and not path.exists()

@@ -9,49 +9,99 @@ import sys
 import textwrap
 from pathlib import Path
 
-from wakes import agree, kit, lut, read, size, sizes
-from wakes.values import NUMBER, CheckError, row_values
+from wakes import agree, bench, kit, lut, read, size, sizes
+from wakes.values import NUMBER, CheckError, numbers, read_limits, row_values
 
 PLACE = rf"(\w+) temp=({NUMBER}) vdd=({NUMBER})"
 SAMPLE = rf"(\w+) temp=({NUMBER}) sample (\d+)"
 RULE = ".. " + "-" * 66
+PROGRAM_BITS = [str(bit) for bit, _ in bench.PROGRAM_ACCESSES]
+READ_BITS = [str(bit) for bit in bench.TRIP_BITS]
 
 
 # ------------------------------------------------------------------
 # Sign-off figures
 # ------------------------------------------------------------------
 
-def by_place(values_csv, row):
-    """{(corner, temp, vdd): [values]} of one schematic row."""
-    found = {}
-    for (corner, temp, vdd), value in row_values(values_csv, row, PLACE, netlist="schematic"):
-        found.setdefault((corner, float(temp), float(vdd)), []).append(value)
-    if not found:
+def by_place(values_csv, limits, row):
+    """{(corner, temp, vdd): [values]} of one schematic row, every condition of the limits present."""
+    if not row_values(values_csv, row, PLACE):
         raise CheckError(f"{values_csv}: no {row} values")
-    return found
+    return agree.signoff_values(values_csv, limits, row)
 
 
-def by_sample(values_csv, row):
-    """{(corner, temp): [values]} of one Monte Carlo row."""
+def draws_of(limits, row):
+    """Sample count, corners and temperatures of one Monte Carlo row."""
+    entries = [entry for entry in read_limits(limits).get("spec", []) if entry.get("name") == row]
+    if len(entries) != 1:
+        raise CheckError(f"{limits}: no single row {row}")
+    entry = entries[0]
+    count = entry.get("samples")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise CheckError(f"{limits}: {row} has no sample count")
+    names = entry.get("corners", [corner[0] for corner in agree.corners(limits)])
+    return count, names, numbers(entry.get("at", {}).get("temp", []), f"{limits}: temp of {row}")
+
+
+def by_sample(values_csv, limits, row):
+    """{(corner, temp): [values]} of one Monte Carlo row in the order of the limits,
+    every draw of the limits present."""
     found = {}
-    for (corner, temp, _), value in row_values(values_csv, row, SAMPLE, netlist="schematic"):
-        found.setdefault((corner, float(temp)), []).append(value)
+    for (corner, temp, sample), value in row_values(values_csv, row, SAMPLE, netlist="schematic"):
+        found.setdefault((corner, float(temp), int(sample)), []).append(value)
     if not found:
         raise CheckError(f"{values_csv}: no {row} values")
-    return found
+    count, names, temps = draws_of(limits, row)
+    expected = [(corner, temp, sample) for corner in names for temp in temps
+                for sample in range(1, count + 1)]
+    extra = sorted(set(found) - set(expected))
+    if extra:
+        corner, temp, sample = extra[0]
+        raise CheckError(f"{values_csv}: {row} at {corner} {temp:g} C sample {sample}, "
+                         f"which the limits do not name")
+    missing = [key for key in expected if key not in found]
+    if missing:
+        corner, temp, sample = missing[0]
+        raise CheckError(f"{values_csv}: no {row} value at {corner} {temp:g} C sample {sample}")
+    grouped = {}
+    for corner, temp, sample in expected:
+        grouped.setdefault((corner, temp), []).extend(found[corner, temp, sample])
+    return grouped
 
 
 def spread_of(values):
     return min(values), max(values)
 
 
-def simulated(found, key, what):
+def nearest_edge(low, high):
+    """Pick of the trip nearest either edge of its window, by ratio to that edge."""
+    def room(value):
+        return min(value / low, high / value) if value > 0 else -math.inf
+    return lambda values: min(values, key=room)
+
+
+def simulated(found, key, what, pick):
+    """The worse of the bits measured at one condition, as pick chooses it."""
     if key not in found:
         raise CheckError(f"no {what} value at {key[0]} {key[1]:g} C {key[2]:g} V")
-    low, high = spread_of(found[key])
-    if not math.isfinite(low) or not math.isfinite(high):
+    if not all(math.isfinite(value) for value in found[key]):
         raise CheckError(f"{what} at {key[0]} {key[1]:g} C {key[2]:g} V is not a number")
-    return low if low == high else (low + high) / 2
+    return pick(found[key])
+
+
+def least_current(rows):
+    """Program row with the least current, MN1 halved and heads counted, a NaN counting as least."""
+    return min(rows, key=lambda row: -math.inf if math.isnan(row["drawn_halved"])
+               else row["drawn_halved"])
+
+
+def place_name(key):
+    corner, temp, vdd = key
+    return f"{corner} {vdd:g} V {temp:g} C"
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 # ------------------------------------------------------------------
@@ -108,9 +158,10 @@ def report_text(run, sized, settings, program, read_part, values_csv):
 
     # Program path
     lines += section("2 Program current")
-    lines += [paragraph("The table gives the predicted program current of the schematic beside the "
-              "program bench, and the predictions with the fuse heads of the sizing and with "
-              "MN1 halved, at 5.0 V."), ""]
+    lines += [paragraph(f"The table gives the predicted program current of the schematic beside the "
+              f"program bench, and the predictions with the fuse heads of the sizing and with "
+              f"MN1 halved, at 5.0 V. The bench programs bits {listed(PROGRAM_BITS)}, and its column "
+              f"gives the lower of their two currents, because the limit is a minimum."), ""]
     rows = []
     for row in program["rows"]:
         condition = row["condition"]
@@ -120,7 +171,7 @@ def report_text(run, sized, settings, program, read_part, values_csv):
                      f"{row['drawn_halved'] * 1e3:.2f}"))
     lines += table(("Corner", "Temp (C)", "Bench (mA)", "Tool (mA)", "Error (%)",
                     "With heads (mA)", "MN1 halved (mA)", "Halved, heads (mA)"), rows)
-    least = min(program["rows"], key=lambda row: row["drawn_halved"])
+    least = least_current(program["rows"])
     lines += [paragraph(f"With MN1 halved and the heads counted the least predicted current is "
               f"{least['drawn_halved'] * 1e3:.2f} mA at {least['condition'].corner}, "
               f"{least['condition'].temp:g} C, against the limit of {program['limit'] * 1e3:g} mA."), ""]
@@ -130,6 +181,12 @@ def report_text(run, sized, settings, program, read_part, values_csv):
     lines += [paragraph(f"The table gives the predicted trips, their sigma from the kit's threshold "
               f"mismatch, V_M, the read current of an unblown fuse and the VDD current of that "
               f"read, beside the trip bench. Trips are in kohm and currents in uA."), ""]
+    lines += [paragraph(f"The trip bench reads bits {listed(READ_BITS)}, and each bench column gives "
+              f"the worse of the two for its own figure, so one row can mix bits. The worse trip "
+              f"is the one nearer either edge of its window, by ratio to that edge. The worse ratio "
+              f"is the lower and the worse read current the larger, because the ratio has a "
+              f"minimum and the read current a maximum. The error columns compare the tool with "
+              f"the worse bit."), ""]
     rows = []
     for row in read_part["rows"]:
         condition = row["condition"]
@@ -145,8 +202,10 @@ def report_text(run, sized, settings, program, read_part, values_csv):
                      f"{row['supply'] * 1e6:.1f}"))
     lines += table(("Corner", "VDD (V)", "Temp (C)", "Trip", "Bench", "Error (%)", "Sigma (%)",
                     "Ratio", "Bench", "Sigma (%)", "V_M (V)", "Read", "Bench", "VDD"), rows)
-    lines += [paragraph("Rows without a bench figure are the typical corner at 1.8 V, where the "
-              "sign-off runs only the Monte Carlo rows."), ""]
+    if read_part["unmeasured"]:
+        names = listed([place_name(key) for key in read_part["unmeasured"]])
+        lines += [paragraph(f"The sign-off runs only the Monte Carlo rows at {names}, so those rows "
+                  f"have no bench figure."), ""]
 
     # Margin
     lines += section("4 Mismatch margin")
@@ -180,9 +239,9 @@ def report_text(run, sized, settings, program, read_part, values_csv):
               "would move the three-sigma trip onto its limit, from the slope of ln R_trip "
               "against V_M at that condition. The ratio and the read current hardly move with V_M."), ""]
 
-    lines += [paragraph("The Monte Carlo rows of the sign-off draw 8 samples at each corner's own supply. "
-              "The table gives the range they reach beside the tool's nominal trip and ratio "
-              "at three sigma."), ""]
+    lines += [paragraph(f"The Monte Carlo rows of the sign-off draw {read_part['draws']} samples at "
+              f"each corner's own supply. The table gives the range that the samples of both bits "
+              f"reach beside the tool's nominal trip and ratio at three sigma."), ""]
     rows = []
     for key, normal, ratio in read_part["samples"]:
         row = read_part["at"][key]
@@ -209,12 +268,12 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
         cells = sizes.load(sizes_path)
     except sizes.SizesError as error:
         raise CheckError(str(error)) from error
-    program_bench = by_place(values_csv, size.ROW)
-    trips = by_place(values_csv, size.TRIP_ROW)
-    ratios = by_place(values_csv, size.RATIO_ROW)
-    currents = by_place(values_csv, size.READ_ROW)
-    normal_samples = by_sample(values_csv, size.MISMATCH_ROWS[0])
-    ratio_samples = by_sample(values_csv, size.MISMATCH_ROWS[1])
+    program_bench = by_place(values_csv, limits, size.ROW)
+    trips = by_place(values_csv, limits, size.TRIP_ROW)
+    ratios = by_place(values_csv, limits, size.RATIO_ROW)
+    currents = by_place(values_csv, limits, size.READ_ROW)
+    normal_samples = by_sample(values_csv, limits, size.MISMATCH_ROWS[0])
+    ratio_samples = by_sample(values_csv, limits, size.MISMATCH_ROWS[1])
     _, program_inputs, settings = size.read_inputs(inputs_path)
     limit, conditions = size.program_conditions(limits)
     bounds, points = size.read_conditions(limits)
@@ -229,7 +288,7 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
     for row in rows:
         condition = row["condition"]
         row["bench"] = simulated(program_bench, (condition.corner, condition.temp, condition.vpp),
-                                 size.ROW)
+                                 size.ROW, min)
 
     # Read path
     path = read.read_path(cells)
@@ -240,23 +299,38 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
         row = edges[name][1]
         condition = row["condition"]
         row["slope"] = read.level_slope(tables[condition.process, condition.temp], path, condition.vdd)
+    trip_pick = nearest_edge(bounds.trip_low / 1e3, bounds.trip_high / 1e3)
     at = {}
     for row in read_rows:
         condition = row["condition"]
         key = (condition.corner, condition.temp, condition.vdd)
         at[key] = row
         if key in trips or key in ratios or key in currents:
-            row["bench"] = {"normal": simulated(trips, key, size.TRIP_ROW),
-                            "ratio": simulated(ratios, key, size.RATIO_ROW),
-                            "read": simulated(currents, key, size.READ_ROW)}
+            row["bench"] = {"normal": simulated(trips, key, size.TRIP_ROW, trip_pick),
+                            "ratio": simulated(ratios, key, size.RATIO_ROW, min),
+                            "read": simulated(currents, key, size.READ_ROW, max)}
+    unpredicted = sorted((set(trips) | set(ratios) | set(currents)) - set(at))
+    if unpredicted:
+        raise CheckError(f"no prediction at {place_name(unpredicted[0])}, where the sign-off reads")
+
+    # Monte Carlo draws
     samples = []
-    for (corner, temp), values in sorted(normal_samples.items()):
+    unpaired = sorted(set(ratio_samples) - set(normal_samples))
+    if unpaired:
+        raise CheckError(f"no {size.MISMATCH_ROWS[0]} values at {unpaired[0][0]} {unpaired[0][1]:g} C")
+    for (corner, temp), values in normal_samples.items():
         key = (corner, temp, corner_supply.get(corner))
         if key not in at or (corner, temp) not in ratio_samples:
             raise CheckError(f"no prediction or ratio samples at {corner} {temp:g} C")
         samples.append((key, spread_of(values), spread_of(ratio_samples[corner, temp])))
+    unmeasured = [key for key, row in at.items() if "bench" not in row]
+    stray = [key for key in unmeasured if key not in (entry[0] for entry in samples)]
+    if stray:
+        raise CheckError(f"no sign-off row at {place_name(stray[0])}, which the tool predicts")
+    draws, _, _ = draws_of(limits, size.MISMATCH_ROWS[0])
     return cells, settings, {"rows": rows, "limit": limit}, \
-        {"rows": read_rows, "edges": edges, "samples": samples, "at": at, "bounds": bounds}
+        {"rows": read_rows, "edges": edges, "samples": samples, "at": at, "bounds": bounds,
+         "unmeasured": unmeasured, "draws": draws}
 
 
 def main(argv=None):
