@@ -116,8 +116,11 @@ $(CONTROL): rtl/otp_ctrl.v
 # Checks
 # ------------------------------------------------------------------
 
+# two workers, the cores of the CI machine
+TEST_JOBS := 2
+
 test: netlists rtl $(LUT) $(PACKAGES)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 check-sizes: $(LUT)
 	$(WAKES) size --check

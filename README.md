@@ -22,8 +22,8 @@ Both need `PDK_ROOT` pointing at a folder that holds sky130A, and
 Python 3.11 as `python3`, Magic, ngspice (with its vlnggen script),
 Verilator, Icarus Verilog and KLayout on the path. `make` creates a
 virtual environment in .venv from pyproject.toml (numpy, scipy, jinja2,
-pytest and the klayout module, fetched from PyPI), and every Python
-step, the sign-off benches among them, runs from it. It installs the
+pytest, pytest-xdist and the klayout module, fetched from PyPI), and
+every Python step, the sign-off benches among them, runs from it. It installs the
 `wakes` command there. `make` then builds:
 
 - the lookup tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the five
