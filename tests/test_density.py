@@ -113,7 +113,7 @@ def test_cut_off_the_head_stack_is_not_counted(tmp_path):
     assert found(tmp_path, cell)["anode head via2"].measure == 20
 
 
-# segment, layer, allowed current by hand, share of the program current
+# segment, layer, allowed current from the LEF figures above, share of the program current
 FIGURES = [
     ("MN1 strip 1 (FN) met1",      "met1", 0.58 * MET1, FN_RUN["top"] / 10.0),
     ("FN bands at the plate edge", "met2", 3.2 * MET2,  1.0),
