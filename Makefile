@@ -204,7 +204,7 @@ study-heads: netlists layout $(PACKAGES)
 # Each wire and cut of the bit cell's program path against the LEF
 # figures, at the largest program current of the schematic, taken as
 # 22 mA. The otp16 sizing report (section 2, from the sign-off run of
-# `.ci/run` on e2feedf) gives 21.52 mA at ff, 0 C by bench and tool.
+# `.ci/run` on 68dce91) gives 21.52 mA at ff, 0 C by bench and tool.
 study-density: layout $(PACKAGES)
 	$(PYTHON) -m wakes.density $(BUILD)/layout/efuse_bit.gds --current-ma 22
 

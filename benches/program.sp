@@ -33,6 +33,11 @@ adac  [pgm_en_d wlen_rd_d load_n_d load_t_d bl_pcg_d saenb_d]
 .model control d_cosim(simulation="@control@" delay=1p)
 .model dac     dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
+* KLU solves the macro faster than Sparse. Over the program and access
+* runs of a sign-off it gave the same figures to the printed digits,
+* except the unselected fuse current, within 0.004 %.
+.options klu
+
 .control
 set num_threads=1
 @tran@

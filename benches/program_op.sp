@@ -15,6 +15,11 @@
 * its metastable point, so it starts from a set state.
 .nodeset @nodeset@
 
+* KLU solves the macro faster than Sparse. Over the program and access
+* runs of a sign-off it gave the same figures to the printed digits,
+* except the unselected fuse current, within 0.004 %.
+.options klu
+
 .control
 set num_threads=1
 op
