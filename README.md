@@ -75,20 +75,25 @@ CI. Rows keyed `wakes:` list
 the cells, benches, faults and tool parts that do not exist yet, because
 the sign-off accepts an `otp16:` row only for an item that it runs.
 
-CI must end within 60 minutes on two cores. `taskset -c 0,1 bash .ci/run`
-on a clean clone of commit e2feedf, with an empty HOME, took 58.1
-minutes (103 CPU-minutes): the unit tests 293 s, the sign-off benches
-1688 s and the faults 1004 s. A second CI run used the other six cores
-at the same time, and the lookup tables took 206 s against 169 s on
-commit a3aa88b for the same work, so the machine was shared. A run of
-commit f00cf63 alone on two cores was stopped in its faults, after the
-sign-off benches had taken 1892 s, because it was heading past 60
-minutes. The larger program path (eleven MN1 fingers in every cell and
-74 SL PMOS fingers) made each trip run about a third dearer. The trip
-bench therefore solves with KLU, which cut a trip run by a third with
-the same figures, and the two-core time of that commit is given with its
-landing. All rows are still measured on the schematic, so the
-extraction of otp16 must take its time out of the benches.
+CI must end within 60 minutes on two cores, and a quiet run should take
+at most about 30, because a loaded host can halve the speed of a core.
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 8158cb4, with
+an empty HOME and nothing else running, took 28.3 minutes: the unit
+tests 142 s, the sign-off benches 598 s and the faults 533 s. The same
+run took 44.4 minutes on commit dbe0a18 (264 s, 1234 s and 706 s), and
+34.7 minutes on commit b9a2702, before the program and access decks
+solved with KLU (138 s, 736 s and 749 s).
+
+The trip bench holds one copy of the macro and starts each search from a
+bracket around the searches already run. The 110 trip runs of `signoff
+sim signoff/otp16.toml trip --schematic -j 3` took 9.5 CPU-minutes on
+commit 8b17459 against 39.1 on commit dbe0a18, both on a shared host.
+The unit tests run on two pytest workers. What is left is mostly the
+access bench, whose 20 transients of about 30 CPU-seconds run in the
+sign-off and again in the fault pgm_en_unregistered, and the lookup
+tables, which took about 3 minutes in that run. All rows are still
+measured on the schematic, so the extraction of otp16 and the access
+bench that reads data must take their time out of the benches.
 
 ## Repository
 
