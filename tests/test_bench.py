@@ -702,6 +702,13 @@ def test_trip_deck(tmp_path, form):
         assert len(anode) == 2 and any(bench.netlist.FUSE_LINK in line for line in anode), bit
 
 
+@pytest.mark.parametrize("bits", [(3,), (0, 7)], ids=["alone", "beside_a_known_bit"])
+def test_trip_run_of_a_bit_without_a_read_bit_fails(tmp_path, bits):
+    setting = setting_for(tmp_path, schematic(tmp_path))
+    with pytest.raises(BenchError, match=f"no drawn bit to read beside bit {bits[-1]}"):
+        bench.trip_run(setting, "otp16", fake_ngspice(tmp_path, "m_vdd = 1.8"), bits=bits)
+
+
 def test_read_bits_are_neighbours_and_kept_drawn():
     assert set(bench.READ_BITS) == set(bench.TRIP_BITS)
     for bit, neighbour in bench.READ_BITS.items():
