@@ -5,12 +5,14 @@
 """The program current solves
 
     VDD = VPP - I R_route
-    VDD = V_SD(SL PMOS, I) + I (R_fuse + 2 R_head) + V_DS(MN1, I)
+    VDD = V_SD(SL PMOS, I) + I (R_fuse + 2 R_head + R_wire) + V_DS(MN1, I)
 
 with both gates at VDD (MN1 on WWL, the SL PMOS gate at VSS) and every
-device from the tables at its own operating point. The finger counts of
-MN1 and the SL PMOS are chosen for the least gate area of 16 MN1 and one
-SL PMOS that holds the target current at every program condition.
+device from the tables at its own operating point. R_wire is the SL and
+VSS rails from the source-line driver to the far bit and the cut arrays
+of the far cell. The finger counts of MN1 and the SL PMOS are chosen for
+the least gate area of 16 MN1 and one SL PMOS that holds the target
+current at the far bit at every program condition.
 """
 
 import argparse
@@ -23,7 +25,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from wakes import bench, fuse, kit, lut, read, sizes
+from wakes import bench, fuse, kit, lut, passives, read, sizes
 from wakes.values import CheckError, numbers, read_limits, read_text
 
 ROW = "program_current"
@@ -31,8 +33,9 @@ UNSELECTED_ROW = "unselected_fuse_current"
 ROWS = 16
 MN2_DEVICE = "mn2"
 SUFFIX = {"typical": "nom", "high": "high", "low": "low"}
-KIT_POLY_TC = re.compile(r"^\.param\s+(tc[12]rsgpu)\s*=\s*([-+\d.eE]+)\s*$", re.MULTILINE)
-TNOM = 27.0
+HEAD_NAMES = ("cathode", "anode")
+HEAD_ELEMENTS = ("poly", "li1", "licon", "mcon", "via", "via2")
+RAILS = ("sl", "vss")
 KIT_RESISTANCE = re.compile(r"^\.param\s+(sw_\w+)\s*=\s*\{\s*([-+\d.eE]+)\s*\+\s*corner_factor\s*\*\s*"
                             r"([-+\d.eE]+)\s*\}", re.MULTILINE)
 
@@ -100,25 +103,59 @@ def kit_resistances(res, kit_name=kit.KIT):
             for name, base, step in kit_parameters(path, KIT_RESISTANCE)}
 
 
-def poly_temperature_factor(temp, kit_name=kit.KIT):
-    """Resistance of res_generic_po poly at temp over that at 27 C."""
-    path = kit.combined_dir(kit_name) / "continuous" / "models_resistors.spice"
-    found = dict(kit_parameters(path, KIT_POLY_TC))
-    if set(found) != {"tc1rsgpu", "tc2rsgpu"}:
-        raise SizeError(f"{path}: no temperature coefficients tc1rsgpu and tc2rsgpu")
-    delta = temp - TNOM
-    return 1 + float(found["tc1rsgpu"]) * delta + float(found["tc2rsgpu"]) * delta ** 2
+def element_factors(res, temp, kit_name=kit.KIT):
+    """Each head element at a resistor corner and temperature over its nominal figure."""
+    try:
+        return {element: passives.factor(element, res, temp, kit_name) for element in HEAD_ELEMENTS}
+    except passives.PassiveError as error:
+        raise SizeError(str(error)) from error
+
+
+def head_figures(heads, res, temp, kit_name=kit.KIT):
+    """Each fuse head in ohm at one resistor corner and temperature.
+
+    The mesh figure is split over its elements by the power each one
+    takes, so every share is scaled by its own element. The extracted
+    figure can't be split and is scaled by the mix of the mesh. Each head
+    is the larger of the two.
+    """
+    factors = element_factors(res, temp, kit_name)
+    figures = {}
+    for name in HEAD_NAMES:
+        shares = heads[name]
+        mesh = sum(shares[element] * factors[element] for element in HEAD_ELEMENTS)
+        figures[name] = max(mesh, heads["extracted"][name] * mesh / sum(shares.values()))
+    return figures
 
 
 def head_ohms(heads, res, temp, kit_name=kit.KIT):
-    """Both fuse heads at one resistor corner and temperature.
+    """Both fuse heads at one resistor corner and temperature."""
+    return sum(head_figures(heads, res, temp, kit_name).values())
 
-    The larger of the extracted and the mesh figure is taken. Both hold
-    the nominal poly sheet, so the figure is scaled to the corner's sheet
-    and to the poly's temperature.
-    """
-    sheet = kit_resistances(res, kit_name)["sw_rp1"] / kit_resistances("typical", kit_name)["sw_rp1"]
-    return max(heads["extracted"], heads["mesh"]) * sheet * poly_temperature_factor(temp, kit_name)
+
+def wiring_ohms(wiring, res, temp, mn1_fingers, kit_name=kit.KIT):
+    """SL and VSS rails from the source-line driver to the far bit, and the
+    cut arrays of the far cell between its heads, MN1 and the rails."""
+    length = wiring["rows"] * wiring["pitch"]
+    try:
+        figures = {}
+        for rail in RAILS:
+            branches = []
+            for index, metal in enumerate(wiring[rail]["layers"]):
+                ohms = passives.rail_ohms(metal, length, wiring[rail]["width"], res, temp, kit_name)
+                # every upper layer is joined to met3 at the driver and at the far cell
+                if index:
+                    ohms += 2 * passives.figure("via3", res, temp, kit_name) / wiring[rail]["via3"]
+                branches.append(ohms)
+            figures[rail] = 1 / sum(1 / ohms for ohms in branches)
+        stacks = sum(passives.figure(stack["layer"], res, temp, kit_name) / stack["cuts"]
+                     for stack in wiring["stacks"].values())
+        # FN and VSS strips share the MN1 fingers, one strip beside each finger
+        strips = passives.figure("via", res, temp, kit_name) / (wiring["strip_via"] * mn1_fingers / 2)
+        figures["stacks"] = stacks + 2 * strips
+    except passives.PassiveError as error:
+        raise SizeError(str(error)) from error
+    return figures
 
 
 # ------------------------------------------------------------------
@@ -199,71 +236,95 @@ def tables_for(folder, conditions):
     return found
 
 
+def halved_fingers(fingers):
+    """MN1 fingers left by the fault program_nmos_halved, the larger half of an odd count."""
+    return (fingers + 1) // 2
+
+
+def far_series(program, condition, mn1_fingers, kit_name=kit.KIT):
+    """Ohms in series with the far bit's fuse: both heads, both rails and the cut arrays."""
+    wiring = wiring_ohms(program["wiring"], condition.res, condition.temp, mn1_fingers, kit_name)
+    return head_ohms(program["heads"], condition.res, condition.temp, kit_name) + sum(wiring.values())
+
+
 def size_program(inputs, conditions, limit, tables, kit_name=kit.KIT):
-    """Finger counts of MN1 and the SL PMOS, with the figures behind them."""
+    """Finger counts of MN1 and the SL PMOS, with the figures behind them.
+
+    Every count must carry the target at the far bit. The least area is
+    taken among the counts whose MN1 halved falls below the limit at the
+    far bit, so that the fault program_nmos_halved fails the row, and
+    among all counts only when none does. The margin is never given up.
+    """
     program = inputs["program"]
     finger, length = program["finger_width"], program["length"]
     target = limit * (1 + program["margin"])
+    fuse, route = bench.PROGRAM_FUSE_OHMS, bench.ROUTE_OHMS
     heads = {(condition.res, condition.temp):
              head_ohms(program["heads"], condition.res, condition.temp, kit_name)
              for condition in conditions}
-    fuse, route = bench.PROGRAM_FUSE_OHMS, bench.ROUTE_OHMS
     choices = []
     for mn1_fingers in range(program["mn1_fingers"][0], program["mn1_fingers"][1] + 1):
-        widths = []
-        for condition in conditions:
-            table = tables[condition.process, condition.temp]
-            width = least_sl_width(table, condition.vpp, target, mn1_fingers * finger, length,
-                                   fuse + heads[condition.res, condition.temp], route, finger)
-            widths.append(width)
+        series = {condition: fuse + far_series(program, condition, mn1_fingers, kit_name)
+                  for condition in conditions}
+        widths = [least_sl_width(tables[condition.process, condition.temp], condition.vpp, target,
+                                 mn1_fingers * finger, length, series[condition], route, finger)
+                  for condition in conditions]
         if any(width is None for width in widths):
             continue
-        sl_fingers = math.ceil(max(widths) / finger - 1e-9)
+        sl_fingers = max(math.ceil(max(widths) / finger - 1e-9), program["sl_fingers"][0])
         if sl_fingers > program["sl_fingers"][1]:
             continue
-        sl_fingers = max(sl_fingers, program["sl_fingers"][0])
+        halved = min(path_current(tables[condition.process, condition.temp], condition.vpp,
+                                  Path_(halved_fingers(mn1_fingers) * finger, sl_fingers * finger,
+                                        length, series[condition], route, finger, finger))
+                     for condition in conditions)
         area = (ROWS * mn1_fingers + sl_fingers) * finger * length
-        choices.append((area, mn1_fingers, sl_fingers))
+        choices.append((halved >= limit, area, halved, mn1_fingers, sl_fingers))
     if not choices:
-        raise SizeError(f"no finger counts in range reach {target * 1e3:.2f} mA")
-    area, mn1_fingers, sl_fingers = min(choices)
+        raise SizeError(f"no finger counts in range reach {target * 1e3:.2f} mA at the far bit")
+    missed, area, halved, mn1_fingers, sl_fingers = min(choices)
     return {"target": target, "mn1_fingers": mn1_fingers, "sl_fingers": sl_fingers,
-            "area": area, "heads": heads, "choices": sorted(choices)}
+            "area": area, "heads": heads, "far_halved": halved, "fault_caught": not missed,
+            "choices": sorted(choices)}
 
 
-def predictions(cells, conditions, tables, heads=None):
+def predictions(cells, conditions, tables, program=None, kit_name=kit.KIT):
     """Rows of program and unselected currents per condition for the sizes of `cells`.
 
-    heads maps (res, temp) to the ohms of both fuse heads; None leaves them
-    out, as in the schematic.
+    program holds the heads and the column wiring; None leaves the far-bit
+    figures out, as in the schematic.
     """
     mn1, sl, mn2 = cells["efuse_bit"]["mn1"], cells["sl_driver"]["mp"], cells["efuse_bit"][MN2_DEVICE]
     if mn1["l"] != sl["l"]:
         raise SizeError("MN1 and the SL PMOS must share one length")
     widths = {"mn1": mn1["w"] * mn1.get("fingers", 1), "sl": sl["w"] * sl.get("fingers", 1),
               "mn2": mn2["w"] * mn2.get("fingers", 1)}
+    halved_width = mn1["w"] * halved_fingers(mn1.get("fingers", 1))
     fuse, route = bench.PROGRAM_FUSE_OHMS, bench.ROUTE_OHMS
     rows = []
     for condition in conditions:
         table = tables[condition.process, condition.temp]
-        head = 0.0 if heads is None else heads[condition.res, condition.temp]
+        far = math.nan if program is None else \
+            far_series(program, condition, mn1.get("fingers", 1), kit_name)
 
         def current(mn1_width, series):
+            if math.isnan(series):
+                return math.nan
             return path_current(table, condition.vpp,
                                 Path_(mn1_width, widths["sl"], mn1["l"], series, route,
                                       mn1["w"], sl["w"]))
 
         schematic = current(widths["mn1"], fuse)
-        drawn = current(widths["mn1"], fuse + head)
-        halved = current(widths["mn1"] / 2, fuse)
-        drawn_halved = current(widths["mn1"] / 2, fuse + head)
         vsl = condition.vpp - schematic * route - drop(table, "pfet", widths["sl"], sl["l"],
                                                      condition.vpp - schematic * route, schematic,
                                                      sl["w"])
         leak = unselected_current(table, vsl, (widths["mn1"], mn1["w"], mn1["l"]),
                                   (widths["mn2"], mn2["w"], mn2["l"]))
-        rows.append({"condition": condition, "schematic": schematic, "drawn": drawn,
-                     "halved": halved, "drawn_halved": drawn_halved, "unselected": leak})
+        rows.append({"condition": condition, "schematic": schematic,
+                     "drawn": current(widths["mn1"], fuse + far),
+                     "halved": current(halved_width, fuse),
+                     "drawn_halved": current(halved_width, fuse + far),
+                     "far_ohms": far, "unselected": leak})
     return rows
 
 
@@ -483,6 +544,52 @@ def read_settings(path, settings):
             for key, value in settings.items()}
 
 
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) \
+        and value > 0
+
+
+def check_heads(path, heads):
+    """Both heads split over their elements, and the extracted figure of each."""
+    if set(heads) != {"extracted", *HEAD_NAMES}:
+        raise SizeError(f"{path}: program.heads needs extracted, {' and '.join(HEAD_NAMES)}")
+    extracted = heads["extracted"]
+    if not isinstance(extracted, dict) or set(extracted) != set(HEAD_NAMES) \
+            or not all(positive(value) for value in extracted.values()):
+        raise SizeError(f"{path}: program.heads.extracted needs a positive figure for each head")
+    for name in HEAD_NAMES:
+        shares = heads[name]
+        if not isinstance(shares, dict) or set(shares) != set(HEAD_ELEMENTS):
+            raise SizeError(f"{path}: program.heads.{name} needs {', '.join(HEAD_ELEMENTS)}")
+        if not all(positive(value) or value == 0 for value in shares.values()) \
+                or not positive(sum(shares.values())):
+            raise SizeError(f"{path}: program.heads.{name} needs shares of zero or more ohm")
+
+
+def check_wiring(path, wiring):
+    """Rows, pitch, both rails, the cut arrays and the vias of one MN1 strip."""
+    if set(wiring) != {"rows", "pitch", "strip_via", "stacks", *RAILS}:
+        raise SizeError(f"{path}: program.wiring needs rows, pitch, strip_via, stacks, "
+                        f"{' and '.join(RAILS)}")
+    if not all(positive(wiring[key]) for key in ("rows", "pitch", "strip_via")):
+        raise SizeError(f"{path}: program.wiring rows, pitch and strip_via must be positive")
+    for rail in RAILS:
+        entry = wiring[rail]
+        layers = entry.get("layers") if isinstance(entry, dict) else None
+        if not isinstance(layers, list) or not layers or layers[0] != "met3" \
+                or not set(layers) <= set(passives.BIAS) or len(set(layers)) != len(layers):
+            raise SizeError(f"{path}: program.wiring.{rail} needs layers from met3 up")
+        keys = {"layers", "width"} | ({"via3"} if len(layers) > 1 else set())
+        if set(entry) != keys or not all(positive(entry[key]) for key in keys - {"layers"}):
+            raise SizeError(f"{path}: program.wiring.{rail} needs a positive {' and '.join(sorted(keys - {'layers'}))}")
+    stacks = wiring["stacks"]
+    if not isinstance(stacks, dict) or not all(
+            isinstance(stack, dict) and set(stack) == {"layer", "cuts"}
+            and stack["layer"] in passives.ELEMENTS and positive(stack["cuts"])
+            for stack in stacks.values()):
+        raise SizeError(f"{path}: program.wiring.stacks needs a layer and a cut count in each")
+
+
 def read_inputs(path):
     """Hand sizes of every cell and the [program] and [read] inputs of the sizing."""
     try:
@@ -496,7 +603,7 @@ def read_inputs(path):
     program = data.get("program")
     settings = read_settings(path, data.get("read"))
     required = {"margin": float, "finger_width": float, "length": float,
-                "mn1_fingers": list, "sl_fingers": list, "heads": dict}
+                "mn1_fingers": list, "sl_fingers": list, "heads": dict, "wiring": dict}
     if not isinstance(program, dict):
         raise SizeError(f"{path}: no [program] table")
     for key, kind in required.items():
@@ -513,11 +620,8 @@ def read_inputs(path):
         if len(bounds) != 2 or not all(isinstance(value, int) and value > 0 for value in bounds) \
                 or bounds[0] > bounds[1]:
             raise SizeError(f"{path}: program.{key} must be [least, most] finger counts")
-    heads = program["heads"]
-    if set(heads) != {"extracted", "mesh"} \
-            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
-                       for value in heads.values()):
-        raise SizeError(f"{path}: program.heads needs a positive extracted and mesh figure")
+    check_heads(path, program["heads"])
+    check_wiring(path, program["wiring"])
     if not 0 <= program["margin"] < 1 or program["finger_width"] <= 0 or program["length"] <= 0:
         raise SizeError(f"{path}: program margin, finger width or length out of range")
     return cells, program, settings
@@ -565,29 +669,30 @@ def report(result, rows, limit, sized):
                                        for (res, temp), ohms in sorted(result["heads"].items()))
              + " ohm",
              "",
-             "Currents with MN1 halved are given for the schematic and the drawn heads.",
+             "The far bit counts the fuse heads and the column wiring. MN1 halved keeps "
+             f"{halved_fingers(mn1['fingers'])} of its {mn1['fingers']} fingers, as the fault does.",
              "",
-             f"{'corner':8}{'temp':>6}{'drawn':>9}{'schem':>9}{'halved':>9}{'drawn':>9}{'unsel':>9}",
-             f"{'':8}{'':>6}{'':>9}{'':>9}{'schem':>9}{'halved':>9}{'':>9}",
-             f"{'':8}{'C':>6}{'mA':>9}{'mA':>9}{'mA':>9}{'mA':>9}{'uA':>9}"]
+             f"{'corner':8}{'temp':>6}{'far':>9}{'schem':>9}{'halved':>9}{'halved':>9}{'wiring':>9}"
+             f"{'unsel':>9}",
+             f"{'':8}{'':>6}{'bit':>9}{'':>9}{'schem':>9}{'far':>9}{'':>9}{'':>9}",
+             f"{'':8}{'C':>6}{'mA':>9}{'mA':>9}{'mA':>9}{'mA':>9}{'ohm':>9}{'uA':>9}"]
     for row in rows:
         condition = row["condition"]
+        wiring = row["far_ohms"] - result["heads"][condition.res, condition.temp]
         lines.append(f"{condition.corner:8}{condition.temp:6.0f}{row['drawn'] * 1e3:9.2f}"
                      f"{row['schematic'] * 1e3:9.2f}{row['halved'] * 1e3:9.2f}"
-                     f"{row['drawn_halved'] * 1e3:9.2f}"
+                     f"{row['drawn_halved'] * 1e3:9.2f}{wiring:9.2f}"
                      f"{row['unselected'] * 1e6:9.4f}")
     least = min(rows, key=lambda row: row["drawn"])
-    halved = min(rows, key=lambda row: row["halved"])
-    drawn_halved = min(rows, key=lambda row: row["drawn_halved"])
+    halved = min(rows, key=lambda row: row["drawn_halved"])
     lines += ["",
-              f"least drawn current {least['drawn'] * 1e3:.2f} mA at {least['condition'].corner} "
+              f"least far-bit current {least['drawn'] * 1e3:.2f} mA at {least['condition'].corner} "
               f"{least['condition'].temp:.0f} C, {(least['drawn'] / limit - 1) * 100:.1f} % above the limit",
-              f"MN1 halved: least {halved['halved'] * 1e3:.2f} mA at {halved['condition'].corner} "
-              f"{halved['condition'].temp:.0f} C, "
-              + ("below the limit, so program_nmos_halved must fail" if halved["halved"] < limit
-                 else "still above the limit, so program_nmos_halved would pass"),
-              f"MN1 halved with the drawn heads: least {drawn_halved['drawn_halved'] * 1e3:.2f} mA at "
-              f"{drawn_halved['condition'].corner} {drawn_halved['condition'].temp:.0f} C"]
+              f"MN1 halved at the far bit: least {halved['drawn_halved'] * 1e3:.2f} mA at "
+              f"{halved['condition'].corner} {halved['condition'].temp:.0f} C, "
+              + ("below the limit, so program_nmos_halved fails the row once the far bit carries "
+                 "its heads and wiring" if halved["drawn_halved"] < limit
+                 else "still above the limit, so program_nmos_halved would pass")]
     return "\n".join(lines) + "\n"
 
 
@@ -647,7 +752,7 @@ def main(argv=None):
         result = size_program({**cells, "program": program}, conditions, limit, tables, args.kit)
         sense = size_read(cells, settings, read_points, bounds, tables, args.kit)
         sized = sized_cells(cells, program, result, sense["sizes"])
-        rows = predictions(sized, conditions, tables, result["heads"])
+        rows = predictions(sized, conditions, tables, program, args.kit)
         text = sizes_text(sized, program, result, args.inputs, settings, sense)
         if args.check:
             try:

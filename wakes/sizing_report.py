@@ -90,7 +90,7 @@ def simulated(found, key, what, pick):
 
 
 def least_current(rows):
-    """Program row with the least current, MN1 halved and heads counted, a NaN counting as least."""
+    """Program row with the least far-bit current with MN1 halved, a NaN counting as least."""
     return min(rows, key=lambda row: -math.inf if math.isnan(row["drawn_halved"])
                else row["drawn_halved"])
 
@@ -159,8 +159,9 @@ def report_text(run, sized, settings, program, read_part, values_csv):
     # Program path
     lines += section("2 Program current")
     lines += [paragraph(f"The table gives the predicted program current of the schematic beside the "
-              f"program bench, and the predictions with the fuse heads of the sizing and with "
-              f"MN1 halved, at 5.0 V. The bench programs bits {listed(PROGRAM_BITS)}, and its column "
+              f"program bench, and the predictions at the far bit, with the fuse heads and the "
+              f"column wiring of the sizing, and with MN1 halved as the fault program_nmos_halved "
+              f"halves it, at 5.0 V. The bench programs bits {listed(PROGRAM_BITS)}, and its column "
               f"gives the lower of their two currents, because the limit is a minimum."), ""]
     rows = []
     for row in program["rows"]:
@@ -170,9 +171,9 @@ def report_text(run, sized, settings, program, read_part, values_csv):
                      f"{row['drawn'] * 1e3:.2f}", f"{row['halved'] * 1e3:.2f}",
                      f"{row['drawn_halved'] * 1e3:.2f}"))
     lines += table(("Corner", "Temp (C)", "Bench (mA)", "Tool (mA)", "Error (%)",
-                    "With heads (mA)", "MN1 halved (mA)", "Halved, heads (mA)"), rows)
+                    "Far bit (mA)", "MN1 halved (mA)", "Far, halved (mA)"), rows)
     least = least_current(program["rows"])
-    lines += [paragraph(f"With MN1 halved and the heads counted the least predicted current is "
+    lines += [paragraph(f"With MN1 halved the least predicted current at the far bit is "
               f"{least['drawn_halved'] * 1e3:.2f} mA at {least['condition'].corner}, "
               f"{least['condition'].temp:g} C, against the limit of {program['limit'] * 1e3:g} mA."), ""]
 
@@ -281,10 +282,7 @@ def figures(sizes_path, inputs_path, lut_folder, limits, values_csv, kit_name=ki
     corner_supply = {corner[0]: corner[4] for corner in agree.corners(limits)}
 
     # Program path
-    heads = {(condition.res, condition.temp):
-             size.head_ohms(program_inputs["heads"], condition.res, condition.temp, kit_name)
-             for condition in conditions}
-    rows = size.predictions(cells, conditions, tables, heads)
+    rows = size.predictions(cells, conditions, tables, program_inputs, kit_name)
     for row in rows:
         condition = row["condition"]
         row["bench"] = simulated(program_bench, (condition.corner, condition.temp, condition.vpp),
