@@ -23,7 +23,7 @@ LUT       := $(BUILD)/lut/tables.done
 .PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-fuse-hand check-program-hand \
         check-trip-sweep check-trip-hand check-trip-mismatch check-sizes check-agreement \
         check-agreement-signoff sizing-report signoff kit clean \
-        study-crossings study-density study-devices study-heads study-mismatch study-program study-program-heads \
+        study-crossings study-density study-devices study-heads study-mismatch study-program study-program-heads study-program-options \
         study-sense-standby
 
 all: netlists layout rtl lut $(PACKAGES)
@@ -234,6 +234,11 @@ study-sense-standby: netlists
 # series, once as drawn and once with that bit's MN1 halved.
 study-program-heads: netlists layout rtl $(PACKAGES)
 	$(PYTHON) -m wakes.program_heads --out $(BUILD)/study/program_heads
+
+# Finger counts and area of each way to the far-bit margin, from the
+# sizing and the drawn cells.
+study-program-options: layout $(LUT) $(PACKAGES)
+	$(PYTHON) -m wakes.program_options
 
 study-program: netlists $(PACKAGES)
 	for corner in tt ss ff sf fs; do \

@@ -14,7 +14,7 @@ import pytest
 
 from wakes import bench, netlist, program_heads, size
 from wakes.netlist import NetlistError
-from wakes.program_heads import Metal, Point, StudyError
+from wakes.program_heads import Point, StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -25,9 +25,6 @@ CELL_FILES = ["efuse_bit", "wl_driver", "sl_driver", "bl_sense", "otp16"]
 FAR = program_heads.FAR_BIT
 HEADS, SL, VSS = 69.25, 4.5, 4.4
 
-# met3 at the high resistor corner: 0.046 + 0.007 ohm/sq, tc1 3.424e-3,
-# tc2 -7.739e-7 and tref 30 from models_resistors.spice.
-HIGH_METAL = Metal(0.053, 3.424e-3, -7.739e-7, 30.0)
 
 
 # ------------------------------------------------------------------
@@ -186,93 +183,33 @@ def test_taken_device_name_fails(tmp_path):
 # Column wiring
 # ------------------------------------------------------------------
 
-def test_wiring_against_hand_figure():
-    # 16 x 12.87 um = 205.92 um, 64.35 squares of 3.2 um, 3.4106 ohm at
-    # tref; 95 K above tref gives 1 + 0.32528 - 0.00698 = 1.31830, so
-    # 4.4961 ohm.
-    wiring = program_heads.column_wiring(12.87, HIGH_METAL, 125.0)
-    assert wiring.length == pytest.approx(205.92)
-    assert wiring.squares == pytest.approx(64.35)
-    assert wiring.temp_factor == pytest.approx(1.31830, abs=1e-5)
-    assert wiring.ohms == pytest.approx(4.4961, abs=2e-4)
+def test_wiring_is_the_sizing_figure():
+    program = program_heads.wiring_inputs(INPUTS, 12.5)
+    figures = program_heads.wiring_figures(program, "high", 125.0, 16)
+    assert figures == size.wiring_ohms(program["wiring"], "high", 125.0, 16)
+    assert set(figures) == {"sl", "vss", "stacks"}
 
 
-def test_wiring_at_tref_is_the_sheet():
-    wiring = program_heads.column_wiring(12.5, HIGH_METAL, 30.0)
-    assert wiring.temp_factor == 1
-    assert wiring.ohms == pytest.approx(0.053 * 200 / 3.2)
+@pytest.mark.parametrize("height, passes", [(12.5 * 1.0049, True), (12.5 * 0.9951, True),
+                                            (12.5 * 1.0051, False), (12.5 * 0.9949, False)])
+def test_pitch_of_the_inputs_against_the_drawn_cell(height, passes):
+    if passes:
+        program_heads.wiring_inputs(INPUTS, height)
+    else:
+        with pytest.raises(StudyError, match="pitch is 12.5 um, but the bit cell is drawn"):
+            program_heads.wiring_inputs(INPUTS, height)
 
 
 @pytest.mark.parametrize("height", [0, -12.5, math.nan, None, "12.5"])
 def test_wiring_height_that_is_not_positive_fails(height):
     with pytest.raises(StudyError, match="not a positive number"):
-        program_heads.column_wiring(height, HIGH_METAL, 125.0)
+        program_heads.wiring_inputs(INPUTS, height)
 
 
-def test_kit_met3_figures():
-    assert program_heads.metal_model("high") == HIGH_METAL
-    typical = program_heads.metal_model("typical")
-    assert typical.sheet == pytest.approx(0.046) and typical.tref == 30.0
-
-
-def fake_kit(tmp_path, monkeypatch, model_line, params=None):
-    """A kit named fake whose models_resistors.spice holds model_line."""
-    continuous = tmp_path / "pdk" / "fake" / "libs.tech" / "combined" / "continuous"
-    continuous.mkdir(parents=True)
-    (continuous / "parameters_res_high.spice").write_text(
-        ".param sw_sky130_fd_pr__res_generic_m3_rs = {0.046+corner_factor*0.007}\n")
-    if params is None:
-        params = (".param   tc1sky130_fd_pr__res_generic_m3=   3.424e-3\n"
-                  ".param   tc2sky130_fd_pr__res_generic_m3=  -7.739e-7\n")
-    (continuous / "models_resistors.spice").write_text(params + model_line + "\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return "fake"
-
-
-MODEL_LINE = (".model sky130_fd_pr__res_generic_m3 r tc1 = {tc1sky130_fd_pr__res_generic_m3} "
-              "tc2 = {tc2sky130_fd_pr__res_generic_m3} rsh = {sw_sky130_fd_pr__res_generic_m3_rs} "
-              "dw = {\"-sw_m3_dw/2-m3_dw/2\"} tref = 30")
-
-
-def test_fake_kit_reads_like_the_kit(tmp_path, monkeypatch):
-    name = fake_kit(tmp_path, monkeypatch, MODEL_LINE)
-    assert program_heads.metal_model("high", name) == HIGH_METAL
-
-
-def test_kit_tref_is_taken_as_stated(tmp_path, monkeypatch):
-    name = fake_kit(tmp_path, monkeypatch, MODEL_LINE.replace("tref = 30", "tref = 25"))
-    assert program_heads.metal_model("high", name).tref == 25.0
-
-
-BROKEN_KITS = {
-    "no_tref": (MODEL_LINE.replace(" tref = 30", ""), None, "has no tref"),
-    "no_tc2": (MODEL_LINE.replace("tc2 = {tc2sky130_fd_pr__res_generic_m3} ", ""), None, "has no tc2"),
-    "tc_not_set": (MODEL_LINE, ".param tc1sky130_fd_pr__res_generic_m3 = 3.424e-3\n",
-                   "tc2sky130_fd_pr__res_generic_m3, which the kit does not set"),
-    "tc_set_twice": (MODEL_LINE, ".param tc1sky130_fd_pr__res_generic_m3 = 3.424e-3\n" * 2
-                     + ".param tc2sky130_fd_pr__res_generic_m3 = -7.739e-7\n", "set twice"),
-    "sheet_not_at_corner": (MODEL_LINE.replace("generic_m3_rs", "generic_m4_rs"), None,
-                            "which the kit does not set at res high"),
-    "tref_garbled": (MODEL_LINE.replace("tref = 30", "tref = thirty"), None, "tref of"),
-    "no_model": ("", None, "0 models"),
-    "model_twice": (MODEL_LINE + "\n" + MODEL_LINE, None, "2 models"),
-}
-
-
-@pytest.mark.parametrize("name", BROKEN_KITS)
-def test_broken_kit_fails(tmp_path, monkeypatch, name):
-    line, params, says = BROKEN_KITS[name]
-    kit_name = fake_kit(tmp_path, monkeypatch, line, params)
-    with pytest.raises(StudyError, match=re.escape(says)):
-        program_heads.metal_model("high", kit_name)
-
-
-def test_missing_kit_file_fails(tmp_path, monkeypatch):
-    kit_name = fake_kit(tmp_path, monkeypatch, MODEL_LINE)
-    (tmp_path / "pdk" / "fake" / "libs.tech" / "combined" / "continuous"
-     / "models_resistors.spice").unlink()
-    with pytest.raises(StudyError, match="models_resistors.spice"):
-        program_heads.metal_model("high", kit_name)
+def test_wiring_of_garbled_inputs_fails(tmp_path):
+    text = INPUTS.read_text().replace("pitch     = 12.5", "pitch     = \"wide\"")
+    with pytest.raises(StudyError, match="must be positive"):
+        program_heads.wiring_inputs(saved(tmp_path, text, "inputs.toml"), 12.5)
 
 
 # ------------------------------------------------------------------
@@ -513,13 +450,26 @@ def test_agreement_with_bad_figures_fails(study, second):
 
 def test_second_deck_holds_the_path(tmp_path):
     devices = {"program": [(10.0, 0.5)] * 10, "source": [(10.0, 0.5)] * 59}
-    deck = program_heads.path_deck(tmp_path / "header.spice", devices, HEADS, 205.92)
+    wiring = {"rows": 16, "pitch": 12.87, "sl": {"layers": ["met3", "met4"], "width": 3.3, "via3": 40},
+              "vss": {"layers": ["met3"], "width": 5.42}}
+    deck = program_heads.path_deck(tmp_path / "header.spice", devices, HEADS, wiring, 0.25, 6.0)
     assert deck.count("sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5") == 10
     assert deck.count("sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5") == 59
-    assert "Rsl     sl far sky130_fd_pr__res_generic_m3 w=3.2 l=205.92" in deck
-    assert "Rvss    return 0 sky130_fd_pr__res_generic_m3 w=3.2 l=205.92" in deck
-    assert f"Rheads  far anode {HEADS!r}" in deck
+    assert "Rslmet3 sl far sky130_fd_pr__res_generic_m3 w=3.3 l=205.92" in deck
+    assert "Rslmet4 sl slmet4a sky130_fd_pr__res_generic_m4 w=3.3 l=205.92" in deck
+    assert "Rslmet4via slmet4a far 0.3" in deck
+    assert "Rvssmet3 return 0 sky130_fd_pr__res_generic_m3 w=5.42 l=205.92" in deck
+    assert "vssmet4" not in deck
+    assert "Rstacks far heads 0.25" in deck and f"Rheads  heads anode {HEADS!r}" in deck
     assert "Rroute  vpp vdd 10" in deck and "Rfuse   anode fn 200" in deck
+
+
+def test_second_deck_of_an_unknown_metal_fails(tmp_path):
+    devices = {"program": [(10.0, 0.5)], "source": [(10.0, 0.5)]}
+    wiring = {"rows": 16, "pitch": 12.5, "sl": {"layers": ["met5"], "width": 3.3},
+              "vss": {"layers": ["met3"], "width": 5.42}}
+    with pytest.raises(StudyError, match="no kit resistor for met5"):
+        program_heads.path_deck(tmp_path / "header.spice", devices, HEADS, wiring, 0.25, 6.0)
 
 
 # ------------------------------------------------------------------
@@ -538,7 +488,7 @@ def test_command_without_layout_fails(tmp_path):
 
 
 def test_command_without_cells_fails(tmp_path):
-    layout = gds(tmp_path, {"efuse_bit": (23.03, 12.685)})
+    layout = gds(tmp_path, {"efuse_bit": (23.03, 12.5)})
     result = run_study("--gds", str(layout), "--cells", str(tmp_path / "cells"),
                        "--out", str(tmp_path / "out"))
     assert result.returncode == 1

@@ -82,9 +82,14 @@ def test_least_sl_width_without_voltage_left(tmp_path):
 # Finger counts
 # ------------------------------------------------------------------
 
+SHARES = {"poly": 0.3, "li1": 0.0, "licon": 0.1, "mcon": 0.05, "via": 0.05, "via2": 0.0}
+WIRING = {"rows": 16, "pitch": 12.5, "strip_via": 28,
+          "sl": {"layers": ["met3"], "width": 3.3}, "vss": {"layers": ["met3"], "width": 5.42},
+          "stacks": {}}
 PROGRAM = {"margin": 0.1, "finger_width": 10.0, "length": 0.5, "mn1_fingers": [3, 12],
            "sl_fingers": [1, 100],
-           "heads": {"extracted": 1.0, "mesh": 0.5}}
+           "heads": {"extracted": {"cathode": 1.0, "anode": 1.0}, "cathode": SHARES, "anode": SHARES},
+           "wiring": WIRING}
 CELLS_FUSE = {"efuse_bit": {"fuse": {"w": 0.8, "l": 1.65, "fingers": 1}}}
 
 
@@ -97,12 +102,13 @@ def two_conditions(tmp_path, first, second):
     return tables, conditions
 
 
-def brute_force(tables, conditions, target, heads):
+def brute_force(tables, conditions, target, program=PROGRAM):
     best = None
     for mn1 in range(3, 13):
+        series = 200 + size.far_series(program, conditions[0], mn1)
         for sl in range(1, 101):
             currents = [size.path_current(tables[c.process, c.temp], c.vpp,
-                                          size.Path_(mn1 * 10, sl * 10, 0.5, 200 + heads, 10.0,
+                                          size.Path_(mn1 * 10, sl * 10, 0.5, series, 10.0,
                                                                      10.0, 10.0))
                         for c in conditions]
             if min(currents) >= target:
@@ -116,16 +122,18 @@ def brute_force(tables, conditions, target, heads):
 def test_sizing_takes_the_worst_condition_in_either_order(tmp_path, first, second):
     needs_kit()
     tables, conditions = two_conditions(tmp_path, first, second)
+    # The count of least area is caught here, so the preference leaves it.
     result = size.size_program({**CELLS_FUSE, "program": PROGRAM}, conditions, 0.015, tables)
-    heads = result["heads"]["typical", 27.0]
+    assert result["fault_caught"]
     assert (result["area"], result["mn1_fingers"], result["sl_fingers"]) == \
-        brute_force(tables, conditions, 0.0165, heads)
+        brute_force(tables, conditions, 0.0165)
 
     # One SL finger fewer misses the target at the worse corner.
     worse = conditions[0] if first > second else conditions[1]
     table = tables[worse.process, worse.temp]
+    series = 200 + size.far_series(PROGRAM, worse, result["mn1_fingers"])
     short = size.Path_(result["mn1_fingers"] * 10, (result["sl_fingers"] - 1) * 10, 0.5,
-                       200 + heads, 10.0, 10.0, 10.0)
+                       series, 10.0, 10.0, 10.0)
     assert size.path_current(table, 5.0, short) < 0.0165
 
 
@@ -137,8 +145,33 @@ def test_sizing_fails_when_no_count_reaches_the_target(tmp_path):
         size.size_program({**CELLS_FUSE, "program": program}, conditions, 0.015, tables)
 
 
+def test_sizing_prefers_a_count_whose_halved_design_misses(tmp_path):
+    needs_kit()
+    # A cheap SL PMOS makes five MN1 fingers the least area, but five keep
+    # three when halved, which still carries the limit.
+    tables = {("tt", 27.0): ohmic(tmp_path, nfet_ohm_um=3000.0, pfet_ohm_um=2000.0)}
+    conditions = [size.Condition("tt", "tt", "typical", 5.0, 27.0)]
+    program = dict(PROGRAM, margin=0.15)
+    result = size.size_program({**CELLS_FUSE, "program": program}, conditions, 0.015, tables)
+    least = min(result["choices"], key=lambda choice: choice[1])
+    assert least[0] and least[3] == 5
+    caught = [choice for choice in result["choices"] if not choice[0]]
+    assert result["fault_caught"] and result["far_halved"] < 0.015
+    assert (result["area"], result["mn1_fingers"]) == min((choice[1], choice[3]) for choice in caught)
+    assert result["area"] > least[1]
+
+    # With five fingers alone the least area is taken and the miss shown.
+    program = dict(program, mn1_fingers=[5, 5])
+    result = size.size_program({**CELLS_FUSE, "program": program}, conditions, 0.015, tables)
+    assert not result["fault_caught"] and result["far_halved"] >= 0.015
+
+
+def test_halved_fingers_keep_the_larger_half():
+    assert [size.halved_fingers(count) for count in (11, 16, 1)] == [6, 8, 1]
+
+
 # ------------------------------------------------------------------
-# Fuse heads
+# Fuse heads and wiring
 # ------------------------------------------------------------------
 
 def test_kit_poly_sheets():
@@ -148,13 +181,65 @@ def test_kit_poly_sheets():
     assert size.kit_resistances("low")["sw_rp1"] == pytest.approx(42.1)
 
 
-@pytest.mark.parametrize("extracted, mesh", [(45.6, 58.2), (58.2, 45.6)])
-def test_heads_take_the_larger_figure_at_corner_and_temperature(extracted, mesh):
+# kit figures at res high over typical, and the coefficients at 125 C
+HIGH = {"poly": 55.6 / 48.2, "li1": 14.8 / 12.3, "licon": 229.0 / 145.0, "mcon": 18.61 / 9.3,
+        "via": 11.85 / 4.5, "via2": 6.623 / 3.41}
+WARM = {"poly": (8.916e-4, 8.443e-7), "li1": (6.045e-4, -3.693e-7), "licon": (1.249e-3, -6.647e-6),
+        "mcon": (1.067e-3, -5.324e-6), "via": (1.081e-3, -1.903e-7), "via2": (2.366e-3, -1.025e-5)}
+
+
+def hand_factor(element):
+    first, second = WARM[element]
+    return HIGH[element] * (1 + first * 98 + second * 98 ** 2)
+
+
+@pytest.mark.parametrize("extracted, scale", [(45.6, 1.0), (20.0, 1.0)])
+def test_each_head_element_at_its_own_corner(extracted, scale):
     needs_kit()
-    heads = {"extracted": extracted, "mesh": mesh}
-    warm = 1 + 8.916e-4 * 98 + 8.443e-7 * 98 ** 2
-    assert size.head_ohms(heads, "high", 125.0) == pytest.approx(58.2 * 55.6 / 48.2 * warm, rel=1e-6)
-    assert size.head_ohms(heads, "typical", 27.0) == pytest.approx(58.2, rel=1e-9)
+    shares = {"poly": 25.0, "li1": 0.1, "licon": 4.0, "mcon": 0.24, "via": 0.05, "via2": 0.06}
+    heads = {"extracted": {"cathode": extracted, "anode": 10.0}, "cathode": shares,
+             "anode": dict(shares, via2=0.0)}
+    figures = size.head_figures(heads, "high", 125.0)
+    mesh = sum(shares[element] * hand_factor(element) for element in shares)
+    mix = mesh / sum(shares.values())
+    assert figures["cathode"] == pytest.approx(max(mesh, extracted * mix), rel=1e-4)
+    assert size.head_figures(heads, "typical", 27.0)["anode"] == pytest.approx(29.39, rel=1e-9)
+
+    # poly alone would give about 4 % less
+    assert figures["cathode"] > 1.03 * sum(shares.values()) * hand_factor("poly") or extracted > 40
+
+
+@pytest.mark.parametrize("order", [("cathode", "anode"), ("anode", "cathode")])
+def test_heads_take_the_larger_of_extracted_and_mesh_in_either_order(order):
+    needs_kit()
+    shares = {"poly": 25.0, "li1": 0.1, "licon": 4.0, "mcon": 0.24, "via": 0.05, "via2": 0.0}
+    heads = {"extracted": {order[0]: 40.0, order[1]: 20.0}, "cathode": shares, "anode": shares}
+    figures = size.head_figures(heads, "typical", 27.0)
+    assert figures[order[0]] == pytest.approx(40.0) and figures[order[1]] == pytest.approx(29.39)
+
+
+def test_rails_and_stacks_by_hand():
+    needs_kit()
+    wiring = {"rows": 16, "pitch": 12.5, "strip_via": 28,
+              "sl": {"layers": ["met3", "met4"], "width": 3.3, "via3": 40},
+              "vss": {"layers": ["met3"], "width": 5.42},
+              "stacks": {"plate": {"layer": "via2", "cuts": 216}}}
+    figures = size.wiring_ohms(wiring, "high", 27.0, 16)
+
+    # 0.053 ohm/sq less 2 x 0.045 um of width bias at res high, 200 um long
+    met3 = 0.053 * 200 / (3.3 - 0.09)
+    via3 = 2 * 6.623 / 40
+    assert figures["sl"] == pytest.approx(1 / (1 / met3 + 1 / (met3 + via3)), rel=1e-6)
+    assert figures["vss"] == pytest.approx(0.053 * 200 / (5.42 - 0.09), rel=1e-6)
+    assert figures["stacks"] == pytest.approx(6.623 / 216 + 2 * 11.85 / (28 * 8), rel=1e-6)
+
+
+def test_far_series_with_a_missing_element_fails():
+    needs_kit()
+    heads = {"extracted": {"cathode": 1.0, "anode": 1.0}, "cathode": {"poly": 1.0},
+             "anode": SHARES}
+    with pytest.raises(KeyError):
+        size.head_figures(heads, "high", 125.0)
 
 
 # ------------------------------------------------------------------
@@ -188,11 +273,23 @@ def edited_inputs(tmp_path, old, new):
     ("margin       = 0.05", "margin       = -0.1", "out of range"),
     ("margin       = 0.05", "margin       = \"ten\"", "margin must be a number"),
     ("mn1_fingers  = [3, 16]", "mn1_fingers  = [16, 3]", "least, most"),
-    ("sl_fingers   = [1, 120]", "", "sl_fingers is missing"),
-    ("extracted = 45.55", "", "program.heads needs"),
-    ("extracted = 45.55", "extracted = 0", "program.heads needs"),
-    ("extracted = 45.55", "extracted = \"low\"", "program.heads needs"),
-    ("extracted = 45.55", "extract   = 45.55", "program.heads needs"),
+    ("sl_fingers   = [1, 240]", "", "sl_fingers is missing"),
+    ("extracted = {", "extract = {", "program.heads needs"),
+    ("cathode = 22.70", "cathode = 0", "extracted needs a positive"),
+    ("cathode = 22.70", "cathode = \"low\"", "extracted needs a positive"),
+    ("via = 0.0469, via2 = 0.0 }", "via = 0.0469 }", "program.heads.cathode needs"),
+    ("poly = 25.94, li1 = 0.105, licon = 3.993, mcon = 0.236, via = 0.0469, via2 = 0.0 }",
+     "poly = 0, li1 = 0, licon = 0, mcon = 0, via = 0, via2 = 0 }", "shares of zero or more"),
+    ("li1 = 0.105", "li1 = -0.105", "shares of zero or more"),
+    ("rows      = 16", "", "program.wiring needs rows"),
+    ("pitch     = 12.5", "pitch     = 0", "must be positive"),
+    ('sl        = { layers = ["met3", "met4"]', 'sl        = { layers = ["met4", "met3"]',
+     "from met3 up"),
+    ('sl        = { layers = ["met3", "met4"]', 'sl        = { layers = ["met3", "met7"]',
+     "from met3 up"),
+    ("width = 5.42, via3 = 40", "width = 5.42", "positive via3 and width"),
+    ('{ layer = "via2", cuts = 216 }', '{ layer = "via9", cuts = 216 }', "a layer and a cut count"),
+    ('{ layer = "via2", cuts = 216 }', '{ layer = "via2", cuts = 0 }', "a layer and a cut count"),
     ("length       = 0.5", "length       = 0.5\nspare        = 1", "unknown key program.spare"),
     ("[program", "[programme", "no \\[program\\] table"),
 ])
@@ -298,30 +395,32 @@ def test_edge_with_a_figure_not_a_number_misses():
 def report_rows(halved):
     condition = size.Condition("ss", "ss", "high", 5.0, 125.0)
     other = size.Condition("tt", "tt", "typical", 5.0, 0.0)
-    return [{"condition": condition, "schematic": 0.019, "drawn": 0.0166, "halved": halved,
-             "drawn_halved": 0.0141, "unselected": 1e-8},
-            {"condition": other, "schematic": 0.020, "drawn": 0.0170, "halved": 0.0180,
-             "drawn_halved": 0.0150, "unselected": 1e-9}]
+    return [{"condition": condition, "schematic": 0.019, "drawn": 0.0166, "halved": 0.0180,
+             "drawn_halved": halved, "far_ohms": 74.2, "unselected": 1e-8},
+            {"condition": other, "schematic": 0.020, "drawn": 0.0170, "halved": 0.0185,
+             "drawn_halved": 0.0160, "far_ohms": 60.1, "unselected": 1e-9}]
 
 
 @pytest.mark.parametrize("halved, words", [(0.01499, "below the limit"), (0.01501, "still above")])
 def test_report_judges_the_halved_design_at_the_limit(halved, words):
     sized = {"efuse_bit": {"mn1": {"w": 10.0, "l": 0.5, "fingers": 8}},
              "sl_driver": {"mp": {"w": 10.0, "l": 0.5, "fingers": 48}}}
-    result = {"area": 880.0, "target": 0.0165, "heads": {("high", 125.0): 69.2}}
+    result = {"area": 880.0, "target": 0.0165, "heads": {("high", 125.0): 69.2, ("typical", 0.0): 57.1}}
     text = size.report(result, report_rows(halved), 0.015, sized)
-    assert words in text and "least drawn current 16.60 mA at ss 125 C" in text
+    assert words in text and "least far-bit current 16.60 mA at ss 125 C" in text
+    assert "MN1 halved keeps 4 of its 8 fingers" in text
 
 
 def test_report_picks_the_least_in_either_order():
     sized = {"efuse_bit": {"mn1": {"w": 10.0, "l": 0.5, "fingers": 8}},
              "sl_driver": {"mp": {"w": 10.0, "l": 0.5, "fingers": 48}}}
-    result = {"area": 880.0, "target": 0.0165, "heads": {("high", 125.0): 69.2}}
-    rows = report_rows(0.016)
+    result = {"area": 880.0, "target": 0.0165, "heads": {("high", 125.0): 69.2, ("typical", 0.0): 57.1}}
+    rows = report_rows(0.0155)
     for order in (rows, rows[::-1]):
         text = size.report(result, order, 0.015, sized)
-        assert "least drawn current 16.60 mA at ss 125 C" in text
-        assert "MN1 halved: least 16.00 mA at ss 125 C" in text
+        assert "least far-bit current 16.60 mA at ss 125 C" in text
+        assert "MN1 halved at the far bit: least 15.50 mA at ss 125 C" in text
+        assert re.search(r"ss\s+125\s+16\.60\s+19\.00\s+18\.00\s+15\.50\s+5\.00", text)
 
 
 def committed_sense(cells, settings, conditions, bounds, tables, kit_name=None):

@@ -5,15 +5,14 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
-from wakes import bench, fuse_well, kit, netlist, program_hand, size
-from wakes.values import CheckError, local_setting, read_limits, read_text
+from wakes import bench, fuse_well, kit, netlist, passives, program_hand, size
+from wakes.values import CheckError, local_setting, read_limits
 
 ROW         = "program_current"
 CORNERS     = ("ss", "fs")
@@ -21,9 +20,8 @@ TEMP        = 125.0
 CELL        = "otp16"
 BIT_CELL    = "efuse_bit"
 FAR_BIT     = 15
-ROWS        = 16
-RAIL_WIDTH  = 3.2
-METAL       = "sky130_fd_pr__res_generic_m3"
+PITCH_ERROR = 0.005
+METALS      = {"met3": "sky130_fd_pr__res_generic_m3", "met4": "sky130_fd_pr__res_generic_m4"}
 SPOT_CORNER = "ss"
 TOLERANCE   = 0.005
 
@@ -34,11 +32,6 @@ SL_WIRING  = "sl__far_wiring"
 SL_HEADS   = "sl__far_heads"
 VSS_RETURN = "vss__far_return"
 RESISTORS  = ("rfar_sl_wiring", "rfar_heads", "rfar_vss_wiring")
-
-MODEL   = re.compile(r"^\.model\s+(\S+)\s+r\s+(.*)$", re.MULTILINE | re.IGNORECASE)
-SETTING = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
-PARAM   = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+\d.eE]+)\s*$", re.MULTILINE)
-
 
 class StudyError(Exception):
     pass
@@ -117,35 +110,6 @@ def head_figure(inputs, res, temp, kit_name=kit.KIT):
 # Column wiring
 # ------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Metal:
-    sheet: float
-    tc1: float
-    tc2: float
-    tref: float
-
-
-@dataclass(frozen=True)
-class Wiring:
-    length: float
-    width: float
-    metal: Metal
-    temp: float
-
-    @property
-    def squares(self):
-        return self.length / self.width
-
-    @property
-    def temp_factor(self):
-        delta = self.temp - self.metal.tref
-        return 1 + self.metal.tc1 * delta + self.metal.tc2 * delta ** 2
-
-    @property
-    def ohms(self):
-        return self.metal.sheet * self.squares * self.temp_factor
-
-
 def cell_height(gds, cell=BIT_CELL):
     """Abutment pitch of the bit cell in um, the height of its SL column.
 
@@ -182,52 +146,30 @@ def cell_height(gds, cell=BIT_CELL):
     return max(heights)
 
 
-def metal_model(res, kit_name=kit.KIT, model=METAL):
-    """Sheet at the resistor corner, temperature coefficients and tref of a kit metal."""
+def wiring_inputs(inputs, height):
+    """The sizing inputs, whose wiring pitch must be the drawn height of the bit cell."""
     try:
-        path = kit.combined_dir(kit_name) / "continuous" / "models_resistors.spice"
-        text = read_text(path)
-        sheets = size.kit_resistances(res, kit_name)
-    except (kit.KitError, CheckError, size.SizeError) as error:
+        _, program, _ = size.read_inputs(inputs)
+    except size.SizeError as error:
         raise StudyError(str(error)) from error
-
-    lines = [settings for name, settings in MODEL.findall(text) if name.lower() == model]
-    if len(lines) != 1:
-        raise StudyError(f"{path}: {len(lines)} models {model}, 1 expected")
-    settings = {key.lower(): value for key, value in SETTING.findall(lines[0])}
-    params = {}
-    for name, value in PARAM.findall(text):
-        if name in params:
-            raise StudyError(f"{path}: parameter {name} is set twice")
-        params[name] = float(value)
-
-    def value(key, table):
-        if key not in settings:
-            raise StudyError(f"{path}: model {model} has no {key}")
-        setting = settings[key]
-        if setting.startswith("{"):
-            name = setting.strip("{} ")
-            if name not in table:
-                raise StudyError(f"{path}: {key} of {model} is {name}, which the kit does not set "
-                                 f"at res {res}")
-            return table[name]
-        try:
-            return float(setting)
-        except ValueError as error:
-            raise StudyError(f"{path}: {key} of {model} is {setting}") from error
-
-    metal = Metal(value("rsh", sheets), value("tc1", params), value("tc2", params),
-                  value("tref", {}))
-    if not metal.sheet > 0:
-        raise StudyError(f"{path}: sheet of {model} at res {res} is {metal.sheet!r}")
-    return metal
-
-
-def column_wiring(height, metal, temp, rows=ROWS, width=RAIL_WIDTH):
-    """One met3 rail from the source-line driver to the far bit."""
     if not is_number(height) or height <= 0:
         raise StudyError(f"cell height {height!r} is not a positive number")
-    return Wiring(rows * height, width, metal, temp)
+    pitch = program["wiring"]["pitch"]
+    if abs(pitch / height - 1) > PITCH_ERROR:
+        raise StudyError(f"{inputs}: program.wiring.pitch is {pitch:g} um, but the bit cell is "
+                         f"drawn {height:.3f} um high")
+    return program
+
+
+def wiring_figures(program, res, temp, mn1_fingers, kit_name=kit.KIT):
+    """SL rail, VSS rail and the far cell's cut arrays in ohm, as the sizing counts them."""
+    try:
+        figures = size.wiring_ohms(program["wiring"], res, temp, mn1_fingers, kit_name)
+    except size.SizeError as error:
+        raise StudyError(f"column wiring at res {res} {temp:g} C: {error}") from error
+    for name, ohms in figures.items():
+        positive(name, ohms)
+    return figures
 
 
 # ------------------------------------------------------------------
@@ -345,7 +287,8 @@ def run_point(point, heads, wiring, cell_dir, folder):
         run_folder = folder / variant
         run_folder.mkdir(parents=True, exist_ok=True)
         try:
-            edited = series_edit(macro, FAR_BIT, heads, wiring.ohms, wiring.ohms, halved)
+            edited = series_edit(macro, FAR_BIT, heads, wiring["sl"] + wiring["stacks"],
+                                 wiring["vss"], halved)
         except netlist.NetlistError as error:
             raise StudyError(str(error)) from error
         path = run_folder / f"{CELL}_study.spice"
@@ -358,40 +301,58 @@ def run_point(point, heads, wiring, cell_dir, folder):
 # Second simulation
 # ------------------------------------------------------------------
 
-# The wiring here is the kit device itself, so the corner's sheet and the
-# temperature coefficients come from ngspice and not from the arithmetic
-# under test. ngspice ignores the model's tref = 30 and refers it to 27 C,
-# and it takes off the width bias of the model, which together make it
-# about 4 % higher than the wiring figure.
-def path_deck(header, devices, heads, length, width=RAIL_WIDTH):
+# Each rail here is the kit device of each of its layers, so the corner's
+# sheet, the width bias and the temperature coefficients come from ngspice
+# and not from the arithmetic under test. The via3 arrays, the cut arrays
+# and the heads are plain resistors of the sizing's figures.
+def rail_lines(name, start, end, rail, length, via3_ohms):
+    lines = []
+    for index, layer in enumerate(rail["layers"]):
+        if layer not in METALS:
+            raise StudyError(f"no kit resistor for {layer}")
+        if index == 0:
+            lines.append(f"R{name}{layer} {start} {end} {METALS[layer]} w={rail['width']:g} "
+                         f"l={length:g}")
+            continue
+        cuts = 2 * via3_ohms / rail["via3"]
+        lines += [f"R{name}{layer} {start} {name}{layer}a {METALS[layer]} w={rail['width']:g} "
+                  f"l={length:g}",
+                  f"R{name}{layer}via {name}{layer}a {end} {cuts!r}"]
+    return lines
+
+
+def path_deck(header, devices, heads, wiring, stacks, via3_ohms):
+    length = wiring["rows"] * wiring["pitch"]
     lines = ["Program path of the far bit with heads and column wiring",
              f".include {Path(header).resolve()}",
              "Vsupply vpp 0 {vdd}",
              f"Rroute  vpp vdd {bench.ROUTE_OHMS:g}"]
     lines += [f"XMP{index} sl 0 vdd vdd {program_hand.PFET} w={w:g} l={l:g}"
               for index, (w, l) in enumerate(devices["source"])]
-    lines += [f"Rsl     sl far {METAL} w={width:g} l={length:g}",
-              f"Rheads  far anode {heads!r}",
+    lines += rail_lines("sl", "sl", "far", wiring["sl"], length, via3_ohms)
+    lines += [f"Rstacks far heads {stacks!r}",
+              f"Rheads  heads anode {heads!r}",
               f"Rfuse   anode fn {bench.PROGRAM_FUSE_OHMS:g}"]
     lines += [f"XMN{index} fn vdd return 0 {program_hand.NFET} w={w:g} l={l:g}"
               for index, (w, l) in enumerate(devices["program"])]
-    lines += [f"Rvss    return 0 {METAL} w={width:g} l={length:g}",
-              ".control", "set num_threads=1", "op",
+    lines += rail_lines("vss", "return", "0", wiring["vss"], length, via3_ohms)
+    lines += [".control", "set num_threads=1", "op",
               f"let m_fuse = (v(anode) - v(fn)) / {bench.PROGRAM_FUSE_OHMS:g}",
               "print m_fuse", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def second_current(point, heads, wiring, cell_dir, folder):
+def second_current(point, heads, program, stacks, cell_dir, folder, kit_name=kit.KIT):
     """Far-bit current of the plain path in mA."""
     folder = Path(folder) / f"{point.corner}_{point.temp:g}" / "second"
     try:
         devices = program_hand.path_devices(cell_dir)
         base = local_setting(point.process, point.temp, point.vpp, cell_dir, folder,
                              point.res, point.cap)
-        deck = path_deck(base.header, devices, heads, wiring.length, wiring.width)
+        via3 = passives.figure("via3", point.res, point.temp, kit_name)
+        deck = path_deck(base.header, devices, heads, program["wiring"], stacks, via3)
         values = bench.run_ngspice(deck, folder, ["m_fuse"])
-    except (CheckError, kit.KitError, bench.BenchError) as error:
+    except (CheckError, kit.KitError, bench.BenchError, passives.PassiveError) as error:
         raise StudyError(f"second simulation at {point.corner} {point.temp:g} C: {error}") from error
     if not values["m_fuse"] > 0:
         raise StudyError(f"second simulation gives {values['m_fuse']!r} A")
@@ -427,18 +388,17 @@ def verdicts(rows, limit):
     return marked, least, halved
 
 
-def wiring_lines(wirings, height, gds):
-    lines = [f"Column wiring: SL and the VSS return each on met3 {RAIL_WIDTH:g} um wide over "
-             f"{ROWS} cells of {height:.3f} um ({gds} bounding box)",
-             f"{'corner':8}{'temp':>6}{'length':>9}{'squares':>9}{'sheet':>10}{'tc1':>11}"
-             f"{'tc2':>11}{'tref':>6}{'factor':>8}{'ohms':>8}",
-             f"{'':8}{'C':>6}{'um':>9}{'':>9}{'ohm/sq':>10}{'1/K':>11}{'1/K2':>11}{'C':>6}"
-             f"{'':>8}{'':>8}"]
-    for point, wiring in wirings:
-        metal = wiring.metal
-        lines.append(f"{point.corner:8}{point.temp:6.0f}{wiring.length:9.2f}{wiring.squares:9.2f}"
-                     f"{metal.sheet:10.4f}{metal.tc1:11.4e}{metal.tc2:11.3e}{metal.tref:6.0f}"
-                     f"{wiring.temp_factor:8.4f}{wiring.ohms:8.3f}")
+def wiring_lines(program, wirings, height, gds):
+    wiring = program["wiring"]
+    rails = ", ".join(f"{rail.upper()} on {' and '.join(wiring[rail]['layers'])} "
+                      f"{wiring[rail]['width']:g} um wide" for rail in size.RAILS)
+    lines = [f"Column wiring: {rails}, over {wiring['rows']:g} cells of {height:.3f} um "
+             f"({gds}), and the cut arrays of the far cell",
+             f"{'corner':8}{'temp':>6}{'SL':>8}{'VSS':>8}{'cuts':>8}",
+             f"{'':8}{'C':>6}{'ohm':>8}{'ohm':>8}{'ohm':>8}"]
+    for point, figures in wirings:
+        lines.append(f"{point.corner:8}{point.temp:6.0f}{figures['sl']:8.3f}{figures['vss']:8.3f}"
+                     f"{figures['stacks']:8.3f}")
     return lines
 
 
@@ -474,26 +434,33 @@ def table_lines(rows, limit):
 def study(args):
     limit, points = study_points(args.limits)
     height = cell_height(args.gds)
+    program = wiring_inputs(args.inputs, height)
+    try:
+        mn1_fingers = len(program_hand.path_devices(args.cells)["program"])
+    except CheckError as error:
+        raise StudyError(str(error)) from error
     rows, wirings = [], []
     for point in points:
-        wiring = column_wiring(height, metal_model(point.res, args.kit), point.temp)
+        figures = wiring_figures(program, point.res, point.temp, mn1_fingers, args.kit)
         heads = head_figure(args.inputs, point.res, point.temp, args.kit)
-        wirings.append((point, wiring))
-        currents = run_point(point, heads, wiring, args.cells, args.out)
-        rows.append({"point": point, "heads": heads, "sl": wiring.ohms, "vss": wiring.ohms,
-                     "current": currents["drawn"], "halved": currents["halved"]})
-    lines = wiring_lines(wirings, height, args.gds) + [""] + table_lines(rows, limit)
+        wirings.append((point, figures))
+        currents = run_point(point, heads, figures, args.cells, args.out)
+        rows.append({"point": point, "heads": heads, "sl": figures["sl"] + figures["stacks"],
+                     "vss": figures["vss"], "current": currents["drawn"],
+                     "halved": currents["halved"]})
+    lines = wiring_lines(program, wirings, height, args.gds) + [""] + table_lines(rows, limit)
 
     spot = [row for row in rows if row["point"].corner == SPOT_CORNER]
     if len(spot) != 1:
         raise StudyError(f"no study point at {SPOT_CORNER} for the second simulation")
     spot = spot[0]
-    wiring = dict(wirings)[spot["point"]]
-    second = second_current(spot["point"], spot["heads"], wiring, args.cells, args.out)
+    stacks = dict(wirings)[spot["point"]]["stacks"]
+    second = second_current(spot["point"], spot["heads"], program, stacks, args.cells, args.out,
+                            args.kit)
     error, passed = agreement(spot["current"], second)
     lines += ["",
               f"second simulation at {SPOT_CORNER} {spot['point'].temp:.0f} C, plain path with "
-              f"{METAL} wiring: {second:.3f} mA, study {error * 100:+.3f} %, "
+              f"the kit's metal resistors for the rails: {second:.3f} mA, study {error * 100:+.3f} %, "
               f"limit {TOLERANCE * 100:g} %"]
     return lines, passed
 
