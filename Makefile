@@ -22,7 +22,7 @@ LUT       := $(BUILD)/lut/tables.done
 
 .PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-fuse-hand check-program-hand \
         check-trip-sweep check-trip-hand check-trip-mismatch check-sizes check-agreement \
-        check-agreement-signoff sizing-report signoff kit clean \
+        check-agreement-signoff check-density sizing-report signoff kit clean \
         study-crossings study-density study-devices study-heads study-mismatch study-program study-program-heads \
         study-sense-standby
 
@@ -159,7 +159,15 @@ check-agreement-signoff: netlists $(LUT) $(PACKAGES)
 	$(PYTHON) -m wakes.agree --values $(BUILD)/signoff/otp16/spec/values.csv \
 	    --report $(BUILD)/signoff/otp16/report.json
 
-check: layout rtl test check-fuse-well check-sizes check-trip-hand check-trip-mismatch \
+# Each wire and cut of the program path in both cells against the DC
+# figures of the technology LEF, at the largest program current that the
+# sizing predicts on the schematic for the committed sizes, rounded up to
+# a whole mA. The finger counts of the layouts must be those of the sizes.
+check-density: $(GDS) $(LUT) $(PACKAGES)
+	$(PYTHON) -m wakes.density $(GDS) --sizes $(SIZES) --lut $(BUILD)/lut \
+	    --limits signoff/otp16.limits.toml
+
+check: layout rtl test check-fuse-well check-density check-sizes check-trip-hand check-trip-mismatch \
        check-agreement signoff check-fuse-hand check-program-hand check-trip-sweep \
        check-agreement-signoff
 
@@ -201,12 +209,8 @@ study-heads: netlists layout $(PACKAGES)
 	$(PYTHON) -m wakes.heads $(BUILD)/study/heads/efuse_bit.spice
 	$(PYTHON) -m wakes.mesh $(BUILD)/layout/efuse_bit.gds --extracted $(BUILD)/study/heads/efuse_bit.spice
 
-# Each wire and cut of the bit cell's program path against the LEF
-# figures, at the largest program current of the schematic, taken as
-# 22 mA. The otp16 sizing report (section 2, from the sign-off run of
-# `.ci/run` on 68dce91) gives 21.52 mA at ff, 0 C by bench and tool.
-study-density: layout $(PACKAGES)
-	$(PYTHON) -m wakes.density $(BUILD)/layout/efuse_bit.gds --current-ma 22
+# the same check as check-density, kept under its earlier name
+study-density: check-density
 
 study-devices: netlists layout
 	for corner in tt ss ff sf fs; do \
