@@ -451,60 +451,153 @@ leaves a peak current out at any supply and temperature
 
 Every wire, contact and via of the program path must carry the largest
 program current within the DC figures of the technology LEF of
-sky130_fd_sc_hd (met1 and met2 2.8 mA/um, met3 6.8 mA/um, 0.36 mA per
-mcon, 0.29 mA per via, 0.48 mA per via2), which are average figures at
-a junction temperature of 90 C. The largest program current is that of
-the schematic at ff, 0 C, 21.52 mA by the sizing, taken as 22 mA. The
-heads and wiring lower it after extraction, so the figure is
-conservative. li1 and licon have no figure in that LEF, so they are
-not checked.
+sky130_fd_sc_hd, listed below. They are average figures at a junction
+temperature of 90 C. li1 and licon have no figure in that LEF, so they
+are not checked.
 
-`make study-density` (wakes.density) reads the bit cell from its GDS,
-takes the heads and their cuts from the trace of the head mesh
-(wakes.mesh), finds the MN1 strips, the SL and VSS columns
-by their labels, FN by its label and the FN plate, and compares each
-with its figure. A strip carries two fingers (one at either end of
-MN1), and its metal1 carries the current that is collected over its
-longest stretch to the nearest via, either an end of the strip or half
-the gap between two vias. The FN bands at the edge of the plate
-carry the drain current collected to their left, and the VSS bands at
-the edge of the column the source current collected to their right.
-The results below are from `make study-density` on commit 4081ae4,
-where MN1 has eleven fingers, so a strip carries at most 4.0 mA.
+=========== ============== ======================
+Layer       Figure         Unit
+=========== ============== ======================
+met1, met2  2.8            mA per um of width
+met3, met4  6.8            mA per um of width
+mcon        0.36           mA per cut
+via         0.29           mA per cut
+via2, via3  0.48           mA per cut
+=========== ============== ======================
 
-================================ ========== =============== =========== ===========
-Segment of efuse_bit             Layer      Width or cuts   Current     LEF
-                                                            (mA)        (mA)
-================================ ========== =============== =========== ===========
-SL column                        met3       3.30 um         22.0        22.4
-Anode head, to SL                via2       54              22.0        25.9
-Anode head                       via        96              22.0        27.8
-Anode head                       mcon       88              22.0        31.7
-Anode and cathode head           licon      108 each        22.0        no figure
-Cathode head                     via        96              22.0        27.8
-Cathode head                     mcon       88              22.0        31.7
-FN bar beside MN1                met2       12.10 um        22.0        33.9
-FN plate                         met3       12.10 um        22.0        82.3
-FN to the plate                  via2       216             22.0        103.7
-FN bands at the plate edge       met2       5.50 um         12.0        15.4
-MN1 strip, inner                 met1       0.58 um         1.07        1.62
-MN1 strip, inner                 via        28              4.00        8.12
-VSS bands at the column edge     met2       5.86 um         8.0         16.4
-VSS to the column                via2       169             22.0        81.1
-VSS column                       met3       5.42 um         22.0        36.9
-================================ ========== =============== =========== ===========
+The current is the largest program current of the schematic that the
+sizing (wakes.size) predicts for the committed sizes, with the lookup
+tables under build/lut, over every corner, supply and temperature of
+program_current in the limits file, rounded up to a whole mA. In the
+run of 4.3 the sizing gives 21.52 mA at ff, 5.0 V, 0 C, which is
+checked at 22 mA. The heads and wiring lower the current after
+extraction, so the figure is conservative. A new sizes file moves the
+current with it, and the finger counts read from each layout must
+equal those of the sizes file, so a layout that lags the sizes fails.
 
-Every segment of the bit cell meets its figure. The SL column is the
-tightest, at 2 % below its figure, and the columns of otp16 are to be
-drawn at least this wide. The straps of the source-line driver are
-listed in 1.4. The met3 columns of otp16 between the driver and the
-cells are not drawn yet.
+4.1 Check
+---------
 
-The study is product code with tests of its own (tests/test_density.py),
-which compare each figure of a small drawn cell with a hand count, put
-the SL column just past and just inside its figure, pick the FN plate
-in either order of two met3 shapes, and fail on a missing label, body
-or cut and on a missing or garbled GDS.
+`make check-density` (wakes.density) reads build/layout/efuse_bit.gds
+and build/layout/sl_driver.gds, tells them apart by their top cell and
+compares every segment with its figure. It is a prerequisite of `make
+check`, so CI runs it on every built layout of the program path. The
+run ends with a single DENSITY FAIL line and exit code 1 on any segment
+above its figure, on a missing or unreadable GDS, on a missing label,
+pin, fuse body, strip, tooth or cut, on finger counts that differ from
+the sizes file, and on a sizes, limits or table file that can't be
+read. `make study-density` runs the same target.
+
+In efuse_bit the heads and their cuts are taken from the trace of the
+head mesh (wakes.mesh). The MN1 strips, the SL and VSS columns by their
+labels, FN by its label and the FN plate are found from the drawn
+shapes. A strip carries two fingers (one at either end of MN1), and its
+metal1 carries the current that is collected over its longest stretch
+to the nearest via, either an end of the strip or half the gap between
+two vias. The FN bands at the edge of the plate carry the drain current
+collected to their left, and the VSS bands at the edge of the column
+the source current collected to their right.
+
+In sl_driver the MP strips are the narrow metal1 strips in the n-well,
+in rows that hold via2 to VDD or SL. Each strip takes the net of the
+met3 tooth over it, and neighbouring strips must alternate. A strip at
+either end of a row carries one finger and an inner strip two, as
+section 1.4 gives. Its mcon, via and via2 carry the whole strip, and
+its metal1 and met2 the current collected over the longest stretch to
+the nearest via or via2. The tooth carries the whole strip from the
+via2 nearest its far end to the bus. A bus carries every tooth that
+ends on it and must reach the strap of its net. The straps are the met3
+of each net inside the outline of its pin, and each carries the full
+current.
+
+The width of every column, strap, bus and tooth in both cells is the
+least across its run, so a notch anywhere along it counts.
+
+4.2 met4 over a rail
+--------------------
+
+A met3 column or strap with met4 over it, joined by via3 inside its
+outline, carries the sum of both layers' figures. The width of each
+layer is taken inside the met3 outline at the point where their sum is
+least, so a stretch with met3 alone sets the figure. The via3 of the
+rail must carry the met4 share of the current, I x W4 / (W3 + W4) at
+that point, because met3 and met4 have the same sheet resistance
+(0.047 ohm/sq in the same LEF). met4 that no via3 joins to the rail is
+not counted, and a rail without met4 is checked as met3 alone. Neither
+cell holds met4 yet, so this part has been run only on the drawn cases
+of tests/test_density.py.
+
+4.3 Results
+-----------
+
+The results below are from `make check-density` on commit d42c4a8.
+Where a kind of segment occurs more than once, the table gives the
+most loaded one, as the check prints it. The check passes all 506
+segments, 37 in efuse_bit and 469 in sl_driver.
+
+=============================== ========== =============== =========== ===========
+Segment of efuse_bit            Layer      Width or cuts   Current     LEF
+                                                           (mA)        (mA)
+=============================== ========== =============== =========== ===========
+SL column                       met3       3.30 um         22.0        22.4
+Anode head, to SL               via2       54              22.0        25.9
+Anode head                      via        96              22.0        27.8
+Anode head                      mcon       88              22.0        31.7
+Cathode head                    via        96              22.0        27.8
+Cathode head                    mcon       88              22.0        31.7
+FN bar beside MN1               met2       12.10 um        22.0        33.9
+FN plate                        met3       12.10 um        22.0        82.3
+FN to the plate                 via2       216             22.0        103.7
+FN bands at the plate edge      met2       5.50 um         12.0        15.4
+MN1 strip, inner                met1       0.58 um         1.07        1.62
+MN1 strip, inner                via        28              4.00        8.12
+VSS bands at the column edge    met2       5.86 um         8.0         16.4
+VSS to the column               via2       169             22.0        81.1
+VSS column                      met3       5.42 um         22.0        36.9
+=============================== ========== =============== =========== ===========
+
+The segments of sl_driver are listed below. The driver was drawn with
+74 MP fingers in rows of 25, 25 and 24, so an inner strip carries
+2 x 22 / 74 = 0.595 mA.
+
+=============================== ========== =============== =========== ===========
+Segment of sl_driver            Layer      Width or cuts   Current     LEF
+                                                           (mA)        (mA)
+=============================== ========== =============== =========== ===========
+VDD strap and pin               met3       3.60 um         22.0        24.5
+VDD bus, row 1                  met3       3.60 um         7.43        24.5
+VDD bus, rows 2 and 3           met3       3.60 um         14.57       24.5
+MP strip, inner                 mcon       27              0.595       9.72
+MP strip, inner                 via        31              0.595       8.99
+MP strip, inner                 via2       23              0.595       11.04
+MP strip, inner                 met1       0.32 um         0.01        0.90
+MP strip, inner                 met2       0.32 um         0.04        0.90
+MP tooth, inner strip           met3       0.38 um         0.595       2.58
+SL bus, rows 1 and 2            met3       3.60 um         14.86       24.5
+SL bus, row 3                   met3       3.60 um         7.14        24.5
+SL strap and pin                met3       8.61 um         22.0        58.5
+VSS strap                       met3       3.60 um         22.0        24.5
+=============================== ========== =============== =========== ===========
+
+Every segment meets its figure. The SL column of efuse_bit is the
+tightest, at 2 % below its figure, and it allows 22.4 mA on met3 alone,
+so a larger program current needs met4 over it (4.2). The met3 columns
+of otp16 between the driver and the cells are not drawn yet.
+
+4.4 Tests
+---------
+
+tests/test_density.py compares each figure of a small drawn bit cell
+and a small drawn driver of two rows with a hand count, and puts every
+wire and cut figure, the met4 rail and its via3 just past and just
+inside the figure. It narrows each strap, bus and tooth at either end
+of its run, picks the FN plate and the most loaded strip in either
+order, and checks the rounding of the current and the choice of the
+largest one. It fails on a missing label, pin, body, tooth or cut, on
+a tooth or bus that is not joined as drawn, on finger counts other than
+those of the sizes, and on a missing or garbled GDS, sizes, limits or
+table file. A copy of the built efuse_bit with every via2 of the anode
+head but one taken out must fail the check.
 
 5 Open items
 ============
