@@ -219,14 +219,18 @@ def test_unknown_top_cell_fails(tmp_path):
         found(tmp_path, cell)
 
 
-@pytest.mark.parametrize("fingers, fails", [(1, True), (2, False), (3, True)])
-def test_mn1_fingers_must_be_those_of_the_sizes(tmp_path, fingers, fails):
-    cells = {"efuse_bit": {"mn1": {"fingers": fingers}}}
-    if fails:
-        with pytest.raises(density.DensityError, match=f"2 MN1 fingers drawn, {fingers} in the sizes"):
-            found(tmp_path, bit(), cells=cells)
-    else:
-        assert found(tmp_path, bit(), cells=cells)
+@pytest.mark.parametrize("cells", [{"efuse_bit": {}}, {"wl_driver": {}}], ids=["no_device", "no_cell"])
+def test_sizes_without_the_device_fail(tmp_path, cells):
+    with pytest.raises(density.DensityError, match="no mn1 of efuse_bit in the sizes"):
+        found(tmp_path, bit(), cells=cells)
+
+
+def test_given_current_with_garbled_sizes_fails(tmp_path, capsys):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[efuse_bit\n")
+    path = bit().write(tmp_path / "bit.gds")
+    assert density.main([path, "--current-ma", "20", "--sizes", str(garbled)]) == 1
+    assert capsys.readouterr().out.startswith("DENSITY FAIL ")
 
 
 # ------------------------------------------------------------------
@@ -403,14 +407,18 @@ def test_driver_fingers_are_read_from_the_layout(tmp_path):
     assert segments["MP row 1 strip 1 (SL) via"].current_ma == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("fingers, fails", [(6, True), (7, False), (8, True)])
-def test_mp_fingers_must_be_those_of_the_sizes(tmp_path, fingers, fails):
-    cells = {"sl_driver": {"mp": {"fingers": fingers}}}
-    if fails:
-        with pytest.raises(density.DensityError, match=f"7 MP fingers drawn, {fingers} in the sizes"):
-            driven(tmp_path, Driver(), cells=cells)
+# drawn fingers: 2 of MN1 in the bit, 7 of MP in the driver
+@pytest.mark.parametrize("cell, device, drawn", [("efuse_bit", "mn1", 2), ("sl_driver", "mp", 7)])
+@pytest.mark.parametrize("offset", [-1, 0, 1], ids=["fewer", "equal", "more"])
+def test_fingers_must_be_those_of_the_sizes(tmp_path, cell, device, drawn, offset):
+    cells = {cell: {device: {"fingers": drawn + offset}}}
+    layout = bit() if cell == "efuse_bit" else Driver()
+    if offset:
+        message = f"{drawn} {device.upper()} fingers drawn, {drawn + offset} in the sizes"
+        with pytest.raises(density.DensityError, match=message):
+            found(tmp_path, layout, cells=cells)
     else:
-        assert driven(tmp_path, Driver(), cells=cells)
+        assert found(tmp_path, layout, cells=cells)
 
 
 # segment, allowed current from the LEF figures above, share of 7 mA in 7 fingers

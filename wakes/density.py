@@ -37,9 +37,11 @@ WIRE_MA_PER_UM = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}
 CUT_MA         = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
 FIGURES        = {**WIRE_MA_PER_UM, **CUT_MA}
 
-STRIP_WIDTH_UM    = 0.5
+# strips, MN1 at least and MP below this width
+MN1_WIDTH_UM      = 0.5
+MP_WIDTH_UM       = 0.5
 STRIP_LENGTH_UM   = 5.0
-MP_STRIP_WIDTH_UM = 0.5
+
 PIN_DATATYPE      = 16
 ROUND_MA          = 1.0
 SUPPLY_NETS       = ("VDD", "SL")
@@ -78,6 +80,15 @@ class Segment:
     @property
     def short(self):
         return self.current_ma > self.capacity_ma
+
+
+@dataclass
+class Drawn:
+    layout: kdb.Layout
+    top: kdb.Cell
+    dbu: float
+    regions: dict
+    labels: dict
 
 
 def single(name, layer, measure, current_ma, kind=""):
@@ -207,6 +218,8 @@ def drawn_fingers(cell, device, count, cells):
     """The finger count of the GDS must be that of the sizes, when given."""
     if cells is None:
         return
+    if device not in cells.get(cell, {}):
+        raise DensityError(f"no {device} of {cell} in the sizes")
     sized = cells[cell][device]["fingers"]
     if sized != count:
         raise DensityError(f"{count} {device.upper()} fingers drawn, {sized} in the sizes")
@@ -218,20 +231,15 @@ def drawn_fingers(cell, device, count, cells):
 
 def strips(regions, dbu):
     found = [piece.bbox() for piece in regions["met1"].each()
-             if STRIP_WIDTH_UM / dbu <= piece.bbox().width() < 1 / dbu
+             if MN1_WIDTH_UM / dbu <= piece.bbox().width() < 1 / dbu
              and piece.bbox().height() >= STRIP_LENGTH_UM / dbu]
     if len(found) < 3:
         raise DensityError(f"{len(found)} MN1 strips, at least 3 expected")
     return sorted(found, key=lambda box: box.left)
 
 
-def bit_segments(path, current_ma, cells=None, read=None):
-    if not current_ma > 0:
-        raise DensityError("the program current must be positive")
-    layout, top = read or read_layout(path)
-    dbu = layout.dbu
-    regions = fuse_well.flat_regions(layout, top)
-    labels = fuse_well.flat_labels(layout, top)
+def bit_segments(path, current_ma, cells, drawn):
+    dbu, regions, labels = drawn.dbu, drawn.regions, drawn.labels
     try:
         cathode, anode = mesh.layout_heads(path, regions, dbu)
     except mesh.MeshError as error:
@@ -301,7 +309,7 @@ def bit_segments(path, current_ma, cells=None, read=None):
 def mp_rows(regions, nets, dbu):
     """Rows of MP strips, bottom first, each sorted from the left."""
     tall = [piece.bbox() for piece in regions["met1"].each()
-            if piece.bbox().width() < MP_STRIP_WIDTH_UM / dbu
+            if piece.bbox().width() < MP_WIDTH_UM / dbu
             and piece.bbox().height() >= STRIP_LENGTH_UM / dbu]
     tall = [box for box in tall if not kdb.Region(box).inside(regions["nwell"]).is_empty()]
     groups = {}
@@ -361,13 +369,9 @@ def bus_name(net, rows):
     return f"{net} bus, rows {', '.join(str(number) for number in numbers[:-1])} and {numbers[-1]}"
 
 
-def driver_segments(path, current_ma, cells=None, read=None):
-    if not current_ma > 0:
-        raise DensityError("the program current must be positive")
-    layout, top = read or read_layout(path)
-    dbu = layout.dbu
-    regions = fuse_well.flat_regions(layout, top)
-    labels = fuse_well.flat_labels(layout, top)
+def driver_segments(path, current_ma, cells, drawn):
+    layout, top = drawn.layout, drawn.top
+    dbu, regions, labels = drawn.dbu, drawn.regions, drawn.labels
     nets = {net: labelled(regions, labels, "met3", net) for net in RAIL_NETS}
     for index, first in enumerate(RAIL_NETS):
         for second in RAIL_NETS[index + 1:]:
@@ -495,10 +499,15 @@ CHECKS = {"efuse_bit": bit_segments, "sl_driver": driver_segments}
 
 
 def layout_segments(path, current_ma, cells=None):
+    """Top cell name and segments of the layout at path."""
+    if not current_ma > 0:
+        raise DensityError("the program current must be positive")
     layout, top = read_layout(path)
     if top.name not in CHECKS:
         raise DensityError(f"{path}: top cell {top.name}, not {' or '.join(CHECKS)}")
-    return top.name, CHECKS[top.name](path, current_ma, cells, (layout, top))
+    drawn = Drawn(layout, top, layout.dbu, fuse_well.flat_regions(layout, top),
+                  fuse_well.flat_labels(layout, top))
+    return top.name, CHECKS[top.name](path, current_ma, cells, drawn)
 
 
 def table(found):
