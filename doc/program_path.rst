@@ -530,7 +530,7 @@ of tests/test_density.py.
 4.3 Results
 -----------
 
-The results below are from `make check-density` on commit d42c4a8.
+The results below are from `make check-density` on commit 464f2d2.
 Where a kind of segment occurs more than once, the table gives the
 most loaded one, as the check prints it. The check passes all 506
 segments, 37 in efuse_bit and 469 in sl_driver.
