@@ -62,6 +62,26 @@ proc net_label {name type x0 y0 x1 y1} {
     label $name c $type
 }
 
+# met4 over a met3 rail, joined by via3 along its length
+#
+# The via3 area stops 0.05 um inside the rail, and Magic keeps its cuts
+# another 0.06 um inside, so a cut is at least 0.11 um from a rail end on
+# the cell edge and keeps the 0.2 um via3 spacing to the abutting cell.
+proc met4_rail {x0 y0 x1 y1} {
+    rect metal4 $x0 $y0 $x1 $y1
+    rect via3 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
+# cuts of a GDS layer inside a box, as written to the GDS
+proc cut_count {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    feedback clear
+    cif see $layer
+    set count [feedback count]
+    feedback clear
+    return $count
+}
+
 proc write_cell {cell} {
     set out $::env(LAYOUT_OUT)
     file mkdir $out

@@ -61,6 +61,11 @@ set head_contact  2.9
 set head_half     2.2
 set head_len      [expr {$head_gap + $head_contact + 0.1}]
 
+# Each via3 array of a column is held to the whole current of the rail
+# (sky130_fd_sc_hd LEF figure a cut), although met3 carries part of it.
+set rail_ma       25.0
+set via3_ma       0.48
+
 proc half_width {fingers} {
     return [expr {$fingers * $::finger_pitch / 2.0 + $::diff_overhang}]
 }
@@ -238,6 +243,10 @@ rect m3c [expr {$mn2_x - 0.2}] [expr {$mn2_y - 3.3}] [expr {$mn2_x + 0.2}] [expr
 rect metal3 $vss_x0 0 $vss_x1 $cell_h
 rect metal3 $sl_x0 0 $sl_x1 $cell_h
 
+# met4 over the program-current columns
+met4_rail $vss_x0 0 $vss_x1 $cell_h
+met4_rail $sl_x0 0 $sl_x1 $cell_h
+
 # ------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------
@@ -250,6 +259,18 @@ pin WWL metal1 0 [expr {$mn1_y + $gate_pad_y}] 0.5 [expr {$mn1_y + 5.435}] input
 pin RWL metal1 0 [expr {$mn2_y - 4.3}] 0.5 [expr {$mn2_y - 3.755}] input
 net_label FN metal2 $bar_x0 1.0 [expr {$bar_x0 + 0.5}] 2.0
 
+set column_cuts {}
+foreach {net x0 x1} [list SL $sl_x0 $sl_x1 VSS $vss_x0 $vss_x1] {
+    set count [cut_count VIA3 $x0 0 $x1 $cell_h]
+    if {$count * $via3_ma < $rail_ma} {
+        error [format "the $net column carries %.1f mA, above the %.3f mA of its $count via3 cuts" \
+            $rail_ma [expr {$count * $via3_ma}]]
+    }
+    dict set column_cuts $net $count
+}
+
 puts [format "efuse_bit cell %.3f x %.3f um" $cell_w $cell_h]
+puts [format "efuse_bit columns met4 SL %.2f VSS %.2f um, via3 SL %d VSS %d" \
+    [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] [dict get $column_cuts SL] [dict get $column_cuts VSS]]
 write_cell efuse_bit
 quit -noprompt

@@ -42,6 +42,7 @@ set met3_ma_um    6.8
 set mcon_ma       0.36
 set via_ma        0.29
 set via2_ma       0.48
+set via3_ma       0.48
 
 set strap_w       3.6
 set tooth_w       0.38
@@ -51,6 +52,11 @@ set max_rows      8
 if {$strap_w * $met3_ma_um < $program_ma} {
     error "a met3 strap of $strap_w um is too narrow for $program_ma mA"
 }
+
+# The via3 of the SL and VSS straps are held to the whole current of a
+# column rail, which allows for a larger MN1 and MP than the figure
+# above, although met3 carries part of it.
+set rail_ma       25.0
 
 # MN sits beside the top row at the same height. A buffer stage joins
 # its sources to the guard ring, which reaches only the outer strips.
@@ -359,6 +365,10 @@ rect metal3 $vdd_x0 0 $vdd_x1 $vdd_top
 rect metal3 $sl_x0 $sl_bottom $sl_x1 $cell_h
 rect metal3 $vss_x0 0 $vss_x1 $cell_h
 
+# met4 straps, where the met4 of the column lands
+met4_rail $sl_x0 $sl_bottom $sl_x1 $cell_h
+met4_rail $vss_x0 0 $vss_x1 $cell_h
+
 # VSS rail and GATE line
 rect metal2 0.2 [lindex $vss_rail 0] [expr {$vss_x1 - 0.2}] [lindex $vss_rail 1]
 rect m3c [expr {$vss_x0 + 0.3}] [expr {[lindex $vss_rail 0] + 0.1}] \
@@ -378,15 +388,10 @@ pin VSS metal3 $vss_x0 0 $vss_x1 $cell_h
 # Figures
 # ------------------------------------------------------------------
 
-# cuts over one inner strip of each net, as written to the GDS
+# cuts over one inner strip of each net
 proc cuts {layer strip} {
     lassign $strip x y0 y1
-    box [um [expr {$x - 0.3}]] [um [expr {$y0 - 0.1}]] [um [expr {$x + 0.3}]] [um [expr {$y1 + 0.1}]]
-    feedback clear
-    cif see $layer
-    set count [feedback count]
-    feedback clear
-    return $count
+    return [cut_count $layer [expr {$x - 0.3}] [expr {$y0 - 0.1}] [expr {$x + 0.3}] [expr {$y1 + 0.1}]]
 }
 
 set strip_ma [expr {2.0 * $program_ma / $mp_fingers}]
@@ -404,11 +409,23 @@ foreach {net strip} [list VDD $source_strip SL $drain_strip] {
     dict set strip_cuts $net $counts
 }
 
+set strap_cuts {}
+foreach {net x0 y0 x1} [list SL $sl_x0 $sl_bottom $sl_x1 VSS $vss_x0 0 $vss_x1] {
+    set count [cut_count VIA3 $x0 $y0 $x1 $cell_h]
+    if {$count * $via3_ma < $rail_ma} {
+        error [format "the $net strap carries %.1f mA, above the %.3f mA of its $count via3 cuts" \
+            $rail_ma [expr {$count * $via3_ma}]]
+    }
+    dict set strap_cuts $net $count
+}
+
 puts [format "sl_driver size %.2f x %.2f um, MP %d fingers in rows of %s" \
     $cell_w $cell_h $mp_fingers [join $row_list ", "]]
 puts [format "sl_driver straps met3 VDD %.2f SL %.2f VSS %.2f buses %.2f teeth %.2f um, strips met1 and met2 %.2f um, cuts per strip VDD %s SL %s, %.3f mA per inner strip at %.1f mA" \
     [expr {$vdd_x1 - $vdd_x0}] [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] $strap_w $tooth_w \
     [expr {2 * $strip_half}] [dict get $strip_cuts VDD] [dict get $strip_cuts SL] $strip_ma $program_ma]
+puts [format "sl_driver straps met4 SL %.2f VSS %.2f um, via3 SL %d VSS %d" \
+    [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] [dict get $strap_cuts SL] [dict get $strap_cuts VSS]]
 
 write_cell sl_driver
 quit -noprompt
