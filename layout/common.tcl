@@ -50,9 +50,11 @@ proc device {generator x y args} {
     return $name
 }
 
+# The label is sticky (type given as -type), because Magic otherwise
+# shrinks a met3 pin over stacked via2 and via3 to a sliver of plain met3.
 proc pin {name type x0 y0 x1 y1 {direction inout}} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $type
+    label $name c -$type
     port make
     port $name class $direction
 }
