@@ -30,6 +30,9 @@ foreach {name drawn} {mn1_w 10.0 mn1_l 0.5 mn2_w 7.5 mn2_l 0.5 mn2_fingers 2} {
     }
 }
 
+if {![string is integer -strict $mn1_fingers]} {
+    error "mn1 has '$mn1_fingers' fingers in $sizes_file, not a whole number"
+}
 if {$mn1_fingers < 5 || $mn1_fingers > 16} {
     error "mn1 has $mn1_fingers fingers in $sizes_file, but the floorplan takes 5 to 16"
 }
@@ -270,7 +273,8 @@ foreach {net x0 x1} [list SL $sl_x0 $sl_x1 VSS $vss_x0 $vss_x1] {
 }
 
 puts [format "efuse_bit cell %.3f x %.3f um" $cell_w $cell_h]
-puts [format "efuse_bit columns met4 SL %.2f VSS %.2f um, via3 SL %d VSS %d" \
+puts [format "efuse_bit columns met4 SL %.3f VSS %.3f um, via3 SL %d VSS %d" \
     [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] [dict get $column_cuts SL] [dict get $column_cuts VSS]]
+
 write_cell efuse_bit
 quit -noprompt

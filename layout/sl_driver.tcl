@@ -424,7 +424,7 @@ puts [format "sl_driver size %.2f x %.2f um, MP %d fingers in rows of %s" \
 puts [format "sl_driver straps met3 VDD %.2f SL %.2f VSS %.2f buses %.2f teeth %.2f um, strips met1 and met2 %.2f um, cuts per strip VDD %s SL %s, %.3f mA per inner strip at %.1f mA" \
     [expr {$vdd_x1 - $vdd_x0}] [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] $strap_w $tooth_w \
     [expr {2 * $strip_half}] [dict get $strip_cuts VDD] [dict get $strip_cuts SL] $strip_ma $program_ma]
-puts [format "sl_driver straps met4 SL %.2f VSS %.2f um, via3 SL %d VSS %d" \
+puts [format "sl_driver straps met4 SL %.3f VSS %.3f um, via3 SL %d VSS %d" \
     [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] [dict get $strap_cuts SL] [dict get $strap_cuts VSS]]
 
 write_cell sl_driver
