@@ -3,53 +3,25 @@
 # Cases for the source-line driver layout script
 # ------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "sl_driver.tcl"
-SIZES = ROOT / "build" / "layout" / "otp16_sizes.tcl"
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/missing")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+from layout_tools import Drawn, draw, edited_script
 
+CELL = "sl_driver"
 CUTS = re.compile(r"cuts per strip VDD mcon (\d+) via (\d+) via2 (\d+) SL mcon (\d+) via (\d+) via2 (\d+),")
-ROWS = re.compile(r"^sl_driver size [\d.]+ x [\d.]+ um, MP (\d+) fingers in rows of ([\d, ]+)$", re.M)
-
-
-def draw(folder, edits=None, script=SCRIPT, sizes=True):
-    """Runs the script on the built sizes with edits (None deletes a key)."""
-    if sizes:
-        text = SIZES.read_text()
-        for key, value in (edits or {}).items():
-            line = rf"^set sizes\({re.escape(key)}\)\s+\S+\n"
-            new = "" if value is None else f"set sizes({key}) {value}\n"
-            text, count = re.subn(line, new, text, flags=re.M)
-            assert count == 1, key
-        (folder / "otp16_sizes.tcl").write_text(text)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
-                            cwd=folder, env={**os.environ, "LAYOUT_OUT": str(folder)},
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    gds = folder / "sl_driver.gds"
-    return (gds if gds.exists() else None), result.stdout + result.stderr
+ROWS = re.compile(r"^sl_driver size [\d.]+ x ([\d.]+) um, MP (\d+) fingers in rows of ([\d, ]+)$", re.M)
+STRAPS = re.compile(r"^sl_driver straps met4 SL ([\d.]+) VSS ([\d.]+) um, via3 SL (\d+) VSS (\d+)$", re.M)
 
 
 def strip_cuts(gds):
     """Cut counts over every 10 um MP strip, grouped by net (even strips VDD)."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    def region(layer, datatype):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
-
-    well = region(64, 20)
-    cuts = [region(67, 44), region(68, 44), region(69, 44)]
-    strips = [shape.bbox() for shape in region(68, 20).merged().each()
+    cell = Drawn(gds)
+    well = cell.region("nwell")
+    cuts = [cell.region(layer) for layer in ("mcon", "via", "via2")]
+    strips = [shape.bbox() for shape in cell.region("met1").merged().each()
               if abs(shape.bbox().height() - 10000) < 50 and shape.bbox().width() < 400]
     strips = [box for box in strips if not well.interacting(kdb.Region(box)).is_empty()]
 
@@ -68,19 +40,19 @@ def strip_cuts(gds):
 
 @pytest.mark.parametrize("fingers", [18, 240])
 def test_fingers_at_the_limits_are_drawn(tmp_path, fingers):
-    gds, output = draw(tmp_path, {"sl_driver.mp.fingers": fingers})
+    gds, output = draw(tmp_path, CELL, {"sl_driver.mp.fingers": fingers})
     assert gds, output
     match = ROWS.search(output)
     assert match, output
-    rows = [int(value) for value in match.group(2).split(",")]
-    assert int(match.group(1)) == fingers and sum(rows) == fingers
+    rows = [int(value) for value in match.group(3).split(",")]
+    assert int(match.group(2)) == fingers and sum(rows) == fingers
     assert max(rows) <= 30 and max(rows) - min(rows) <= 1
     assert strip_cuts(gds)[1] == fingers + len(rows)
 
 
 @pytest.mark.parametrize("fingers", [17, 241])
 def test_fingers_past_the_limits_stop(tmp_path, fingers):
-    gds, output = draw(tmp_path, {"sl_driver.mp.fingers": fingers})
+    gds, output = draw(tmp_path, CELL, {"sl_driver.mp.fingers": fingers})
     assert gds is None
     assert f"mp_fingers is {fingers} in " in output
     assert "drawn for 18 to 240 only" in output
@@ -99,14 +71,14 @@ def test_fingers_past_the_limits_stop(tmp_path, fingers):
     ("sl_driver.mpb3.w", "20.5", "mpb3_w is 20.5 in "),
 ])
 def test_undrawn_size_stops(tmp_path, key, value, says):
-    gds, output = draw(tmp_path, {key: value})
+    gds, output = draw(tmp_path, CELL, {key: value})
     assert gds is None
     assert says in output
 
 
 @pytest.mark.parametrize("key, value", [("sl_driver.mn.fingers", "8"), ("sl_driver.mpb3.w", "20.0")])
 def test_size_at_the_limit_is_drawn(tmp_path, key, value):
-    gds, output = draw(tmp_path, {key: value})
+    gds, output = draw(tmp_path, CELL, {key: value})
     assert gds, output
 
 
@@ -117,13 +89,13 @@ def test_size_at_the_limit_is_drawn(tmp_path, key, value):
     ("sl_driver.mpb2.l", None, "sl_driver.mpb2.l is missing from "),
 ])
 def test_garbled_sizes_stop(tmp_path, key, value, says):
-    gds, output = draw(tmp_path, {key: value})
+    gds, output = draw(tmp_path, CELL, {key: value})
     assert gds is None
     assert says in output
 
 
 def test_missing_sizes_file_stops(tmp_path):
-    gds, output = draw(tmp_path, sizes=False)
+    gds, output = draw(tmp_path, CELL, sizes=False)
     assert gds is None
     assert "no sizes file" in output
 
@@ -133,7 +105,7 @@ def test_missing_sizes_file_stops(tmp_path):
 # ------------------------------------------------------------------
 
 def test_printed_cuts_hold_on_every_strip(tmp_path):
-    gds, output = draw(tmp_path)
+    gds, output = draw(tmp_path, CELL)
     assert gds, output
     match = CUTS.search(output)
     assert match, output
@@ -147,15 +119,62 @@ def test_printed_cuts_hold_on_every_strip(tmp_path):
 # via is just too little and 0.025 mA just enough.
 @pytest.mark.parametrize("via_ma, drawn", [("0.024", False), ("0.025", True)])
 def test_cut_limit(tmp_path, via_ma, drawn):
-    script_folder = tmp_path / "layout"
-    script_folder.mkdir()
-    shutil.copy(SCRIPT.parent / "common.tcl", script_folder)
-    text, count = re.subn(r"^set via_ma\s+\S+$", f"set via_ma {via_ma}", SCRIPT.read_text(), flags=re.M)
-    assert count == 1
-    script = script_folder / SCRIPT.name
-    script.write_text(text)
-
-    gds, output = draw(tmp_path, {"sl_driver.mp.fingers": 59}, script=script)
+    script = edited_script(tmp_path, CELL, "via_ma", via_ma)
+    gds, output = draw(tmp_path, CELL, {"sl_driver.mp.fingers": 59}, script=script)
     assert bool(gds) == drawn, output
     if not drawn:
         assert "an inner VDD strip carries 0.746 mA, above the 0.744 mA of its 31 via cuts" in output
+
+
+# ------------------------------------------------------------------
+# met4 straps
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("fingers", [18, 74, 240])
+def test_met4_covers_the_straps(tmp_path, fingers):
+    gds, output = draw(tmp_path, CELL, {"sl_driver.mp.fingers": fingers})
+    assert gds, output
+    height, straps = ROWS.search(output), STRAPS.search(output)
+    assert height and straps, output
+    cell = Drawn(gds)
+    top = round(float(height.group(1)) * cell.um)
+    sl_width, vss_width, sl_cuts, vss_cuts = straps.groups()
+
+    total = 0
+    for net, width, count, bottom in [("SL", sl_width, sl_cuts, None), ("VSS", vss_width, vss_cuts, 0)]:
+        pin = cell.pin(net, "met3")
+        strap = cell.rail(pin, 0, top)
+        assert strap.top == top and pin.top == top
+        assert (pin.left, pin.right) == (strap.left, strap.right)
+        assert strap.width() == round(float(width) * cell.um)
+        if bottom is not None:
+            assert strap.bottom == bottom and pin.bottom == bottom
+
+        met4 = cell.met4_over(strap)
+        assert len(met4) == 1 and met4[0].is_box()
+        assert met4[0].bbox() == strap
+
+        cuts = cell.cuts("via3", strap)
+        assert len(cuts) == int(count)
+        assert max(cut.top for cut in cuts) <= top - 0.1 * cell.um
+        total += len(cuts)
+
+    assert len(cell.region("via3")) == total
+
+
+# 1659 SL and 1336 VSS cuts at 74 fingers, 455 SL and 776 VSS cuts at
+# 18 fingers, against 25 mA.
+@pytest.mark.parametrize("fingers, via3_ma, says", [
+    (74, "0.0187", "the VSS strap carries 25.0 mA, above the 24.983 mA of its 1336 via3 cuts"),
+    (74, "0.0188", None),
+    (18, "0.0549", "the SL strap carries 25.0 mA, above the 24.979 mA of its 455 via3 cuts"),
+    (18, "0.0550", None),
+])
+def test_via3_limit(tmp_path, fingers, via3_ma, says):
+    script = edited_script(tmp_path, CELL, "via3_ma", via3_ma)
+    gds, output = draw(tmp_path, CELL, {"sl_driver.mp.fingers": fingers}, script=script)
+    if says:
+        assert gds is None
+        assert says in output
+    else:
+        assert gds, output
