@@ -163,11 +163,13 @@ for {set k 0} {$k <= $mn1_fingers} {incr k} {
 
 # Bands. The outer FN band and the outer VSS band reach over the ring
 # for their sideways current, and the upper FN band reaches over MN2.
+# The VSS band stops 0.08 um below the top edge, so that it keeps the
+# 0.28 um spacing of wide met2 to the FN band of the cell above.
 set fn_x1 [expr {$cathode_x0 + $head_contact}]
 foreach {band y0 y1} $bands {
     if {$band eq "VSS"} {
         if {$y1 == [lindex $bands end]} {
-            set y1 [expr {$cell_h - 0.05}]
+            set y1 [expr {$cell_h - 0.08}]
         }
         rect metal2 $vss_x0 $y0 $band_x1 $y1
         rect m3c [expr {$vss_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$vss_x1 - 0.1}] [expr {$y1 - 0.1}]
