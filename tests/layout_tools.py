@@ -52,6 +52,24 @@ def edited_script(folder, cell, name, value):
     return copy
 
 
+def stacked_drc(folder, gds, cell, pitch, copies=3):
+    """Magic's full DRC error count of copies of a cell stacked at a pitch in um."""
+    lines = ["gds readonly true", f"gds read {gds}", "load stack -force"]
+    for copy in range(copies):
+        y = f"{copy * pitch:.3f}um"
+        lines += [f"box 0um {y} 0um {y}", f"getcell {cell} child 0 0 parent 0um {y}"]
+    lines += ["select top cell", "expand", "drc style drc(full)", "drc check", "drc catchup",
+              'puts "stack errors [drc list count total]"', "quit -noprompt"]
+    script = folder / "stack.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    match = re.search(r"^stack errors (\d+)$", output, re.M)
+    assert match, output
+    return int(match.group(1))
+
+
 class Drawn:
     """Flattened layers and pins of a written cell, in database units."""
 

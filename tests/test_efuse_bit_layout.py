@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from layout_tools import Drawn, draw, edited_script
+from layout_tools import Drawn, draw, edited_script, stacked_drc
 
 CELL = "efuse_bit"
 HEIGHT_UM = 12.5
@@ -50,6 +50,17 @@ def test_met4_covers_each_column(tmp_path, fingers):
         assert max(cut.top for cut in cuts) <= height - 0.1 * cell.um
 
     assert len(cell.region("via3")) == sum(count for _, count in printed.values())
+
+
+# Three cells at the pitch of the column, and 0.05 um closer, where the
+# rails overlap and DRC must find errors.
+@pytest.mark.parametrize("fingers", [5, 11, 16])
+@pytest.mark.parametrize("pitch, clean", [(HEIGHT_UM, True), (HEIGHT_UM - 0.05, False)])
+def test_cells_abut_in_a_column(tmp_path, fingers, pitch, clean):
+    gds, output = draw(tmp_path, CELL, {"efuse_bit.mn1.fingers": fingers})
+    assert gds, output
+    errors = stacked_drc(tmp_path, gds, CELL, pitch)
+    assert (errors == 0) == clean, errors
 
 
 # ------------------------------------------------------------------
