@@ -125,6 +125,39 @@ word-line drivers will abut, to the gate contacts of MN1 (top) and MN2
 (bottom). The column lines SL, BL and VSS run the full cell height in
 met3, so stacked cells join them. SL is 3.3 um wide and VSS 5.42 um.
 
+SL and VSS carry the program current along the column. Each is
+covered by met4 of its own width over the full cell height, which
+joins the cells above and below by abutment as the met3 does. The kit
+gives met4 the sheet resistance of met3, and the pair halves the
+resistance of each rail at no cost in area. A via3 array joins the two
+layers over the length of each column. The array stops 0.05 um inside
+the column and Magic places its cuts another 0.06 um inside, so no cut
+comes closer than 0.11 um to the top or bottom edge, and the via3
+spacing holds against the next cell. The pins stay on met3. The script
+counts the via3 of each column as written to the GDS and stops if the
+cuts of either column carry less than 25 mA at 0.48 mA a cut, the via3
+figure of the sky130_fd_sc_hd LEF. That current covers the 22 mA of
+section 4 of otp16 program path with room for a larger MN1 and SL
+PMOS, and it is taken whole, although met3 carries part of it. The met4
+widths and the via3 counts are printed into build/layout/efuse_bit.log.
+
+The VSS column spans the left part of MN1, and its width follows the
+finger count, while SL is 3.30 um wide with 248 via3 at every count.
+The VSS column is listed below for each finger count that the layout
+script takes, as printed by `make layout` on commit bde4f56 at the 11
+fingers of the sizing and by the same script in copies of that commit
+whose sizes file held the other counts. The cell is 26.38 um wide at 11
+fingers, 29.54 um at 15 and 30.33 um at 16.
+
+=========== ============ =========
+MN1 fingers VSS met4     VSS via3
+=========== ============ =========
+5           3.20 um      217
+6 to 9      3.84 um      279
+10 to 13    5.42 um      403
+14 to 16    7.00 um      527
+=========== ============ =========
+
 The program current enters MN1 along its drain strips and leaves along
 its source strips, so each strip is widened to 0.58 um of metal1 with
 two columns of vias. Four met2 bands cross the fingers, FN and VSS in
@@ -136,7 +169,9 @@ only about half the current sideways. Right of MN1, FN continues as a
 met2 bar of the full cell height under the plate to the cathode head.
 The outer strips of MN2 join the upper FN band, and its middle strip
 reaches BL through a met2 pad. The substrate ring joins the upper VSS
-band along the top side.
+band along the top side. That band stops 0.08 um below the top edge,
+so that it keeps the 0.28 um spacing of wide met2 to the lower FN band
+of the cell above.
 
 Each fuse head is 3.48 by 4.4 um of poly, much wider than the link,
 and its contact rows start 0.48 um from the resistor body, the least
@@ -153,6 +188,18 @@ Magic's full rules require a metal-connected N+ tap in every n-well
 (nwell.4), so the well holds one 0.8 um N+ tap, 2.85 um from the link,
 tied to a li and met1 island that reaches no other net. Its extracted
 netlist keeps the well as a net of its own.
+
+With the met4 columns, `signoff run signoff/otp16.toml --only
+drc,lvs,pex` passes drc, lvs (14 devices and 5 ports, in the order of
+the configuration) and pex for the cell of commit bde4f56, with
+79.91 fF of wiring against 78.07 fF for the cell without met4 (commit
+07f6175). In copies of commit bde4f56 it passes the same checks at
+every other count from 5 to 16 fingers, 95.70 fF of wiring at 15
+fingers and 99.22 fF at 16. Three cells stacked at the 12.5 um pitch
+show no error under Magic's full rules at each of these counts, and
+tests/test_efuse_bit_layout.py repeats that check at 5, 11 and 16
+fingers. No other cell has been drawn against the columns, so the join
+of the SL and VSS columns onto sl_driver has not been checked.
 
 4 Verification
 ==============

@@ -146,6 +146,27 @@ VDD    inout     met3   bottom edge, 3.60 um wide
 VSS    inout     met3   strap over the full height of the right edge, 3.60 um
 ====== ========= ====== =====================================================
 
+The SL and VSS straps are covered by met4 of the same width, joined to
+the met3 by via3 arrays over their length, so that the met4 of the
+bit-cell columns lands on the driver as well as the met3. The met4 of
+the SL strap runs from the lowest SL bus to the top edge, and that of
+the VSS strap over the full height. The VDD strap and the buses stay
+on met3 alone. As in the bit cell, the script counts the via3 of each
+strap as written to the GDS, stops if the cuts of either strap carry
+less than 25 mA at 0.48 mA a cut, and prints the met4 widths and the
+counts into build/layout/sl_driver.log. The straps are listed below
+for the 74 fingers of the sizing (`make layout` on commit bde4f56) and
+for 94 and 110 fingers (the same script in copies of that commit whose
+sizes file held those counts).
+
+========== ============== ============= ======== ============= ========
+MP fingers Cell (um)      SL met4 (um)  SL via3  VSS met4 (um) VSS via3
+========== ============== ============= ======== ============= ========
+74         37.76 x 67.07  8.610         1659     3.600         1336
+94         37.76 x 81.07  9.400         2622     3.600         1616
+110        38.04 x 81.07  6.515         1824     3.600         1616
+========== ============== ============= ======== ============= ========
+
 The table below follows the path from the VDD pin through MP to the SL
 pin at 22 mA, the largest program current with margin (section 4). An
 inner strip carries two fingers, 2 x 22 / 74 = 0.595 mA, and a strip at
@@ -169,7 +190,11 @@ mcon of a strip       27 cuts       0.595         9.72
 strip                 li1, 29 licon 0.595         no figure
 SL bus, rows 1 and 2  met3 3.60 um  14.9          24.5
 SL strap and pin      met3 8.61 um  22.0          58.5
+met4 of the SL strap  met4 8.61 um  22.0          58.5
+via3 of the SL strap  1659 cuts     22.0          796
 VSS strap             met3 3.60 um  22.0          24.5
+met4 of the VSS strap met4 3.60 um  22.0          24.5
+via3 of the VSS strap 1336 cuts     22.0          641
 ===================== ============= ============= ===========
 
 Every segment with a LEF figure meets it. Note that a 3.2 um met3 strap
@@ -186,12 +211,20 @@ passes drc (the kit's KLayout deck and Magic's full rules), lvs
 sl_driver. The script also passed drc, lvs and pex (`signoff run
 signoff/otp16.toml --only drc,lvs,pex`) in a scratch copy whose sizes
 file held 18, 31, 59, 61, 120, 121 and 240 MP fingers, and it stopped
-with its error at 17 and 241 (script of commit 33eec37).
-tests/test_sl_driver_layout.py draws the cell at both ends of the
-finger range and holds the printed cut counts to a count of every strip
-in the GDS. The driver has not been extracted with parasitics = "rc",
-and the program bench still runs on the schematic, because otp16 has
-no layout.
+with its error at 17 and 241 (script of commit 33eec37). With the met4
+straps (commit bde4f56), `signoff run signoff/otp16.toml --only
+drc,lvs,pex` passes drc, lvs (86 devices and the ports in the order
+PGM_EN SL VDD VSS) and pex for sl_driver at 74 fingers, with 481 fF of
+wiring against 477.3 fF without met4 (commit 07f6175). In copies of
+commit bde4f56 it passes the same checks at 18, 30, 31, 59, 61, 94,
+110, 120, 121, 200 and 240 fingers, with 601.8 fF of wiring at 94
+fingers and 679.5 fF at 110. tests/test_sl_driver_layout.py draws the
+cell at both ends of the finger range and holds the printed cut counts
+to a count of every strip in the GDS. It also checks that met4 covers
+the SL and VSS straps and their pins and that the printed via3 counts
+equal those in the GDS. The driver has not been extracted with
+parasitics = "rc", and the program bench still runs on the schematic,
+because otp16 has no layout.
 
 2 Sizing
 ========
