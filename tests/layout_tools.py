@@ -39,6 +39,17 @@ def draw(folder, cell, edits=None, script=None, sizes=True):
     return (gds if gds.exists() else None), result.stdout + result.stderr
 
 
+def drawn_or_stopped(folder, cell, says, edits=None, script=None, sizes=True):
+    """Draws cell, which must give a GDS for says None and otherwise stop with says."""
+    gds, output = draw(folder, cell, edits, script, sizes)
+    if says is None:
+        assert gds, output
+    else:
+        assert gds is None, f"{cell} was drawn"
+        assert says in output, output
+    return gds, output
+
+
 def edited_script(folder, cell, name, value):
     """A copy of the script of cell, beside common.tcl, with one figure set to value."""
     script_folder = folder / "layout"

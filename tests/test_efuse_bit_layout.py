@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from layout_tools import Drawn, draw, edited_script, stacked_drc
+from layout_tools import Drawn, draw, drawn_or_stopped, edited_script, stacked_drc
 
 CELL = "efuse_bit"
 HEIGHT_UM = 12.5
@@ -77,12 +77,7 @@ def test_cells_abut_in_a_column(tmp_path, fingers, pitch, clean):
 ])
 def test_via3_limit(tmp_path, fingers, via3_ma, says):
     script = edited_script(tmp_path, CELL, "via3_ma", via3_ma)
-    gds, output = draw(tmp_path, CELL, {"efuse_bit.mn1.fingers": fingers}, script=script)
-    if says:
-        assert gds is None
-        assert says in output
-    else:
-        assert gds, output
+    drawn_or_stopped(tmp_path, CELL, says, {"efuse_bit.mn1.fingers": fingers}, script=script)
 
 
 # ------------------------------------------------------------------
@@ -91,10 +86,9 @@ def test_via3_limit(tmp_path, fingers, via3_ma, says):
 
 @pytest.mark.parametrize("fingers", [4, 17])
 def test_fingers_past_the_limits_stop(tmp_path, fingers):
-    gds, output = draw(tmp_path, CELL, {"efuse_bit.mn1.fingers": fingers})
-    assert gds is None
+    edits = {"efuse_bit.mn1.fingers": fingers}
+    _, output = drawn_or_stopped(tmp_path, CELL, "but the floorplan takes 5 to 16", edits)
     assert f"mn1 has {fingers} fingers in " in output
-    assert "takes 5 to 16" in output
 
 
 @pytest.mark.parametrize("key, value, says", [
@@ -104,12 +98,8 @@ def test_fingers_past_the_limits_stop(tmp_path, fingers):
     ("efuse_bit.fuse.l", None, "can't read \"sizes(efuse_bit.fuse.l)\""),
 ])
 def test_garbled_sizes_stop(tmp_path, key, value, says):
-    gds, output = draw(tmp_path, CELL, {key: value})
-    assert gds is None
-    assert says in output
+    drawn_or_stopped(tmp_path, CELL, says, {key: value})
 
 
 def test_missing_sizes_file_stops(tmp_path):
-    gds, output = draw(tmp_path, CELL, sizes=False)
-    assert gds is None
-    assert "no sizes file" in output
+    drawn_or_stopped(tmp_path, CELL, "no sizes file", sizes=False)

@@ -8,7 +8,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from layout_tools import Drawn, draw, edited_script
+from layout_tools import Drawn, draw, drawn_or_stopped, edited_script
 
 CELL = "sl_driver"
 CUTS = re.compile(r"cuts per strip VDD mcon (\d+) via (\d+) via2 (\d+) SL mcon (\d+) via (\d+) via2 (\d+),")
@@ -89,15 +89,11 @@ def test_size_at_the_limit_is_drawn(tmp_path, key, value):
     ("sl_driver.mpb2.l", None, "sl_driver.mpb2.l is missing from "),
 ])
 def test_garbled_sizes_stop(tmp_path, key, value, says):
-    gds, output = draw(tmp_path, CELL, {key: value})
-    assert gds is None
-    assert says in output
+    drawn_or_stopped(tmp_path, CELL, says, {key: value})
 
 
 def test_missing_sizes_file_stops(tmp_path):
-    gds, output = draw(tmp_path, CELL, sizes=False)
-    assert gds is None
-    assert "no sizes file" in output
+    drawn_or_stopped(tmp_path, CELL, "no sizes file", sizes=False)
 
 
 # ------------------------------------------------------------------
@@ -172,9 +168,4 @@ def test_met4_covers_the_straps(tmp_path, fingers):
 ])
 def test_via3_limit(tmp_path, fingers, via3_ma, says):
     script = edited_script(tmp_path, CELL, "via3_ma", via3_ma)
-    gds, output = draw(tmp_path, CELL, {"sl_driver.mp.fingers": fingers}, script=script)
-    if says:
-        assert gds is None
-        assert says in output
-    else:
-        assert gds, output
+    drawn_or_stopped(tmp_path, CELL, says, {"sl_driver.mp.fingers": fingers}, script=script)
