@@ -64,8 +64,9 @@ set head_contact  2.9
 set head_half     2.2
 set head_len      [expr {$head_gap + $head_contact + 0.1}]
 
-# Each via3 array of a column is held to the whole current of the rail
-# (sky130_fd_sc_hd LEF figure a cut), although met3 carries part of it.
+# Each via3 array of a column is held to the whole current of the rail,
+# although met3 carries part of it. A cut takes 0.48 mA in the
+# sky130_fd_sc_hd LEF.
 set rail_ma       25.0
 set via3_ma       0.48
 
@@ -264,6 +265,7 @@ pin WWL metal1 0 [expr {$mn1_y + $gate_pad_y}] 0.5 [expr {$mn1_y + 5.435}] input
 pin RWL metal1 0 [expr {$mn2_y - 4.3}] 0.5 [expr {$mn2_y - 3.755}] input
 net_label FN metal2 $bar_x0 1.0 [expr {$bar_x0 + 0.5}] 2.0
 
+# via3 of each column
 set column_cuts {}
 foreach {net x0 x1} [list SL $sl_x0 $sl_x1 VSS $vss_x0 $vss_x1] {
     set count [cut_count VIA3 $x0 0 $x1 $cell_h]
