@@ -50,9 +50,11 @@ proc device {generator x y args} {
     return $name
 }
 
+# The label is sticky (type given as -type), because Magic otherwise
+# shrinks a met3 pin over stacked via2 and via3 to a sliver of plain met3.
 proc pin {name type x0 y0 x1 y1 {direction inout}} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
-    label $name c $type
+    label $name c -$type
     port make
     port $name class $direction
 }
@@ -60,6 +62,26 @@ proc pin {name type x0 y0 x1 y1 {direction inout}} {
 proc net_label {name type x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $type
+}
+
+# met4 over a met3 rail, joined by via3 along its length
+#
+# The via3 area stops 0.05 um inside the rail, and Magic keeps its cuts
+# another 0.06 um inside, so a cut is at least 0.11 um from a rail end on
+# the cell edge and keeps the 0.2 um via3 spacing to the abutting cell.
+proc met4_rail {x0 y0 x1 y1} {
+    rect metal4 $x0 $y0 $x1 $y1
+    rect via3 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
+# cuts of a GDS layer inside a box, as written to the GDS
+proc cut_count {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    feedback clear
+    cif see $layer
+    set count [feedback count]
+    feedback clear
+    return $count
 }
 
 proc write_cell {cell} {

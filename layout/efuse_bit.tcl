@@ -30,6 +30,9 @@ foreach {name drawn} {mn1_w 10.0 mn1_l 0.5 mn2_w 7.5 mn2_l 0.5 mn2_fingers 2} {
     }
 }
 
+if {![string is integer -strict $mn1_fingers]} {
+    error "mn1 has '$mn1_fingers' fingers in $sizes_file, not a whole number"
+}
 if {$mn1_fingers < 5 || $mn1_fingers > 16} {
     error "mn1 has $mn1_fingers fingers in $sizes_file, but the floorplan takes 5 to 16"
 }
@@ -60,6 +63,12 @@ set head_gap      0.48
 set head_contact  2.9
 set head_half     2.2
 set head_len      [expr {$head_gap + $head_contact + 0.1}]
+
+# Each via3 array of a column is held to the whole current of the rail,
+# although met3 carries part of it. A cut takes 0.48 mA in the
+# sky130_fd_sc_hd LEF.
+set rail_ma       25.0
+set via3_ma       0.48
 
 proc half_width {fingers} {
     return [expr {$fingers * $::finger_pitch / 2.0 + $::diff_overhang}]
@@ -155,11 +164,13 @@ for {set k 0} {$k <= $mn1_fingers} {incr k} {
 
 # Bands. The outer FN band and the outer VSS band reach over the ring
 # for their sideways current, and the upper FN band reaches over MN2.
+# The VSS band stops 0.08 um below the top edge, so that it keeps the
+# 0.28 um spacing of wide met2 to the FN band of the cell above.
 set fn_x1 [expr {$cathode_x0 + $head_contact}]
 foreach {band y0 y1} $bands {
     if {$band eq "VSS"} {
         if {$y1 == [lindex $bands end]} {
-            set y1 [expr {$cell_h - 0.05}]
+            set y1 [expr {$cell_h - 0.08}]
         }
         rect metal2 $vss_x0 $y0 $band_x1 $y1
         rect m3c [expr {$vss_x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$vss_x1 - 0.1}] [expr {$y1 - 0.1}]
@@ -238,6 +249,10 @@ rect m3c [expr {$mn2_x - 0.2}] [expr {$mn2_y - 3.3}] [expr {$mn2_x + 0.2}] [expr
 rect metal3 $vss_x0 0 $vss_x1 $cell_h
 rect metal3 $sl_x0 0 $sl_x1 $cell_h
 
+# met4 over the program-current columns
+met4_rail $vss_x0 0 $vss_x1 $cell_h
+met4_rail $sl_x0 0 $sl_x1 $cell_h
+
 # ------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------
@@ -250,6 +265,20 @@ pin WWL metal1 0 [expr {$mn1_y + $gate_pad_y}] 0.5 [expr {$mn1_y + 5.435}] input
 pin RWL metal1 0 [expr {$mn2_y - 4.3}] 0.5 [expr {$mn2_y - 3.755}] input
 net_label FN metal2 $bar_x0 1.0 [expr {$bar_x0 + 0.5}] 2.0
 
+# via3 of each column
+set column_cuts {}
+foreach {net x0 x1} [list SL $sl_x0 $sl_x1 VSS $vss_x0 $vss_x1] {
+    set count [cut_count VIA3 $x0 0 $x1 $cell_h]
+    if {$count * $via3_ma < $rail_ma} {
+        error [format "the $net column carries %.1f mA, above the %.3f mA of its $count via3 cuts" \
+            $rail_ma [expr {$count * $via3_ma}]]
+    }
+    dict set column_cuts $net $count
+}
+
 puts [format "efuse_bit cell %.3f x %.3f um" $cell_w $cell_h]
+puts [format "efuse_bit columns met4 SL %.3f VSS %.3f um, via3 SL %d VSS %d" \
+    [expr {$sl_x1 - $sl_x0}] [expr {$vss_x1 - $vss_x0}] [dict get $column_cuts SL] [dict get $column_cuts VSS]]
+
 write_cell efuse_bit
 quit -noprompt
