@@ -20,7 +20,7 @@ SIZES_TCL := $(BUILD)/layout/otp16_sizes.tcl
 WAKES     := $(VENV)/bin/wakes
 LUT       := $(BUILD)/lut/tables.done
 
-.PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-fuse-hand check-program-hand \
+.PHONY: all netlists layout rtl lut sizes bench-lut test check check-fuse-well check-heads check-fuse-hand check-program-hand \
         check-trip-sweep check-trip-hand check-trip-mismatch check-sizes check-agreement \
         check-agreement-signoff sizing-report signoff kit clean \
         study-crossings study-density study-devices study-heads study-mismatch study-program study-program-heads \
@@ -130,6 +130,11 @@ check-sizes: $(LUT)
 check-fuse-well: $(FUSE_GDS) $(PACKAGES)
 	$(PYTHON) -m wakes.fuse_well $(FUSE_GDS)
 
+# The head shares of the sizing inputs against the mesh of the built bit
+# cell at 0.02 um, brought to 0.01 um by the offset that wakes.mesh holds.
+check-heads: $(FUSE_GDS) $(PACKAGES)
+	$(PYTHON) -m wakes.mesh $(FUSE_GDS) --check design/otp16_inputs.toml
+
 signoff: netlists layout rtl $(PACKAGES)
 	signoff run $(CONFIG)
 
@@ -159,7 +164,7 @@ check-agreement-signoff: netlists $(LUT) $(PACKAGES)
 	$(PYTHON) -m wakes.agree --values $(BUILD)/signoff/otp16/spec/values.csv \
 	    --report $(BUILD)/signoff/otp16/report.json
 
-check: layout rtl test check-fuse-well check-sizes check-trip-hand check-trip-mismatch \
+check: layout rtl test check-fuse-well check-heads check-sizes check-trip-hand check-trip-mismatch \
        check-agreement signoff check-fuse-hand check-program-hand check-trip-sweep \
        check-agreement-signoff
 
@@ -193,9 +198,9 @@ study-crossings: netlists layout rtl $(PACKAGES)
 	        || { echo "access bench gave no peak current at every condition of $$corner"; exit 1; }; \
 	done
 
-# Wire resistance of the fuse heads in the bit cell, the extracted
-# figure of design/otp16_inputs.toml, then a 2-D mesh of each head from
-# the layout beside it.
+# Wire resistance of the fuse heads in the bit cell, then a 2-D mesh of
+# each head from the layout beside it, split by element and checked at two
+# resistor corners. Both feed [program.heads] of design/otp16_inputs.toml.
 study-heads: netlists layout $(PACKAGES)
 	signoff extract studies/heads.toml efuse_bit --out $(BUILD)/study/heads --to $(BUILD)/study/heads
 	$(PYTHON) -m wakes.heads $(BUILD)/study/heads/efuse_bit.spice
