@@ -48,13 +48,26 @@ STEP_UM          = 0.01
 CHECK_STEP_UM    = 0.02
 CONVERGENCE      = 0.02
 FULL_CELL        = 0.5
-LINK_END_UM      = 0.4
-LINK_END_LIMIT   = 0.001
-CORNER_LIMIT     = 0.03
-HEADS_LIMIT      = 0.02
-STEP_OFFSET      = -0.00177
 SOLVER_TOLERANCE = 1e-9
-TNOM             = 27.0
+
+# The correction for the link end must come out the same at twice the
+# depth, within 0.1 % of the head (about 4 % of the 0.8 ohm at otp16).
+LINK_END_UM    = 0.4
+LINK_END_LIMIT = 0.001
+
+# The weighted shares run 0.4 % over the solve at res high, 125 C and
+# 2.2 % at res low, 0 C, where licon falls to 42 % and the current moves
+# to the cuts nearer the link. Scaling by the poly sheet alone falls
+# 4.4 % under at res high, 125 C, so the limit lies between the two.
+CORNER_LIMIT = 0.03
+
+# 2 % of both heads moves the program current by about 0.4 %.
+HEADS_LIMIT = 0.02
+STEP_OFFSET = -0.00177
+
+# Every element is scaled from 27 C as the sizing scales it, although
+# the kit's li1 and cut models name tref = 30.
+TNOM = 27.0
 
 CORNERS = (("high", 125.0), ("low", 0.0))
 
@@ -668,6 +681,8 @@ def report(args):
         print(f"larger head    neither, both {top.fine:.2f} ohm")
     else:
         print(f"larger head    {top.name}, {top.fine:.2f} ohm")
+    print(f"{args.step:.3f} um over {2 * args.step:.3f} um, less one: "
+          + ", ".join(f"{result.name} {100 * (result.fine / result.coarse - 1):+.3f} %" for result in results))
 
     # link end
     ends = link_ends(results, figures, args.step, dbu)
