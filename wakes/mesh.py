@@ -55,13 +55,17 @@ SOLVER_TOLERANCE = 1e-9
 LINK_END_UM    = 0.4
 LINK_END_LIMIT = 0.001
 
-# The weighted shares run 0.4 % over the solve at res high, 125 C and
-# 2.2 % at res low, 0 C, where licon falls to 42 % and the current moves
-# to the cuts nearer the link. Scaling by the poly sheet alone falls
-# 4.4 % under at res high, 125 C, so the limit lies between the two.
+# In `make study-heads` on commit 0bff630 the weighted shares run 0.4 %
+# over the solve at res high, 125 C and 2.2 % at res low, 0 C, where
+# licon falls to 42 % and the current moves to the cuts nearer the link.
+# Scaling by the poly sheet alone falls 4.4 % under at res high, 125 C,
+# so the limit lies between the two.
 CORNER_LIMIT = 0.03
 
-# 2 % of both heads moves the program current by about 0.4 %.
+# 2 % of both heads moves the program current by about 0.4 %. The offset
+# takes the figure at CHECK_STEP_UM to STEP_UM, and is the 0.010 over the
+# 0.020 um figure, less one, of both heads (-0.177 and -0.176 %) in
+# `make study-heads` on commit 0bff630.
 HEADS_LIMIT = 0.02
 STEP_OFFSET = -0.00177
 
