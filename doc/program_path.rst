@@ -235,79 +235,175 @@ bench of its own and the tool's prediction (section 3).
 
 The kit model of res_generic_po holds no head resistance, so each head
 is stated twice, from the rc extraction of efuse_bit and from a 2-D mesh
-of the head drawn in build/layout/efuse_bit.gds (wakes.mesh), and the
-sizing takes the larger. The fuse body is the poly under the resistor
-marker (66/20 under 66/13), and each head is the poly beyond one end of
-it. The edge that the head shares with the body is its terminal, held
-at one potential across the link width. Head poly and the li1 over its
-contacts are meshed as two sheets on one square grid, with a cell
-corner on the terminal. Each licon cut joins the poly and li1 cells
-under it, and each mcon cut joins li1 to metal1, with the resistance of
-the cut shared over its cells by area. Every cut is counted as drawn in
-the GDS and must be a square of the size that its kit figure is for.
+of the head drawn in build/layout/efuse_bit.gds (wakes.mesh). The fuse
+body is the poly under the resistor marker (66/20 under 66/13), and each
+head is the poly beyond one end of it. The mouth of a head is the edge
+that it shares with the link. Its terminal is an edge across the link
+0.4 um inside the mouth, held at one potential across the link width.
+The stretch of link between the terminal and the mouth is meshed with
+the head, and its plain sheet figure (rsh d / w, 24.1 ohm at 0.4 um) is
+taken off again. The head figure therefore holds the crowding of the
+current where the 0.8 um link meets the 4.4 um head, and it stays clear
+of the field at the far end of the link.
 
-Metal1 is taken as one node. Its sheet of 0.124 ohm/sq gives at most
-0.2 ohm across the metal1 island of a head, even if the whole current
-crossed it end to end. The via cuts to met2 and, on the anode, the via2
-cuts to met3 over the head are added in parallel after metal1. The
-anode is the head whose stack reaches met3 (SL) over the head itself,
-and the cathode ends on met2 (FN). FN rises to met3 again over MN1, and
-that wiring is not part of the head.
+Head poly and the li1 over its contacts are meshed as two sheets on one
+square grid, with a cell corner on the terminal. Each licon cut joins
+the poly and li1 cells under it, and each mcon cut joins li1 to metal1,
+with the resistance of the cut shared over its cells by area. Every cut
+is counted as drawn in the GDS and must be a square of the size that its
+kit figure is for. Metal1 is taken as one node. Its sheet of
+0.124 ohm/sq gives at most 0.2 ohm across the metal1 island of a head,
+even if the whole current crossed it end to end. The via cuts to met2
+and, on the anode, the via2 cuts to met3 over the head are added in
+parallel after metal1. The anode is the head whose stack reaches met3
+(SL) over the head itself, and the cathode ends on met2 (FN). FN rises
+to met3 again over MN1, and that wiring is not part of the head.
 
-The mesh uses the nominal figures of the kit listed below, read from
-the sky130A resistor parameters as wakes.size reads them.
+The figures of each element are read from the sky130A resistor
+parameters and models as wakes.size reads them, and are listed below.
+A corner figure is the nominal one plus the corner step, and the
+temperature factor is 1 + tc1 (T - 27) + tc2 (T - 27)^2 for every
+element.
 
-============== ========== ================
-Element        Parameter  Value
-============== ========== ================
-Poly sheet     sw_rp1     48.2 ohm/sq
-li1 sheet      sw_rl1     12.3 ohm/sq
-licon on poly  sw_rcp1    145 ohm per cut
-mcon           sw_rcl1    9.3 ohm per cut
-via            sw_rcvia   4.5 ohm per cut
-via2           sw_rcvia2  3.41 ohm per cut
-============== ========== ================
+============== ========== ======== ======== ======== ========== ===========
+Element        Parameter  Nominal  res high res low  tc1, 1/K   tc2, 1/K^2
+============== ========== ======== ======== ======== ========== ===========
+Poly sheet     sw_rp1     48.2     55.6     42.1     8.916e-4   8.443e-7
+li1 sheet      sw_rl1     12.3     14.8     9.6      6.045e-4   -3.693e-7
+licon on poly  sw_rcp1    145      229      61       1.249e-3   -6.647e-6
+mcon           sw_rcl1    9.3      18.61    1.6      1.067e-3   -5.324e-6
+via            sw_rcvia   4.5      11.85    2.0      1.081e-3   -1.903e-7
+via2           sw_rcvia2  3.41     6.623    1.373    2.366e-3   -1.025e-5
+============== ========== ======== ======== ======== ========== ===========
 
-The sparse system is solved with scipy at a step of 0.01 um and again
-at 0.02 um. The figure converges at first order in the step, so the
-change between the two runs is about the error left at 0.01 um. A
-change of more than 2 % in either head fails the run, because 2 % of
-both heads (1.2 ohm) moves the program current by about 0.4 %, a small
-part of the 5 % margin of the sizing. The run also ends with a single
-MESH FAIL line when the GDS is missing or unreadable, when it holds no
-fuse body or more than one, when a head has no licon cut, when a stack
-can't be traced from li1 to met2, or when the anode can't be told.
+Sheets are in ohm/sq and cuts in ohm per cut. The kit's li1 and contact
+models give tref = 30 C, and every element is scaled from 27 C, as the
+sizing has always scaled the poly.
 
-`make study-heads` runs the extraction and then the mesh, and prints
-both figures for each head and for both heads with the larger one. The
-extracted figure is the wire resistance from each fuse terminal to the
-first node where the extracted wiring branches, which is where Magic
-joins the head to the rest of the net. The results below are from
-`make study-heads` on commit 4081ae4, all at the nominal sheet and in
-ohm. The first bit cell (commit 8c06cd3), with heads of 2.7 by 3.2 um
-and contacts 0.6 um from the link, gave 66.44 ohm by the mesh and
-54.82 ohm by the extraction.
+The sparse system is factored with SuperLU at a step of 0.01 um and
+again at 0.02 um. Every solve must balance the 1 A to within 1e-9 A at
+each node, and the power in the links must match the terminal voltage to
+within the same fraction. The figure converges at least at first order
+in the step, so the change between the two runs bounds the error left at
+0.01 um. A change of more than 2 % in either head fails the run. The run
+also ends with a single MESH FAIL line when the GDS is missing or
+unreadable, when it holds no fuse body or more than one, when the body
+is not a rectangle, when a mouth is not one whole end of the link, when
+the link is shorter than twice the terminal depth, when a head has no
+licon cut, when a stack can't be traced from li1 to met2, or when the
+anode can't be told.
 
-========== ======================== ========= ========= ========== =======
-Head       licon, mcon, via, via2   Mesh,     Mesh,     Extracted  Larger
+`make study-heads` runs the extraction and then the mesh. The extracted
+figure is the wire resistance from each fuse terminal to the first node
+where the extracted wiring branches, which is where Magic joins the head
+to the rest of the net. The results below are from `make study-heads`
+on commit 0bff630, at the nominal figures and in ohm.
+
+========== ======================== ========= ========= ==========
+Head       licon, mcon, via, via2   Mesh,     Mesh,     Extracted
                                     0.01 um   0.02 um
-========== ======================== ========= ========= ========== =======
-Cathode    108, 88, 96, 0           29.38     29.50     22.70      mesh
-Anode      108, 88, 96, 54          29.44     29.57     22.85      mesh
-Both       216, 176, 192, 54        58.81     59.07     45.55      mesh
-========== ======================== ========= ========= ========== =======
+========== ======================== ========= ========= ==========
+Cathode    108, 88, 96, 0           30.19     30.24     22.70
+Anode      108, 88, 96, 54          30.25     30.30     22.85
+Both       216, 176, 192, 54        60.44     60.54     45.55
+========== ======================== ========= ========= ==========
 
-The mesh is 13.3 ohm (29 %) above the extraction. Magic reduces the
-head poly to rectangles and takes the current across each at its full
-width, so it misses the crowding where the 0.8 um link meets the
-4.4 um head, which is where most of the resistance lies. An own trial
-of the mesh with poly alone and the contacts spread evenly over their
-array gave about 30 ohm a head for this geometry and showed that wider
-heads or rows of contacts beside the end of the link gain less than
-1 ohm a head, so the head is close to the least that the rules allow
-for a 0.8 um link. design/otp16_inputs.toml carries both figures, and
-the sizing scales the larger to the poly sheet of the resistor corner
-and the poly temperature coefficients of the kit.
+The mesh is 14.9 ohm (33 %) above the extraction. Magic reduces the head
+poly to rectangles and takes the current across each at its full width,
+so it misses the crowding at the mouth, which is where most of the
+resistance lies. An earlier trial of the mesh with poly alone and the
+contacts spread evenly over their array gave about 30 ohm a head for
+this geometry and showed that wider heads or rows of contacts beside
+the end of the link gain less than 1 ohm a head, so the head is close
+to the least that the rules allow for a 0.8 um link.
+
+For the corners, each head is also split into the power that each
+element dissipates at 1 A through the head: the poly and li1 sheet
+links, the licon and mcon cuts, and the via and via2 stacks. The six
+shares add up to the head, and the plain link figure that is taken off
+is counted in poly. The shares below are from the same run, at 0.01 um
+and in ohm, and [program.heads] of design/otp16_inputs.toml carries them
+with the extracted figures.
+
+========== ======= ===== ====== ====== ===== ====== ======
+Head       poly    li1   licon  mcon   via   via2   Sum
+========== ======= ===== ====== ====== ===== ====== ======
+Cathode    25.762  0.106 4.035  0.238  0.047 0.000  30.187
+Anode      25.762  0.106 4.035  0.238  0.047 0.063  30.250
+========== ======= ===== ====== ====== ===== ====== ======
+
+The same run also solves each head with its terminal at the mouth, as
+the earlier mesh held it, and at twice the terminal depth. The
+correction is the head figure less the figure with the terminal at the
+mouth, and it is listed below in ohm. The run fails when the corrections
+at the two depths differ by more than 0.1 % of the head.
+
+========== ========= ============= =============
+Head       At mouth  At 0.4 um     At 0.8 um
+========== ========= ============= =============
+Cathode    29.38     +0.812        +0.812
+Anode      29.44     +0.812        +0.812
+========== ========= ============= =============
+
+The two depths agree within 0.003 % of the head, so the field of the
+mouth has died out 0.4 um into the link. The correction still depends on
+the step, because the corner where the link meets the head is resolved
+better on a finer grid. It was 0.738 ohm at 0.02 um and 0.854 ohm at
+0.005 um, from `python -m wakes.mesh build/layout/efuse_bit.gds --step
+0.02` and `--step 0.005` on commit ee6e7d7 (the 0.005 um run takes 7.5
+minutes and 3 GB). The head figure itself moves less, 0.18 % from 0.02
+to 0.01 um and 0.07 % from 0.01 to 0.005 um. With the terminal at the
+mouth it moved 0.43 % from 0.02 to 0.01 um (`make study-heads` on commit
+4081ae4).
+
+At a resistor corner and temperature, a head is the sum of its shares,
+each scaled by the corner figure of its element over the nominal one
+(wakes.mesh.corner_ohms). The current distribution of the nominal
+solve is a valid flow of the corner's network, and the true current
+distribution dissipates the least power of all such flows, so the
+weighted figure is never below the solve of the mesh at the corner's
+own figures. `make study-heads` makes that second computation at
+res high, 125 C and res low, 0 C and fails when the weighted figure is
+below the solve by more than the solver tolerance, or above it by more
+than 3 %. The figures below are from the run on commit 0bff630, in ohm.
+The last column scales the whole head by the poly sheet and its
+temperature alone, as the former [program.heads] table was scaled.
+
+================ ========== ========= ======== ========== ==========
+Corner           Head       Weighted  Solved   Over solve Poly only
+================ ========== ========= ======== ========== ==========
+res high, 125 C  Cathode    40.07     39.90    +0.42 %    38.15
+res high, 125 C  Anode      40.21     40.04    +0.42 %    38.23
+res low, 0 C     Cathode    23.75     23.24    +2.18 %    25.75
+res low, 0 C     Anode      23.77     23.26    +2.18 %    25.80
+================ ========== ========= ======== ========== ==========
+
+At res low, licon falls to 42 % of its nominal figure, so the current
+moves to the cuts nearer the link and the nominal distribution
+overstates the head by 2.2 %. The poly-only figure is 4.4 % under the
+solve at res high, 125 C and 10.8 % over it at res low, 0 C, so the 3 %
+limit holds the weighted figure and would fail the poly-only figure at
+both corners.
+
+`make check-heads`, part of `make check`, meshes the built
+efuse_bit.gds at 0.02 um and 0.04 um, which takes about 3 s, and holds
+the 0.02 um figure of each head to the same 2 % convergence limit. The
+figure is brought to 0.01 um by the offset of -0.177 % that the run on
+commit 0bff630 gave between the two steps, and compared with the sum of
+the shares of that head in design/otp16_inputs.toml. A difference of
+more than 2 % in either head fails the check, because 2 % of both heads
+(1.2 ohm) moves the program current by about 0.4 %, a small part of the
+5 % margin of the sizing. The extracted figures are not checked. A
+missing or unreadable inputs file, a missing [program.heads] table, a
+head without exactly the six shares, and a share that is negative or
+not a finite number all fail the check.
+
+A copy of the built bit cell without every other row of the cathode
+licon cuts (54 of 108), without a checkerboard half of them, or without
+the half nearest the link fails the check. A copy without the half
+farthest from the link passes, because those cuts carry little current,
+and tests/test_mesh.py lists that case as a miss.
+
 
 2.4 Heads and column wiring at the far bit
 ------------------------------------------
