@@ -696,7 +696,7 @@ def test_check_of_a_garbled_layout_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("extra", [["--step", "0.01"], ["--extracted", "x.spice"]])
-def test_check_takes_no_step_or_extraction(tmp_path, extra):
+def test_check_takes_no_step_or_extraction(extra):
     with pytest.raises(SystemExit) as stop:
         mesh.main(["bar.gds", "--check", "inputs.toml", *extra])
     assert stop.value.code == 2
