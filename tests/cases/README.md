@@ -11,6 +11,6 @@ here names the run that made it.
 | trip_runs/tt_temp_27_vdd_1.98/command.log | what the trip bench printed in the run of trip_values.csv at tt, 1.98 V, 27 C, copied unchanged | the same run |
 | sizing_values.csv | build/signoff/otp16/spec/values.csv, copied unchanged, the input of the tests of the sizing report | the same run |
 | crossings/access_ss_res_low.txt | output of the access bench at one corner crossing | `signoff sim studies/crossings.toml access --corner ss_res_low --schematic` on the working tree of commit a9dc59b, whose only other change was to tests/test_lut.py |
-| otp16_rc.spice | otp16 in the extracted form with parasitics rc (net pieces, wire resistors and capacitors, renumbered devices, floating wells), generated | `python3 tests/cases/make_otp16_rc.py` from cells/*.spice, seed 16 |
+| otp16_rc.spice | otp16 in the extracted form with parasitics rc (net pieces, wire resistors and capacitors, renumbered devices, floating wells, a chain of two wire resistors at each fuse terminal for its head), generated | `python3 tests/cases/make_otp16_rc.py` from cells/*.spice, seed 16 |
 | make_otp16_rc.py | generator of otp16_rc.spice, with a parser of its own that does not use wakes | written for tests/test_netlist.py |
 | ctrl_vectors.csv | input vectors (time, ACCESS, PE, T1, T2, case) of the comparison of the RTL with its ngspice model | written for tests/test_rtl_model.py |
