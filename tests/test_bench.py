@@ -36,12 +36,12 @@ def schematic(tmp_path, edits=()):
     return path
 
 
-def setting_for(tmp_path, source):
+def setting_for(tmp_path, source, res=None, temp=None):
     header = tmp_path / "header.spice"
     header.write_text("* dummy header\n.param vdd=5.0\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    return bench.Setting(Path(source), header, folder)
+    return bench.Setting(Path(source), header, folder, res, temp)
 
 
 def signoff_environment(monkeypatch, setting):
@@ -338,7 +338,7 @@ def assert_deck(deck, expected, setting, control):
 
 @pytest.mark.parametrize("form", ["schematic", "rc"])
 def test_program_deck(tmp_path, dummy_control, form):
-    setting = setting_for(tmp_path, netlist_source(tmp_path, form))
+    setting = setting_for(tmp_path, netlist_source(tmp_path, form), "high", 125.0)
     deck, expected = bench.program_deck(setting, "otp16")
     blown = assert_deck(deck, expected, setting, dummy_control)
     assert sorted(expected) == ["m_early_0", "m_early_1", "m_final_0", "m_final_1"]
@@ -350,7 +350,7 @@ def test_program_deck(tmp_path, dummy_control, form):
 
 @pytest.mark.parametrize("form", ["schematic", "rc"])
 def test_static_deck(tmp_path, dummy_control, form):
-    setting = setting_for(tmp_path, netlist_source(tmp_path, form))
+    setting = setting_for(tmp_path, netlist_source(tmp_path, form), "high", 125.0)
     bench.program_deck(setting, "otp16")
     deck, expected = bench.static_deck(setting, "otp16")
     assert not bench.PLACEHOLDER.search(deck)

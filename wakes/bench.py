@@ -9,10 +9,10 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from wakes import netlist
+from wakes import kit, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -112,13 +112,36 @@ def run_ngspice(deck, folder, expected):
 # Sign-off environment
 # ------------------------------------------------------------------
 
+# Resistor corners as the sign-off names them, and as the sizing does
+RESISTOR_CORNERS = {"typ": "typical", "low": "low", "high": "high"}
+
+
 # The decks take the supply from the header's .param vdd, so the bench
-# reads no SIGNOFF_VDD of its own.
+# reads no SIGNOFF_VDD of its own. The resistor corner and temperature
+# are needed only for the fuse heads of an extraction.
 @dataclass
 class Setting:
     netlist: Path
     header: Path
     folder: Path
+    res: str = None
+    temp: float = None
+
+
+def corner_from_environment():
+    """Resistor corner and temperature of the run, None for each that is not set."""
+    res, temp = os.environ.get("SIGNOFF_RES") or None, os.environ.get("SIGNOFF_TEMP") or None
+    if res is not None and res not in RESISTOR_CORNERS:
+        raise BenchError(f"SIGNOFF_RES={res} is no resistor corner ({', '.join(RESISTOR_CORNERS)})")
+    if temp is not None:
+        try:
+            value = float(temp)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"SIGNOFF_TEMP={temp} is no temperature")
+        temp = value
+    return RESISTOR_CORNERS.get(res), temp
 
 
 def setting_from_environment():
@@ -127,7 +150,7 @@ def setting_from_environment():
     if missing:
         raise BenchError(f"{', '.join(missing)} not set; run this through signoff")
     setting = Setting(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_DIR"]))
+                      Path(os.environ["SIGNOFF_DIR"]), *corner_from_environment())
     for path in (setting.netlist, setting.header):
         if not path.is_file():
             raise BenchError(f"{path} does not exist")
@@ -145,10 +168,10 @@ def dut_line(ports, cell, tied, name="Xdut"):
     return f"{name} {' '.join(nodes)} {cell}"
 
 
-def prepare(setting, cell, blown, tied):
+def prepare(setting, cell, blown, tied, macro=None):
     """Flat copy of the macro with the named fuses replaced, its instance line and
     the number of source-line PMOS ammeters in it."""
-    macro = netlist.read(setting.netlist, cell)
+    macro = macro or netlist.read(setting.netlist, cell)
     dut = setting.folder / "dut.spice"
     netlist.write(macro, dut, blown)
     return dut, dut_line(macro.ports, cell, tied), len(netlist.source_fingers(macro))
@@ -203,9 +226,165 @@ PROGRAM_LEVELS = {"pgm_en": "{vdd}", "wlen_rd": 0, "load_n": 0, "load_t": 0,
 LATCH_NET = "xsense_ln"
 
 
+# ------------------------------------------------------------------
+# Fuse heads of an extraction
+# ------------------------------------------------------------------
+
+INPUTS = ROOT / "design" / "otp16_inputs.toml"
+
+# cathode on FN, anode on SL
+HEAD_SIDES = (("cathode", "cell_node"), ("anode", "sl_node"))
+
+
+@dataclass(frozen=True)
+class Head:
+    bit: int
+    name: str
+    wires: tuple
+    extracted: float
+    figure: float
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def positive_number(value):
+    return finite(value) and value > 0
+
+
+def run_corner(setting):
+    if setting.res not in RESISTOR_CORNERS.values() or not finite(setting.temp):
+        raise BenchError(f"the fuse heads of an extraction need the resistor corner and temperature "
+                         f"of the run, not {setting.res!r} and {setting.temp!r}; run this through signoff")
+    return setting.res, float(setting.temp)
+
+
+def head_inputs():
+    # imported here, because wakes.size imports this module
+    from wakes import size
+    try:
+        _, program, _ = size.read_inputs(INPUTS)
+    except (size.SizeError, kit.KitError) as error:
+        raise BenchError(f"fuse heads: {error}") from error
+    return program["heads"]
+
+
+def corner_figures(heads, res, temp, extracted):
+    from wakes import size
+    try:
+        return size.head_figures(heads, res, temp, extracted=extracted)
+    except (size.SizeError, kit.KitError) as error:
+        raise BenchError(f"fuse heads at res {res}, {temp:g} C: {error}") from error
+
+
+def wire_ohms(element):
+    try:
+        ohms = float(element.tail[0])
+    except ValueError:
+        ohms = math.nan
+    if not positive_number(ohms):
+        raise BenchError(f"{element.where}: wire {element.name} of {element.tail[0]} ohm "
+                         f"is not a resistance")
+    return ohms
+
+
+def head_chain(start, wires):
+    """Wires from a fuse terminal to the first node that is not a piece, or to
+    the first piece past the terminal where the wiring branches, which is
+    where Magic joins the head to the rest of its net (as wakes.heads)."""
+    node, seen, chain = start, {start}, []
+    while netlist.net_of(node) != node:
+        steps = [(element, other) for element in wires.get(node, ()) for other in element.nodes
+                 if other != node and other not in seen]
+        if len(steps) > 1 and node != start:
+            break
+        if len(steps) != 1:
+            raise BenchError(f"fuse terminal {start}: {len(steps)} wires from {node}, 1 expected")
+        element, node = steps[0]
+        chain.append(element)
+        seen.add(node)
+    return chain
+
+
+def fuse_heads(macro, setting):
+    """The macro with the head chains of every fuse scaled to their figures at
+    the corner of the run, and the heads. A macro whose fuse terminals are
+    on no wire piece is a schematic and comes back unchanged, with no heads.
+
+    Each chain is scaled rather than given a resistor in series. Where the
+    chain is the larger figure, a head at res low is below the chain at its
+    nominal sheet, which no series resistor can give, and a chain left at
+    its nominal sheet would be scaled once more with the rest of the
+    wiring. Any later scaling of the extracted wiring to the corner must
+    therefore leave the wires of the heads out.
+    """
+    fuses = netlist.find_fuses(macro)
+    terminals = [getattr(fuse, side) for fuse in fuses for _, side in HEAD_SIDES]
+    if all(netlist.net_of(node) == node for node in terminals):
+        return macro, []
+    res, temp = run_corner(setting)
+    inputs = head_inputs()
+
+    wires = {}
+    for element in macro.elements:
+        if netlist.kind(element) == "wire":
+            for node in element.nodes:
+                wires.setdefault(node, []).append(element)
+
+    owners, factors, heads = {}, {}, []
+    for fuse in fuses:
+        chains = {}
+        for name, side in HEAD_SIDES:
+            node = getattr(fuse, side)
+            if netlist.net_of(node) == node:
+                raise BenchError(f"terminal {node} of bit {fuse.bit} is on no wire piece, "
+                                 f"so its {name} head can't be traced")
+            chains[name] = head_chain(node, wires)
+            for element in chains[name]:
+                if element.name in owners:
+                    raise BenchError(f"wire {element.name} is in the heads of bits "
+                                     f"{owners[element.name]} and {fuse.bit}")
+                owners[element.name] = fuse.bit
+        extracted = {name: sum(wire_ohms(element) for element in chain)
+                     for name, chain in chains.items()}
+        figures = corner_figures(inputs, res, temp, extracted)
+        for name, chain in chains.items():
+            figure = figures.get(name)
+            if not positive_number(extracted[name]) or not positive_number(figure):
+                raise BenchError(f"bit {fuse.bit}: {name} head of {figure!r} ohm from a chain of "
+                                 f"{extracted[name]!r} ohm is not a positive number")
+            factors.update((element.name, figure / extracted[name]) for element in chain)
+            heads.append(Head(fuse.bit, name, tuple(element.name for element in chain),
+                              extracted[name], figure))
+
+    elements = [replace(element, tail=(repr(wire_ohms(element) * factors[element.name]),
+                                       *element.tail[1:]))
+                if element.name in factors else element for element in macro.elements]
+    return replace(macro, elements=elements), heads
+
+
+def print_heads(heads, setting):
+    """The heads of the programmed bits, on stderr beside the figures."""
+    bits = [bit for bit, _ in PROGRAM_ACCESSES]
+    lines = [f"fuse heads at res {setting.res}, {setting.temp:g} C, each chain of wires "
+             f"scaled to its figure (ohm)",
+             "bit  head      extracted   figure"]
+    lines += [f"{head.bit:<4d} {head.name:<8} {head.extracted:10.2f} {head.figure:8.2f}"
+              for head in heads if head.bit in bits]
+    print("\n".join(lines), file=sys.stderr)
+
+
+# ------------------------------------------------------------------
+# Program decks
+# ------------------------------------------------------------------
+
 def program_deck(setting, cell):
     blown = {bit: PROGRAM_FUSE_OHMS for bit, _ in PROGRAM_ACCESSES}
-    dut, instance, _ = prepare(setting, cell, blown, {"vss": "0"})
+    macro, heads = fuse_heads(netlist.read(setting.netlist, cell), setting)
+    if heads:
+        print_heads(heads, setting)
+    dut, instance, _ = prepare(setting, cell, blown, {"vss": "0"}, macro)
 
     access = [(0, 0)]
     words = {}

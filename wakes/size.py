@@ -111,20 +111,22 @@ def element_factors(res, temp, kit_name=kit.KIT):
         raise SizeError(str(error)) from error
 
 
-def head_figures(heads, res, temp, kit_name=kit.KIT):
+def head_figures(heads, res, temp, kit_name=kit.KIT, extracted=None):
     """Each fuse head in ohm at one resistor corner and temperature.
 
     The mesh figure is split over its elements by the power each one
     takes, so every share is scaled by its own element. The extracted
     figure can't be split and is scaled by the mix of the mesh. Each head
-    is the larger of the two.
+    is the larger of the two. extracted (head name to ohm) stands in for
+    the extracted figure of the inputs, for a head read from a netlist.
     """
     factors = element_factors(res, temp, kit_name)
+    chains = {**heads["extracted"], **(extracted or {})}
     figures = {}
     for name in HEAD_NAMES:
         shares = heads[name]
         mesh = sum(shares[element] * factors[element] for element in HEAD_ELEMENTS)
-        figures[name] = max(mesh, heads["extracted"][name] * mesh / sum(shares.values()))
+        figures[name] = max(mesh, chains[name] * mesh / sum(shares.values()))
     return figures
 
 
