@@ -446,6 +446,66 @@ at 0.253 mA or less. The study fails when the access bench crashes or
 leaves a peak current out at any supply and temperature
 (tests/test_studies.py).
 
+3.1 Fuse heads on an extracted netlist
+--------------------------------------
+
+Magic's rc extraction writes each fuse head as a chain of wire resistors
+at the nominal sheet, from the fuse terminal to the first node where the
+wiring of the net branches. On such a netlist the program bench traces
+both chains of each of the 16 fuses, as wakes.heads does for the bit
+cell, and scales every wire of a chain by one factor, so that the chain
+sums to the head figure at the resistor corner and temperature of the
+run. The figure is the larger of the chain times the mix of the mesh at
+the corner and the mesh figure at the corner (wakes.size.head_figures
+with the chain in place of the extracted figure of the inputs). The
+cathode is the head on FN and the anode the head on SL. The bench takes
+the corner from SIGNOFF_RES and SIGNOFF_TEMP, which the sign-off sets
+for each run. A netlist whose fuse terminals all lie on named nets, such
+as the schematic, is written unchanged.
+
+The chain is scaled rather than given a resistor in series for two
+reasons. Where the chain is the larger figure, a head at res low is
+below the chain at its nominal sheet, which a series resistor can't
+give. A chain left at its nominal sheet would also be scaled a second
+time when the rest of the extracted program-path wiring is scaled to
+the corner (DR-46). That step must leave out the wires of the heads,
+which the bench lists for every head.
+
+The run fails with a BENCH FAIL line in any of these cases:
+
+* a fuse terminal of an extraction lies on no wire piece, or its chain
+  branches at the terminal or ends at a piece with no further wire,
+* a wire of a chain is not a positive number, or lies in two heads,
+* a head figure is not a positive number,
+* the resistor corner or temperature is missing or not understood, or
+  the sizing inputs can't be read.
+
+The heads of bits 0 and 15 are printed to stderr, so they appear in the
+log of each run but not among its figures. The table below gives them
+for tests/cases/otp16_rc.spice at ss, res high, 5.0 V and 125 C, in ohm,
+with the program current of each bit with its chains scaled and at
+their nominal sheet. The figures are from own runs of
+wakes.bench.program_run on commit 8031430. In this case every chain is
+below the mesh, so the mesh is taken, and tests/test_bench_heads.py
+also covers a chain above it (45 ohm, taken as 59.70 ohm).
+
+===== ======== ======= ========== ========== ======== ============ ============
+Bit   Head     Chain   Chain at   Mesh at    Taken    Current,     Current,
+                       corner     corner              scaled (mA)  nominal (mA)
+===== ======== ======= ========== ========== ======== ============ ============
+0     cathode  20.20   26.79      40.22      40.22    15.225       17.359
+0     anode    19.43   25.81      40.36      40.36
+15    cathode  22.47   29.81      40.22      40.22    15.203       17.064
+15    anode    21.73   28.87      40.36      40.36
+===== ======== ======= ========== ========== ======== ============ ============
+
+On the schematic the program figures at tt, 27 C and at ss, 125 C, both
+at 5.0 V, are the same to the last printed digit before and after this
+change (`signoff sim signoff/otp16.toml program --schematic` with
+`--corner tt --at temp=27` and `--corner ss --at temp=125`, each with
+`--at vdd=5.0`, on commits b077d87 and 8031430). They are 21.2699 mA and
+0.000227811 uA at tt, and 20.4691 mA and 0.0128396 uA at ss.
+
 4 Current density
 =================
 
