@@ -487,7 +487,7 @@ with the program current of each bit with its chains scaled and at
 their nominal sheet. The figures are from own runs of
 wakes.bench.program_run on commit 8031430. In this case every chain is
 below the mesh, so the mesh is taken, and tests/test_bench_heads.py
-also covers a chain above it (45 ohm, taken as 59.70 ohm).
+also covers a chain above it (45.48 ohm, taken as 60.33 ohm).
 
 ===== ======== ======= ========== ========== ======== ============ ============
 Bit   Head     Chain   Chain at   Mesh at    Taken    Current,     Current,
