@@ -483,11 +483,12 @@ The run fails with a BENCH FAIL line in any of these cases:
 The heads of bits 0 and 15 are printed to stderr, so they appear in the
 log of each run but not among its figures. The table below gives them
 for tests/cases/otp16_rc.spice at ss, res high, 5.0 V and 125 C, in ohm,
-with the program current of each bit with its chains scaled and at
-their nominal sheet. The figures are from own runs of
-wakes.bench.program_run on commit 8031430. In this case every chain is
-below the mesh, so the mesh is taken, and tests/test_bench_heads.py
-also covers a chain above it (45.48 ohm, taken as 60.33 ohm).
+with the program current of each bit with its chains scaled and with
+them left at their nominal sheet. The figures are from two own runs of
+wakes.bench.program_run on commit 8031430, the second with the scaling
+of the heads left out. Every chain of this case is below the mesh, so
+the mesh is taken, and tests/test_bench.py also covers a chain above it
+(45.48 ohm, taken as 60.33 ohm).
 
 ===== ======== ======= ========== ========== ======== ============ ============
 Bit   Head     Chain   Chain at   Mesh at    Taken    Current,     Current,

@@ -261,7 +261,7 @@ def run_corner(setting):
 
 
 def head_inputs():
-    # imported here, because wakes.size imports this module
+    # Imported at the call, because wakes.size imports this module.
     from wakes import size
     try:
         _, program, _ = size.read_inputs(INPUTS)
