@@ -101,9 +101,9 @@ def test_schematic_flat_counts(tmp_path):
     macro = netlist.read(saved(tmp_path, schematic()), "otp16")
     assert macro.ports[:3] == ("vdd", "vss", "werp0")
     assert len(macro.ports) == 25
-    # 17 rows of 12, 17 bits of 14, the SL driver with 86 and the sense path with 32
-    assert len(macro.elements) == 17 * 12 + 17 * 14 + 86 + 32
-    assert Counter(netlist.kind(element) for element in macro.elements) == {"device": 560}
+    # 17 rows of 12, 17 bits of 18, the SL driver with 117 and the sense path with 32
+    assert len(macro.elements) == 17 * 12 + 17 * 18 + 117 + 32
+    assert Counter(netlist.kind(element) for element in macro.elements) == {"device": 659}
     names = {element.name for element in macro.elements}
     assert {"xbit3_xmn1_6", "xrow15_xmnr3", "xsl_xmp_30", "xsense_xmn0", "xbitrep_xr1"} <= names
     bit3 = next(element for element in macro.elements if element.name == "xbit3_xmn2_1")
@@ -157,7 +157,7 @@ def test_rc_nets():
     macro = netlist.read(RC_CASE, "otp16")
     grouped = netlist.nets(macro)
     kinds = Counter(netlist.kind(element) for element in macro.elements)
-    assert kinds["device"] == 560
+    assert kinds["device"] == 659
     assert kinds["tie"] == 17
     assert kinds["resistor"] == 0
     assert kinds["wire"] > 400 and kinds["capacitor"] > 100

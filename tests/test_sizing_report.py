@@ -240,7 +240,7 @@ def test_least_program_current(currents, least):
 
 
 def test_least_program_current_named(report):
-    assert "least predicted current is 14.43 mA at ss, 125 C" in " ".join(report.split())
+    assert "least predicted current at the far bit is 14.97 mA at ss, 125 C" in " ".join(report.split())
 
 
 # ------------------------------------------------------------------
