@@ -25,8 +25,12 @@ otp16 plan (Later findings). DR-31 was found by the project's own Monte
 Carlo of the drawn sense path, DR-32 to DR-40 by the review of the
 sense path as drawn, DR-41 to DR-45 by the review of the program
 path as sized by the tool (8 and 48 fingers, before the fix of DR-41),
-and DR-51 to DR-57 by the review of the read-path sizing of the tool
-(commit f265f93). These reviews ran small ngspice decks of their own,
+DR-51 to DR-57 by the review of the read-path sizing of the tool
+(commit f265f93), DR-58, DR-59 and DR-61 by the review of the program
+path as drawn (commit dbe0a18) in Design review of the otp16 plan
+(Later findings), and DR-62 to DR-68 by the review of the far-bit
+sizing (commit b077d87), which ran the project's sizing in a copy, its
+own solves of the extracted cells and hand counts. These reviews ran small ngspice decks of their own,
 the second also an rc extraction of efuse_bit and a 2-D mesh of one
 fuse head, and the third the project's own read equations and Monte
 Carlo code in a folder of its own. DR-46 to DR-50 are from the review
@@ -83,7 +87,7 @@ The findings are listed below.
    * - DR-7
      - Halving an 80 um MN1 beside a 125 um SL PMOS lowers the program current by only 13 %, and by less with a larger PMOS.
      - medium
-     - `wakes size` chooses the least gate area of 16 MN1 and one SL PMOS, which gives MN1 the larger share of the drop (0.69 V against 0.28 V at ss, 125 C in the review of DR-41, at the 8/48 finger sizes). The sizing report prints the program current with MN1 halved, on the schematic and with the fuse heads. At the sizes of commit 4ec74c6 (MN1 100 um, SL PMOS 590 um) the halved design gives 17.40 mA at ss, 125 C on the schematic (tool and program bench agree), because the schematic has no fuse heads, and the tool predicts 14.25 mA with the heads. The fault is therefore a listed miss on the schematic, and the margin is kept. At the sizes of commit 4081ae4 (MN1 110 um, SL PMOS 740 um) the fault keeps six of eleven fingers, the tool predicts 18.45 mA on the schematic, and `make study-program-heads` gives 14.27 mA at the far bit with the heads and the column wiring.
+     - `wakes size` chooses the least gate area of 16 MN1 and one SL PMOS, which gives MN1 the larger share of the drop (0.69 V against 0.28 V at ss, 125 C in the review of DR-41, at the 8/48 finger sizes). The sizing report prints the program current with MN1 halved, on the schematic and with the fuse heads. At the sizes of commit 4ec74c6 (MN1 100 um, SL PMOS 590 um) the halved design gives 17.40 mA at ss, 125 C on the schematic (tool and program bench agree), because the schematic has no fuse heads, and the tool predicts 14.25 mA with the heads. The fault is therefore a listed miss on the schematic, and the margin is kept. At the sizes of commit 4081ae4 (MN1 110 um, SL PMOS 740 um) the fault keeps six of eleven fingers, the tool predicts 18.45 mA on the schematic, and `make study-program-heads` gives 14.27 mA at the far bit with the heads and the column wiring. At the sizes of commit 8c75c66 (MN1 150 um, SL PMOS 1050 um) the fault keeps eight of fifteen fingers, the tool predicts 19.78 mA on the schematic, and `make study-program-heads` gives 14.960 mA at the far bit with the heads at their corner, the met4 rails and the cut arrays.
      - Fault program_nmos_halved in `signoff run` (not caught on the schematic, pending row otp16:faults:program_nmos_halved) and the sizing report of `make check-sizes`, both on commit 4ec74c6. Caught only after extraction: planned with the otp16 layout.
    * - DR-8
      - The first bench plan costs about 85 minutes on 2 cores against 25.
@@ -335,6 +339,56 @@ The findings are listed below.
      - low
      - As DR-45. The standby bench starts from each latch state.
      - Standby bench at both latch states: planned with the benches at the pin-timing limits (signoff/pending).
+   * - DR-58
+     - wakes.size scaled both fuse heads to the corner by the poly sheet alone (58.81 x 1.1535 x 1.0955 = 74.32 ohm at ss, 125 C). At the kit's high corner licon rises 58 %, mcon 100 %, via 163 % and via2 94 %, against 15 % for poly, and each element has its own temperature coefficient. With each element at its own figure and the link end counted the far bit carried about 15.1 mA at ss, 125 C with MN1 of eleven fingers, before the via stacks to the rails.
+     - high
+     - The head mesh splits each head over poly, li1, licon, mcon, via and via2 by the power each takes, with the terminal held 0.4 um inside the link and the plain link taken off, and the sizing scales every share by its own kit corner figure and temperature coefficient (80.3 ohm for both heads at res high, 125 C). The path is sized at the far bit with both rails and the cut arrays, and MN1 goes to fifteen fingers and the SL PMOS to 105, over met4 rails.
+     - `make study-heads` (weighted shares against a mesh solve at the corner figures, 0.42 % over at res high, 125 C and 2.18 % at res low, 0 C, limit 3 %), tests/test_size.py and tests/test_mesh.py with hand figures, `make study-program-heads` on commit 8c75c66 (far bit 15.764 mA at ss and 15.788 mA at fs, 125 C, second simulation equal to the printed digit) and the sizing report (doc/program_path.rst, sections 2.1, 2.3 and 2.4).
+   * - DR-59
+     - Magic's rc extraction reads both heads at 45.55 ohm against 58.81 by the mesh at the nominal sheet, because it takes the current across each head rectangle at full width and misses the crowding at the 0.8 um link. A program bench that trusts the extraction reads the program current high.
+     - high
+     - On an extracted netlist the program bench scales every wire of each head chain so that the chain equals the larger of the chain scaled by the mesh mix and the mesh figure, at the resistor corner and temperature of the run. Replacing the chain avoids a negative series resistor and a second scaling once the rest of the wiring is scaled (DR-46).
+     - tests/test_bench.py on the rc case of tests/cases (hand figure of the bit 0 cathode at res high, 125 C, both orders of chain and mesh, broken chains), doc/program_path.rst (section 3.1). Program current after extraction: open until the otp16 layout exists (signoff/pending).
+   * - DR-61
+     - Two layout defects of the program path passed CI: half of the cathode licon cuts left out, and the anode via2 left out but one. drc, lvs, pex and fuse_unblown passed both. The density study saw the second and the mesh would see the first, but neither ran in CI.
+     - medium
+     - `make check-heads` meshes the built efuse_bit at 0.02 um, corrects the known step offset and fails when a head differs from the sizing inputs by more than 2 %. `make check-density` checks every wire and cut of efuse_bit and sl_driver against the LEF figures at the largest predicted schematic current, rounded up. Both run in `make check`.
+     - tests/test_density.py (the anode via2 left out but one fails on a copy of the built cell) and tests/test_mesh.py (alternate rows, a checkerboard and the half nearest the link of the cathode licon left out fail). Half of the cathode licon farthest from the link raises the head by only 0.4 % and passes check-heads: a listed miss, held as a strict expected failure in tests/test_mesh.py.
+   * - DR-62
+     - The sizing leaves out the strap and contact resistance inside efuse_bit and sl_driver between the cut arrays it counts and the transistors. An rc extraction of the cells at eleven and 74 fingers holds about 1.5 ohm on each side of MN1 and about 1.8 ohm in the driver at the nominal sheet. Scaled by hand to sixteen MN1 and 95 SL PMOS fingers, about 3.8 ohm nominal and 5.8 ohm at ss, 125 C, which would put the far bit at about 15.47 mA, 3.1 % above the limit instead of 5 %. Part of it may be diffusion contacts that the device model already carries.
+     - high
+     - Not mended here. The figures are from the review's own solve of the extracted networks, not from a project command. The extracted cell and driver resistance is to be counted in the sizing, after deciding whether the diffusion contacts are counted twice, and the driver straps are the cheapest place to win it back.
+     - Open until the otp16 layout exists: program_current after extraction and a far-bit deck on the extracted cells (signoff/pending, wakes:study:program_extraction).
+   * - DR-63
+     - The wiring between sl_driver and the column is not defined. The column's VSS return lies on the other side of SL from the driver's VSS strap, so it must cross SL below met3 and met4, and through the driver's VSS strap alone it adds about 1.6 ohm at ss, 125 C, which nothing counts. The otp16 VSS pin position is not stated.
+     - medium
+     - Not mended here. The otp16 floorplan is to place the VSS pin and the crossing, and the sizing and density check are to count them.
+     - Open until the otp16 layout exists: lvs of otp16, the program bench at bits 0 and 15, and check-density on otp16 (signoff/pending).
+   * - DR-64
+     - The density check rounds the largest schematic current up to a whole mA, 23 mA at 22.14 mA, and the SL column of efuse_bit on met3 alone allows 22.4 mA, so the resized cell fails it without met4. layout/sl_driver.tcl still draws its straps for a fixed 22 mA.
+     - medium
+     - met4 over both columns and straps is drawn with the sizes, and the check passes every segment at 23 mA. The VDD strap of the driver, on met3 alone, is then the tightest, at 24.5 mA.
+     - `make check-density` on commit 8c75c66 (711 segments, doc/program_path.rst section 4.3). The fixed 22 mA of the driver script is not mended, and check-density is what catches a strap short of the current.
+   * - DR-65
+     - The wiring inputs of the sizing were hand figures not tied to the drawn cell: VSS 5.42 um and via3 40 in the inputs against 7.00 um and 527 via3 drawn at fifteen fingers, and a head split that no code produced.
+     - medium
+     - The inputs now hold the drawn widths and via3 counts, and the head split comes from `make study-heads`, which check-heads compares with the built cell. The far-bit study fails when the pitch of the inputs differs from the drawn cell. The rail widths and via3 counts are not compared with the GDS by any check.
+     - `make check-heads`, the pitch check of `make study-program-heads` (tests/test_program_heads.py). Rail widths and via3 counts against the GDS: a listed miss.
+   * - DR-66
+     - The sizes file committed with the new sizing was stale, so check-sizes failed.
+     - medium
+     - The sizes, cells, layouts and the fault patch were generated again together (MN1 fifteen fingers, SL PMOS 105).
+     - `make check-sizes` and drc, lvs and pex of both cells in `.ci/run` on commit af7fcf8.
+   * - DR-67
+     - The halved MN1 falls below the limit by a narrow band at the far bit (14.97 mA predicted, 14.960 mA by the study at ss, 125 C, 0.27 %). A bench that reads about 1.9 ohm less than the tool at the far bit would let the fault pass.
+     - low
+     - Not mended here. The preference takes a count whose halved design falls below the limit, with no band. DR-62 acts in the other direction and is larger.
+     - program_nmos_halved after extraction: open until the otp16 layout exists (signoff/pending).
+   * - DR-68
+     - met4 over both rails blocks met4 routing over otp16, which the options of the margin did not weigh.
+     - low
+     - The obstruction is to be stated in the hand-over LEF.
+     - Open until the hand-over views exist (signoff/pending, wakes:views).
 
 2 Checked and sound
 ===================
@@ -384,3 +438,17 @@ times the trip in both modes, and a peak VDD current of 0.095 to
 0.117 mA. When the latch opens against its held state, BL moves by
 0.4 mV. The schematic has about 0.1 pF on BL, so these times must be
 repeated after extraction.
+
+The review of the far-bit sizing (commit b077d87) also checked the
+following and found it sound. Scaling each element's share of the
+nominal mesh never reads a head low, which a mesh solve at the corner
+figures confirmed at res high, 125 C and res low, 0 C, and the
+extracted figure times the mesh mix never wins. A ladder of the met4
+rail with via3 in every cell gives 2.267 ohm against the tool's
+2.283 ohm for SL and 1.387 against 1.408 ohm for VSS. The rail
+resistance is linear or convex in the bit index, so bits 0 and 15,
+which the bench programs, bound every bit. The VSS rail lifts the MN1
+source by 24 mV at ss, 125 C, about 0.05 ohm of MN1. Fifteen or
+sixteen MN1 fingers add about 17 fF to FN and at most 29 nA of MN1 off
+current in a read, under 0.13 % of the least read current, and an
+unselected cell holds FN at SL, so MN1 adds nothing to BL.

@@ -23,7 +23,7 @@ The devices are listed below.
 Device   Kit device                     Size                         Terminals
 ======== ============================== ============================ =========
 XR1      sky130_fd_pr__res_generic_po   W 0.8 um, L 1.65 um          SL, FN
-XMN1_n   sky130_fd_pr__nfet_g5v0d10v5   11 fingers of 10/0.5 um      FN, WWL, VSS
+XMN1_n   sky130_fd_pr__nfet_g5v0d10v5   15 fingers of 10/0.5 um      FN, WWL, VSS
 XMN2_n   sky130_fd_pr__nfet_g5v0d10v5   2 fingers of 7.5/0.5 um      BL, RWL, FN
 ======== ============================== ============================ =========
 
@@ -68,21 +68,22 @@ values above are those it prints in `make check` at commit c5d0c81.
 
 In a program access the selected fuse is modelled as 200 ohm with
 10 ohm of routing in series, so 15 mA drops 3.15 V of the 5.0 V supply.
-The rest is shared by the fuse heads, MN1 and the SL PMOS. The heads are
-stated in doc/program_path.rst (section 2.3): 45.55 ohm for both by the
-rc extraction and 58.81 ohm by the mesh, at the nominal sheet. The
-sizing takes the mesh figure and scales it to the corner and
-temperature, 50.2 to 74.3 ohm.
+The rest is shared by the fuse heads, the column wiring, MN1 and the
+SL PMOS. The heads are stated in doc/program_path.rst (section 2.3):
+45.55 ohm for both by the rc extraction and 60.44 ohm by the mesh with
+the link end, at the nominal figures. The sizing scales every element
+of the mesh figure to its own corner and temperature, 47.5 to
+80.3 ohm.
 
-MN1 is sized by `wakes size` (doc/sizing.rst) at eleven fingers of
-10 um, above the 60 to 80 um of WAKES architecture (section 2.1),
-because the heads take about 1.1 V of the supply at ss and 125 C. The
-layout script reads the finger count from the sizes file, takes 5 to
-16 fingers and refuses any other finger size than 10/0.5 um. DRC was
-run clean at 5 to 8, 10 to 14 and 16 fingers, and LVS and pex at 10 to
-12 fingers (`signoff run signoff/otp16.toml --only drc,lvs,pex` on
-sizes files outside the repository, on the working tree of commit
-4081ae4).
+MN1 is sized by `wakes size` (doc/program_path.rst, section 2.1) at
+fifteen fingers of 10 um, so that the far bit of the column keeps
+5.1 % above the program_current limit at ss and fs, 125 C, and its
+halved count of eight fingers falls below it. The layout script reads
+the finger count from the sizes file, takes 5 to 16 fingers and
+refuses any other finger size than 10/0.5 um. drc, lvs and pex were
+run clean at 5 to 16 fingers (`signoff run signoff/otp16.toml --only
+drc,lvs,pex` on sizes files outside the repository, on copies of
+commit bde4f56), and the sign-off of `.ci/run` runs them at fifteen.
 
 2.3 Read NMOS
 -------------
@@ -114,7 +115,7 @@ fs     -40 C          0.413 V     281.1 ohm
 
 The cell is drawn by layout/efuse_bit.tcl into build/layout with the
 kit's Magic generators for the transistors and painted layers for the
-link. It abuts its neighbours at a pitch of 26.38 by 12.5 um. The
+link. It abuts its neighbours at a pitch of 29.54 by 12.5 um at fifteen MN1 fingers. The
 substrate implant of its ring reaches 0.185 um further on every side,
 so the boundary in the lvs figure of `signoff run` is 341.9 um2. The
 layout step prints the cell size. MN2 and MN1 sit inside one HV P+
@@ -123,7 +124,8 @@ substrate ring tied to VSS, and the link sits to the right in its well.
 The row lines WWL and RWL run in met1 from the left edge, where the
 word-line drivers will abut, to the gate contacts of MN1 (top) and MN2
 (bottom). The column lines SL, BL and VSS run the full cell height in
-met3, so stacked cells join them. SL is 3.3 um wide and VSS 5.42 um.
+met3, so stacked cells join them. SL is 3.3 um wide, and VSS 5.42 um at
+10 to 13 MN1 fingers and 7.00 um at 14 to 16.
 
 SL and VSS carry the program current along the column. Each is
 covered by met4 of its own width over the full cell height, which

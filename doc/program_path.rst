@@ -59,7 +59,7 @@ XMPR3      pfet  1         RWL inverter pull-up
 XMNR3      nfet  1         RWL inverter pull-down
 ========== ===== ========= =================================
 
-WWL drives the eleven MN1 fingers of one cell (110 um of gate). In a
+WWL drives the fifteen MN1 fingers of one cell (150 um of gate). In a
 program access there is no timing limit, so the 4 um pull-up only has
 to settle WWL well inside the 100 ns pulse of the pattern bench. The
 RWL inverter is kept at 1 um, because RWL is the only row line that
@@ -69,7 +69,7 @@ switches in a read and its charge is drawn from VDD.
 ----------------------
 
 sl_driver buffers PGM_EN through three inverters onto GATE, which
-drives a 740 um PMOS from VDD to SL and a 40 um NMOS from SL to VSS.
+drives a 1050 um PMOS from VDD to SL and a 40 um NMOS from SL to VSS.
 While PGM_EN is low, GATE is at VDD, the PMOS is off and the NMOS holds
 SL at VSS. The read current of the selected cell returns through that
 NMOS, so it is made wide enough to add little to the read trip. The
@@ -84,9 +84,10 @@ XMPB2      pfet  8                   buffer stage 2
 XMNB2      nfet  4                   buffer stage 2
 XMPB3_1/2  pfet  2 x 16              buffer stage 3, drives GATE
 XMNB3_1/2  nfet  2 x 8               buffer stage 3, drives GATE
-XMP_1-74   pfet  74 x 10             SL PMOS
+XMP_1-105  pfet  105 x 10            SL PMOS
 XMN_1-4    nfet  4 x 10              SL hold to VSS
 ========== ===== =================== ==============================
+
 1.3 Bit-cell layout
 -------------------
 
@@ -110,8 +111,10 @@ rows, so any count from 18 to 240 fingers is drawn without an edit.
 The script stops with an error for a finger count outside that range,
 for MP or MN fingers other than 10/0.5 um, for a buffer device of more
 than two fingers, and for a size that is missing or not a number. With
-the 74 fingers of the sizing MP takes three rows, of 25, 25 and 24
-fingers.
+the 105 fingers of the sizing MP takes four rows, of 27, 26, 26 and 26
+fingers, and the cell is 37.76 um wide and 81.07 um high (`make
+layout` on commit 8c75c66). The figures below that name an earlier
+commit were drawn with 74 fingers in three rows.
 
 The cell is 37.76 um wide and 67.07 um high, 2532.6 um2 in the area
 figure of `signoff run` (`make layout` on commit 4081ae4, which prints
@@ -155,9 +158,10 @@ on met3 alone. As in the bit cell, the script counts the via3 of each
 strap as written to the GDS, stops if the cuts of either strap carry
 less than 25 mA at 0.48 mA a cut, and prints the met4 widths and the
 counts into build/layout/sl_driver.log. The straps are listed below
-for the 74 fingers of the sizing (`make layout` on commit bde4f56) and
-for 94 and 110 fingers (the same script in copies of that commit whose
-sizes file held those counts).
+for 74 fingers (`make layout` on commit bde4f56), for 94 and 110
+fingers (the same script in copies of that commit whose sizes file held
+those counts) and for the 105 fingers of the sizing (`make layout` on
+commit 8c75c66).
 
 ========== ============== ============= ======== ============= ========
 MP fingers Cell (um)      SL met4 (um)  SL via3  VSS met4 (um) VSS via3
@@ -165,6 +169,7 @@ MP fingers Cell (um)      SL met4 (um)  SL via3  VSS met4 (um) VSS via3
 74         37.76 x 67.07  8.610         1659     3.600         1336
 94         37.76 x 81.07  9.400         2622     3.600         1616
 110        38.04 x 81.07  6.515         1824     3.600         1616
+105        37.76 x 81.07  7.030         1938     3.600         1616
 ========== ============== ============= ======== ============= ========
 
 The table below follows the path from the VDD pin through MP to the SL
@@ -233,18 +238,45 @@ because otp16 has no layout.
 ----------
 
 The program_current row models the selected fuse as 200 ohm with
-10 ohm of routing in series with VDD, at 5.0 V. At 15 mA these drop
-3.15 V. The fuse heads add 50.2 to 74.3 ohm over the corners and
-temperatures (2.3), which leaves about 0.7 V for the SL PMOS and MN1
-together at ss, 125 C. Both transistors conduct in deep triode with
-about 4.8 V of gate drive. MN1 is repeated in every cell and the PMOS
-exists once, so the least total area gives MN1 the larger share of the
-drop (DR-7). `wakes size` chooses eleven MN1 fingers of 10 um and 74 SL
-PMOS fingers of 10 um for 15.75 mA, 5 % above the limit, at ss, 125 C
-with the heads. With MN1 halved to 55 um it predicts 18.03 mA on the
-schematic and 14.43 mA with the heads, so the fault
-program_nmos_halved is not caught until otp16 is extracted (DR-42).
-The fault itself keeps six of the eleven fingers.
+10 ohm of routing in series with VDD, at 5.0 V. At 15.76 mA these drop
+3.31 V. The sizing solves the path of the far bit, bit 15, whose fuse
+carries both heads (47.5 to 80.3 ohm over the corners and temperatures,
+section 2.3) and the column wiring of section 2.4 (1.6 to 3.4 ohm) in
+series. At ss, 125 C this leaves about 0.37 V for the SL PMOS and MN1
+together. Both transistors conduct in deep triode with about 4.8 V of
+gate drive. MN1 is repeated in every cell and the PMOS exists once, so
+the least total area gives MN1 the larger share of the drop (DR-7).
+
+The target is 15.76 mA at every program condition, 5.1 % above the
+limit. That is the 5 % margin and 0.1 % for the tool's error against
+the program bench, which reads the far bit 0.013 % below the tool
+(`make study-program-heads` on commit 137676e). Among the finger counts
+that reach the target, the sizing takes the least gate area of those
+whose MN1 halved, with the larger half of an odd count kept as the
+fault program_nmos_halved keeps it, falls below the limit at the far
+bit. Only when no count does so would it take the least area overall,
+and the report would show the fault as not caught. `wakes size` on
+commit 8c75c66 chooses fifteen MN1 fingers of 10 um and 105 SL PMOS
+fingers of 10 um (1725 um2 of gate) and predicts the currents below,
+at 5.0 V, in mA.
+
+======= ====== ========= ========== ============== ==============
+Corner  Temp   Far bit   Schematic  MN1 halved,    MN1 halved,
+        (C)                         schematic      far bit
+======= ====== ========= ========== ============== ==============
+ss      125    15.77     21.35      19.78          14.97
+fs      125    15.79     21.40      19.82          14.99
+tt      125    16.59     21.44      19.92          15.73
+ff      0      18.20     22.14      21.07          17.51
+======= ====== ========= ========== ============== ==============
+
+The largest program current of the schematic is 22.14 mA at ff, 0 C,
+which the current-density check rounds up to 23 mA (section 4). With
+MN1 halved the far bit falls to 14.97 mA at ss, 125 C, 0.2 % below the
+limit, so program_nmos_halved is expected to fail program_current once
+otp16 is extracted, by a narrow band (DR-67). On the schematic, which
+has no heads or wiring, the halved design still carries 19.78 mA, so
+the fault is not caught there (DR-42).
 
 The earlier hand sizing of MN1 at 60 um and the SL PMOS at 300 um
 came from `make study-program` (studies/program.sp), which sweeps a
@@ -441,71 +473,96 @@ and tests/test_mesh.py lists that case as a miss.
 2.4 Heads and column wiring at the far bit
 ------------------------------------------
 
-The schematic holds neither the fuse heads nor the column wiring.
-`make study-program-heads` (wakes.program_heads) adds both to a copy of
-the flat otp16 netlist and runs the program bench on it, so the margin
-of the laid-out column is known before the column is drawn. The far bit
-is taken as bit 15, with the source-line driver beside bit 0, because
-the floorplan does not yet fix which row sits next to the driver.
+The source-line driver sits beside row 0, next to the VDD pin, and the
+sense path beside row 15, so bit 15 is the far bit. SL and the VSS
+return are the met3 columns of efuse_bit joined by abutment, with met4
+over each column joined to it by via3 in every cell (doc/efuse_bit.rst,
+section 3). The [program.wiring] table of design/otp16_inputs.toml
+holds the rails as drawn: 16 pitches of 12.5 um, SL 3.30 um wide with
+248 via3 a cell and VSS 7.00 um wide with 527 via3 a cell (the VSS
+column is drawn wider from 14 MN1 fingers on). Each layer of a rail
+is::
 
-The heads are the figure of the sizing, wakes.size.head_ohms with the
-[program.heads] table of design/otp16_inputs.toml, at the resistor
-corner of each process corner and 125 C. SL and the VSS return each
-run on met3, 3.2 um wide, over 16 cell pitches from the driver to the
-far bit. The pitch is the height of the SL column of
-build/layout/efuse_bit.gds. Each rail is::
+    R = R_sheet(corner) L / (W - 2 dw(corner)) (1 + tc1 (T - 27) + tc2 (T - 27)^2)
 
-    R = R_sheet (16 h / W) (1 + tc1 (T - tref) + tc2 (T - tref)^2)
+with the sheet, width bias and temperature coefficients of
+sky130_fd_pr__res_generic_m3 and m4 read from the kit (wakes.passives).
+ngspice refers the coefficients to its own 27 C and ignores the model's
+tref of 30 C, and 27 C gives the larger figure at 0 and 125 C. The met4
+branch carries the via3 array of one cell at each end in series, and
+the two branches are in parallel. The cut arrays in series with the
+far bit outside its heads are counted as well: the FN via2 to the plate
+(216), the VSS via2 to the column (169) and the vias of the MN1 strips
+(28 a strip, half the fingers on each side). The heads are the figure
+of the sizing (section 2.3).
 
-with W = 3.2 um, the met3 sheet of the high resistor corner, and tc1,
-tc2 and tref (30 C) as the kit states them for
-sky130_fd_pr__res_generic_m3. The wiring is lumped at the far bit.
+`make study-program-heads` (wakes.program_heads) adds the heads, the SL
+rail with the cut arrays and the VSS rail to a copy of the flat otp16
+netlist at bit 15, and runs the program bench (wakes.bench program)
+unchanged on it, at ss and fs, 5.0 V and 125 C, each with its own
+resistor and capacitor corner (res high at both). A second copy keeps
+eight of the fifteen MN1 fingers of bit 15, as the fault
+program_nmos_halved does. The study fails when the pitch of the inputs
+differs from the drawn cell by more than 0.5 %. The results below are
+from `make study-program-heads` on commit 8c75c66.
 
-The fuse of bit 15 is found as the bench finds it, from WWL15 through
-its MN1 fingers. The heads and the SL rail are placed in series between
-SL and the fuse, and the sources of its MN1 fingers are moved to a
-return node that the VSS rail joins to the VSS port. The program bench
-(wakes.bench program) then runs unchanged on the copy, with the 10 ohm
-routing and the stimulus of the sign-off, at ss and fs, 5.0 V and
-125 C, each with its own resistor and capacitor corner (res high at
-both). A second copy keeps six of the eleven MN1 fingers of bit 15, as
-the fault program_nmos_halved does. Both copies and every run folder
-are under build/study/program_heads.
+======== ====== ======== ============ ========== ============ ============== ===========
+Corner   Temp   Heads    SL rail and  VSS rail   Current      MN1 halved     Fault
+         (C)    (ohm)    cuts (ohm)   (ohm)      (mA)         (mA)
+======== ====== ======== ============ ========== ============ ============== ===========
+ss       125    80.29    2.412        1.026      15.764       14.960         caught
+fs       125    80.29    2.412        1.026      15.788       14.985         caught
+======== ====== ======== ============ ========== ============ ============== ===========
 
-The results below are from `make study-program-heads` on commit
-4081ae4. The pitch is 12.5 um, so each rail is 200 um long
-(62.5 squares) and comes to 0.0530 ohm per square times a temperature
-factor of 1.3183, 4.367 ohm.
-
-======== ====== ======== ========= ========== ============ ============== ===========
-Corner   Temp   Heads    SL rail   VSS rail   Current      MN1 halved     Fault
-         (C)    (ohm)    (ohm)     (ohm)      (mA)         (mA)
-======== ====== ======== ========= ========== ============ ============== ===========
-ss       125    74.32    4.367     4.367      15.321       14.267         caught
-fs       125    74.32    4.367     4.367      15.354         14.297       caught
-======== ====== ======== ========= ========== ============ ============== ===========
-
-The far bit keeps 2.1 % above the 15 mA limit at ss, 125 C, with the
-mesh figure of the heads and 8.7 ohm of wiring, which takes about 2.7 %
-of the current. The 5 % margin of the sizing therefore covers both.
-With MN1 halved the current falls to 14.27 mA, so program_nmos_halved
-is expected to be caught once the extracted otp16 carries heads and
-wiring of this size, scaled to the corner as DR-46 asks. The estimate
-omits the via stacks between each cell and the rails.
-
+The far bit keeps 5.1 % above the 15 mA limit at ss, 125 C, with the
+heads at their corner and the link end, both rails and the cut arrays.
 The study is checked against a second simulation at ss, 125 C: a plain
-deck of the path alone, with the SL PMOS fingers, the heads as one
-resistor, the 200 ohm fuse, the MN1 fingers and each rail as the kit
-device sky130_fd_pr__res_generic_m3, 3.2 um wide and 200 um long. It
-gives 15.306 mA, and the study is 0.101 % above it, against a limit of
-0.5 %. Note that ngspice ignores the tref of the kit model, refers the
-temperature coefficients to 27 C and takes twice the model's width
-bias off the rail, so the kit device is about 3.7 % above the rail
-figure, which accounts for the difference. With the head figure
-doubled or halved the study moved by -17.2 % and +11.7 %, and with the
-wiring figure doubled or halved by -2.7 % and +1.5 % (own runs of the
-study functions on commit 6209917, at the sizes of that time, with each
-figure scaled), so either error fails the check.
+deck of the path alone, with the SL PMOS fingers, each rail layer as
+the kit device sky130_fd_pr__res_generic_m3 or m4 of the drawn width
+and length, the via3, cut arrays and heads as resistors, the 200 ohm
+fuse and the MN1 fingers. It gives 15.764 mA, the same as the study to
+the printed digit, against a limit of 0.5 %. The kit devices bring
+their own sheet, width bias and temperature coefficients, so the rail
+arithmetic of wakes.passives is checked by ngspice there. The earlier
+study (commit 4081ae4) took both rails as met3 3.2 um wide without the
+width bias and the heads scaled by the poly alone, and gave 15.32 mA at
+MN1 of eleven fingers.
+
+Not counted: the strap and contact resistance inside efuse_bit and
+sl_driver between the cut arrays and the transistors, which an rc
+extraction of the cells holds (DR-62), and the wiring between the
+driver and the column, which the otp16 floorplan does not draw yet
+(DR-63).
+
+2.5 Where the margin comes from
+-------------------------------
+
+Each way to the far-bit margin was sized by the tool with the same
+target and fault preference, and the area of the column of 16 cells
+and of the driver was scaled from the drawn cells (0.79 um of cell
+width per MN1 finger, 14 um of driver height per row of 30 MP fingers).
+The results below are from `make study-program-options`
+(wakes.program_options) on commit 8c75c66. Without met4 the tool may
+take up to 24 MN1 fingers, which the layout script does not draw. With
+MN1 held at eleven fingers no SL PMOS reaches the target ("none").
+
+====================================== ===== ===== ========= ========== ===========
+Option                                 MN1   SL    Gate      Layout     MN1 halved
+                                                   (um2)     (um2)      (mA)
+====================================== ===== ===== ========= ========== ===========
+met3 rails                             16    151   2035      10184      14.914
+met3 rails, MN1 held at 11 fingers     11    none  none      none       none
+met3 rails, SL column 5.42 um          16    110   1830      9551       14.916
+met3 rails, driver at mid-column       16    89    1725      8599       14.915
+met3 and met4 rails (chosen)           15    105   1725      8969       14.966
+====================================== ===== ===== ========= ========== ===========
+
+met4 over both columns is taken. It costs no cell area, and only via3
+arrays under the met4. The driver at mid-column is about 4 % smaller by
+this estimate, because its 89 fingers fit three rows, but BL, the
+word lines and the column straps would have to pass the driver, which
+the floorplan does not provide, and the estimate counts none of that
+wiring. met4 over the rails blocks met4 routing over otp16 (DR-68).
 
 3 Verification
 ==============
@@ -720,59 +777,68 @@ of tests/test_density.py.
 4.3 Results
 -----------
 
-The results below are from `make check-density` on commit 464f2d2.
-Where a kind of segment occurs more than once, the table gives the
-most loaded one, as the check prints it. The check passes all 506
-segments, 37 in efuse_bit and 469 in sl_driver.
+The results below are from `make check-density` on commit 8c75c66, with
+fifteen MN1 fingers and 105 MP fingers in rows of 27, 26, 26 and 26.
+The largest program current of the schematic is 22.14 mA, so the check
+runs at 23 mA. Where a kind of segment occurs more than once, the table
+gives the most loaded one, as the check prints it. The check passes all
+711 segments, 47 in efuse_bit and 664 in sl_driver. A rail of met3 and
+met4 is given with the sum of both widths.
 
 =============================== ========== =============== =========== ===========
 Segment of efuse_bit            Layer      Width or cuts   Current     LEF
                                                            (mA)        (mA)
 =============================== ========== =============== =========== ===========
-SL column                       met3       3.30 um         22.0        22.4
-Anode head, to SL               via2       54              22.0        25.9
-Anode head                      via        96              22.0        27.8
-Anode head                      mcon       88              22.0        31.7
-Cathode head                    via        96              22.0        27.8
-Cathode head                    mcon       88              22.0        31.7
-FN bar beside MN1               met2       12.10 um        22.0        33.9
-FN plate                        met3       12.10 um        22.0        82.3
-FN to the plate                 via2       216             22.0        103.7
-FN bands at the plate edge      met2       5.50 um         12.0        15.4
-MN1 strip, inner                met1       0.58 um         1.07        1.62
-MN1 strip, inner                via        28              4.00        8.12
-VSS bands at the column edge    met2       5.86 um         8.0         16.4
-VSS to the column               via2       169             22.0        81.1
-VSS column                      met3       5.42 um         22.0        36.9
+SL column                       met3+met4  6.60 um         23.00       44.88
+SL column via3                  via3       248             11.50       119.04
+anode head via2                 via2       54              23.00       25.92
+anode head via                  via        96              23.00       27.84
+anode head mcon                 mcon       88              23.00       31.68
+cathode head via                via        96              23.00       27.84
+cathode head mcon               mcon       88              23.00       31.68
+FN met2 beside MN1              met2       12.10 um        23.00       33.88
+FN plate                        met3       12.10 um        23.00       82.28
+FN via2 to the plate            via2       264             23.00       126.72
+FN bands at the plate edge      met2       5.50 um         12.27       15.39
+VSS bands at the column edge    met2       5.83 um         9.20        16.31
+VSS via2 to the column          via2       221             23.00       106.08
+VSS column                      met3+met4  14.00 um        23.00       95.20
+VSS column via3                 via3       527             11.50       252.96
+MN1 strip, most loaded met1     met1       0.58 um         0.82        1.62
+MN1 strip, most loaded via      via        28              3.07        8.12
 =============================== ========== =============== =========== ===========
 
-The segments of sl_driver are listed below. The driver was drawn with
-74 MP fingers in rows of 25, 25 and 24, so an inner strip carries
-2 x 22 / 74 = 0.595 mA.
+The segments of sl_driver are listed below. An inner MP strip carries
+two fingers, 2 x 23 / 105 = 0.44 mA.
 
 =============================== ========== =============== =========== ===========
 Segment of sl_driver            Layer      Width or cuts   Current     LEF
                                                            (mA)        (mA)
 =============================== ========== =============== =========== ===========
-VDD strap and pin               met3       3.60 um         22.0        24.5
-VDD bus, row 1                  met3       3.60 um         7.43        24.5
-VDD bus, rows 2 and 3           met3       3.60 um         14.57       24.5
-MP strip, inner                 mcon       27              0.595       9.72
-MP strip, inner                 via        31              0.595       8.99
-MP strip, inner                 via2       23              0.595       11.04
-MP strip, inner                 met1       0.32 um         0.01        0.90
-MP strip, inner                 met2       0.32 um         0.04        0.90
-MP tooth, inner strip           met3       0.38 um         0.595       2.58
-SL bus, rows 1 and 2            met3       3.60 um         14.86       24.5
-SL bus, row 3                   met3       3.60 um         7.14        24.5
-SL strap and pin                met3       8.61 um         22.0        58.5
-VSS strap                       met3       3.60 um         22.0        24.5
+VDD strap and pin               met3       3.60 um         23.00       24.48
+SL strap and pin                met3+met4  14.06 um        23.00       95.61
+SL strap and pin via3           via3       1938            11.50       930.24
+VSS strap                       met3+met4  7.20 um         23.00       48.96
+VSS strap via3                  via3       1616            11.50       775.68
+MP strip, most loaded met1      met1       0.32 um         0.01        0.90
+MP strip, most loaded met2      met2       0.32 um         0.03        0.90
+MP strip, most loaded mcon      mcon       27              0.44        9.72
+MP strip, most loaded via       via        31              0.44        8.99
+MP strip, most loaded via2      via2       23              0.44        11.04
+MP strip, most loaded tooth     met3       0.38 um         0.44        2.58
+VDD bus, row 1                  met3       3.60 um         5.91        24.48
+SL bus, rows 1 and 2            met3       3.60 um         11.61       24.48
+VDD bus, rows 2 and 3           met3       3.60 um         11.39       24.48
+SL bus, rows 3 and 4            met3       3.60 um         11.39       24.48
+VDD bus, row 4                  met3       3.60 um         5.70        24.48
 =============================== ========== =============== =========== ===========
 
-Every segment meets its figure. The SL column of efuse_bit is the
-tightest, at 2 % below its figure, and it allows 22.4 mA on met3 alone,
-so a larger program current needs met4 over it (4.2). The met3 columns
-of otp16 between the driver and the cells are not drawn yet.
+Every segment meets its figure. The VDD strap and pin of sl_driver,
+on met3 alone, is the tightest, at 6 % below its figure. The anode
+via2 is next, at 11 %. The columns of otp16 between the driver and the
+cells are not drawn yet. At the 74 fingers and 22 mA of commit 464f2d2,
+before met4 was drawn, the SL column of efuse_bit was the tightest, at
+2 % below its figure on met3 alone.
 
 4.4 Tests
 ---------
@@ -795,7 +861,8 @@ head but one taken out must fail the check.
 The rows are measured on the schematic only, which has no fuse heads.
 The program current of the extracted otp16, with its heads and column
 wiring, is checked once the otp16 layout exists, and program_nmos_halved
-is expected to be caught there (2.4). Magic writes the extracted heads
-at the nominal sheet and 13.3 ohm below the mesh, so the program bench
-is still to scale the extracted resistors of the program path to the
-corner and the tool is to predict with the same values (DR-46).
+is expected to be caught there (2.1, 2.4). The bench already counts the
+heads of an extraction at their corner (3.1). It is still to scale the
+other extracted resistors of the program path to the corner (DR-46).
+The strap and contact resistance inside the cells (DR-62) and the
+wiring between the driver and the column (DR-63) are not in the sizing.

@@ -55,10 +55,16 @@ values of the last sign-off run, which RUN names. `make bench-lut` prints the
 build time of a reduced table both with one model load and with one
 ngspice run per point.
 
+`make check` also meshes the fuse heads of the built bit cell against
+the figures of the sizing inputs (`make check-heads`) and checks every
+wire and cut of the program path in efuse_bit and sl_driver against the
+current-density figures of the technology LEF (`make check-density`).
+
 `make study-devices`, `make study-program`, `make study-program-heads`,
-`make study-crossings`, `make study-heads`, `make study-density`,
-`make study-mismatch` and `make study-sense-standby` run the studies
-quoted in doc/ and are not part of CI.
+`make study-program-options`, `make study-crossings`, `make
+study-heads`, `make study-mismatch` and `make study-sense-standby` run
+the studies quoted in doc/ and are not part of CI. `make study-density`
+runs the same check as `make check-density`.
 
 ## Sign-off
 
