@@ -355,7 +355,7 @@ The findings are listed below.
      - `make check-heads` meshes the built efuse_bit at 0.02 um, corrects the known step offset and fails when a head differs from the sizing inputs by more than 2 %. `make check-density` checks every wire and cut of efuse_bit and sl_driver against the LEF figures at the largest predicted schematic current, rounded up. Both run in `make check`.
      - tests/test_density.py (the anode via2 left out but one fails on a copy of the built cell) and tests/test_mesh.py (alternate rows, a checkerboard and the half nearest the link of the cathode licon left out fail). Half of the cathode licon farthest from the link raises the head by only 0.4 % and passes check-heads: a listed miss, held as a strict expected failure in tests/test_mesh.py.
    * - DR-62
-     - The sizing leaves out the strap and contact resistance inside efuse_bit and sl_driver between the cut arrays it counts and the transistors. An rc extraction of the cells at eleven and 74 fingers holds about 1.5 ohm on each side of MN1 and about 1.8 ohm in the driver at the nominal sheet. Scaled by hand to sixteen MN1 and 95 SL PMOS fingers, about 3.8 ohm nominal and 5.8 ohm at ss, 125 C, which would put the far bit at about 15.47 mA, 3.1 % above the limit instead of 5 %. Part of it may be diffusion contacts that the device model already carries.
+     - The sizing leaves out the strap and contact resistance inside efuse_bit and sl_driver between the cut arrays it counts and the transistors. An rc extraction of the cells at eleven and 74 fingers holds about 1.5 ohm on each side of MN1 and about 1.8 ohm in the driver at the nominal sheet. Scaled in proportion to sixteen MN1 and 95 SL PMOS fingers, about 3.8 ohm nominal and 5.8 ohm at ss, 125 C, which would put the far bit at about 15.47 mA, 3.1 % above the limit instead of 5 %. Part of it may be diffusion contacts that the device model already carries.
      - high
      - Not mended here. The figures are from the review's own solve of the extracted networks, not from a project command. The extracted cell and driver resistance is to be counted in the sizing, after deciding whether the diffusion contacts are counted twice, and the driver straps are the cheapest place to win it back.
      - Open until the otp16 layout exists: program_current after extraction and a far-bit deck on the extracted cells (signoff/pending, wakes:study:program_extraction).
