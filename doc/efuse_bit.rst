@@ -115,10 +115,12 @@ fs     -40 C          0.413 V     281.1 ohm
 
 The cell is drawn by layout/efuse_bit.tcl into build/layout with the
 kit's Magic generators for the transistors and painted layers for the
-link. It abuts its neighbours at a pitch of 29.54 by 12.5 um at fifteen MN1 fingers. The
-substrate implant of its ring reaches 0.185 um further on every side,
-so the boundary in the lvs figure of `signoff run` is 341.9 um2. The
-layout step prints the cell size. MN2 and MN1 sit inside one HV P+
+link. It abuts its neighbours at a pitch of 29.54 by 12.5 um at
+fifteen MN1 fingers (`make layout` on commit 8c75c66). The substrate
+implant of its ring reaches 0.185 um further on every side, so its
+bounding box is 29.91 by 12.87 um. At eleven fingers the boundary in
+the lvs figure of `signoff run` was 341.9 um2. The layout step prints
+the cell size. MN2 and MN1 sit inside one HV P+
 substrate ring tied to VSS, and the link sits to the right in its well.
 
 The row lines WWL and RWL run in met1 from the left edge, where the
