@@ -83,12 +83,17 @@ the sign-off accepts an `otp16:` row only for an item that it runs.
 
 CI must end within 60 minutes on two cores, and a quiet run should take
 at most about 30, because a loaded host can halve the speed of a core.
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit 8158cb4, with
-an empty HOME and nothing else running, took 28.3 minutes: the unit
-tests 142 s, the sign-off benches 598 s and the faults 533 s. The same
-run took 44.4 minutes on commit dbe0a18 (264 s, 1234 s and 706 s), and
-34.7 minutes on commit b9a2702, before the program and access decks
-solved with KLU (138 s, 736 s and 749 s).
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit af7fcf8, with
+an empty HOME, took 35.1 minutes: the unit tests 195 s, the sign-off
+benches 799 s and the faults 628 s. That is above the quiet 30 minutes.
+Short tool runs of a few seconds ran beside it on the other cores. The
+same run took 28.3 minutes on commit 8158cb4 (142 s, 598 s and 533 s),
+before the far-bit sizing grew MN1 to fifteen fingers in each of the
+17 cells and the SL PMOS to 105 fingers, so the flat macro holds 659
+devices against 560 and every bench solves a larger matrix. It took
+44.4 minutes on commit dbe0a18 (264 s, 1234 s and 706 s), and 34.7
+minutes on commit b9a2702, before the program and access decks solved
+with KLU (138 s, 736 s and 749 s).
 
 The trip bench holds one copy of the macro and starts each search from a
 bracket around the searches already run. The 110 trip runs of `signoff
