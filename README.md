@@ -83,11 +83,13 @@ the sign-off accepts an `otp16:` row only for an item that it runs.
 
 CI must end within 60 minutes on two cores, and a quiet run should take
 at most about 30, because a loaded host can halve the speed of a core.
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit af7fcf8, with
-an empty HOME, took 35.1 minutes: the unit tests 195 s, the sign-off
-benches 799 s and the faults 628 s. That is above the quiet 30 minutes.
-Short tool runs of a few seconds ran beside it on the other cores. The
-same run took 28.3 minutes on commit 8158cb4 (142 s, 598 s and 533 s),
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit a01faa7, with
+an empty HOME and nothing else running, took 32.8 minutes: the unit
+tests 189 s, the sign-off benches 670 s and the faults 630 s. That is
+above the quiet 30 minutes. On commit af7fcf8, with the same design and
+short tool runs beside it on the other cores, it took 35.1 minutes
+(195 s, 799 s and 628 s). The same run took 28.3 minutes on commit
+8158cb4 (142 s, 598 s and 533 s),
 before the far-bit sizing grew MN1 to fifteen fingers in each of the
 17 cells and the SL PMOS to 105 fingers, so the flat macro holds 659
 devices against 560 and every bench solves a larger matrix. It took
