@@ -25,7 +25,7 @@ LUT       := $(BUILD)/lut/tables.done
         check-agreement-signoff check-density sizing-report signoff kit clean \
         study-crossings study-density study-devices study-heads study-mismatch study-program \
         study-program-heads study-program-options \
-        study-sense-standby
+        study-sense-standby study-werp-level
 
 all: netlists layout rtl lut $(PACKAGES)
 
@@ -237,6 +237,14 @@ study-sense-standby: netlists
 	for corner in tt ss ff sf fs; do \
 	    signoff sim studies/sense_standby.toml sense_standby --corner $$corner \
 	        --at vdd=1.98,5.0 --at temp=125 || exit 1; \
+	done
+
+# Level of WERP that raises the program word line at the 5.0 V program
+# supply, at both program temperatures.
+study-werp-level: netlists
+	for corner in tt ss ff sf fs; do \
+	    signoff sim studies/werp_level.toml werp_level --corner $$corner --schematic \
+	        --at vdd=5.0 --at temp=0,125 || exit 1; \
 	done
 
 # Program current of the far bit at ss and fs, 125 C, with the fuse heads
