@@ -37,6 +37,15 @@ SAENB       input     latch enable, transparent while low
 OUTPUT      output    read data, held while SAENB is high
 =========== ========= ==================================================
 
+Every input of the macro, and ACCESS, PE, T1 and T2 of the control,
+swings from VSS to VDD, so WERP and the enables are at 5.0 V in a program
+access. A program access with WERP at read-supply levels is not allowed.
+With WERP at 1.8 V the selected WWL stays below 0.1 V, but the program
+word line of wl_driver switches at a WERP of 1.99 to 2.33 V over the
+corners at 0 and 125 C. At sf, 0 C a WERP of 1.98 V therefore lifts WWL
+to 1.38 V and drives 11.2 mA through a fuse as drawn, which can program
+it part way (`make study-werp-level` on commit 40804e1, SL held at VDD).
+
 2 Pin timing
 ============
 
@@ -54,10 +63,9 @@ elements in 5 V logic whose delay spreads by about 2.4 times over the
 read corners and shrinks by 3 to 6 times at 5.0 V (figures of the
 stand-in decks of the pin-timing review, DR-20 in doc/design_review.rst,
 not of a project command). Every interval is therefore given as a
-minimum and a maximum, and the control model of the benches takes its
-delays per corner and supply from a characterisation of those elements.
-The sense interval of a test read is longer than that of a normal read,
-because the weak load settles a fuse near the test trip more slowly.
+minimum and a maximum. The sense interval of a test read is longer than
+that of a normal read, because the weak load settles a fuse near the
+test trip more slowly.
 
 Every control output is driven from a register that is set at the end
 of the mode window and cleared by the end sequence, never from a gate
@@ -76,32 +84,47 @@ of the pins, include the input buffering of the control, and hold at
 read supply unless a 5.0 V value is given. Values in brackets are
 targets of the delay elements, which are not characterised yet.
 
-================= ============================================ ============== ==============
-Symbol            Requirement                                  Minimum        Maximum
-================= ============================================ ============== ==============
-t_mode            ACCESS rising to the mode sample, read       10 ns          (24 ns)
+================= ============================================ ========================================== ==============
+Symbol            Requirement                                  Minimum                                    Maximum
+================= ============================================ ========================================== ==============
+t_mode            ACCESS rising to the mode sample, read       10 ns                                      (24 ns)
 t_mode_setup      PE, T1, T2, WERP stable before the sample    2 ns
 t_mode_hold       PE, T1, T2, WERP stable after the sample     (1 ns)
 t_pgm_setup       PE, WERP stable before ACCESS rises, 5.0 V   2 ns
-t_sense           load enable to SAENB falling, normal read    (bench)        (bench)
-t_sense_test      load enable to SAENB falling, test read      (bench)        (bench)
-t_hold            SAENB rising to WLEN_RD and loads falling    (bench)        (bench)
+t_load            WLEN_RD rising to the load enable            (bench)                                    (bench)
+t_sense           load enable to SAENB falling, normal read    (bench)                                    (bench)
+t_sense_test      load enable to SAENB falling, test read      (bench)                                    (bench)
+t_capture         SAENB low until the latch holds the bit      (bench)
+t_hold            SAENB rising to WLEN_RD and loads falling    (bench)                                    (bench)
 t_werp_hold       WERP stable after ACCESS falls               t_hold + 5 ns
-t_access_high     ACCESS high, read or program                 t_mode + 2 ns
+t_access_high     ACCESS high, program access                  t_mode + 2 ns
+t_read_high       ACCESS high, normal read                     t_mode + t_load + t_sense + t_capture
+t_read_high_test  ACCESS high, test read                       t_mode + t_load + t_sense_test + t_capture
 t_access_low      ACCESS low between accesses                  (recovery)
-C_OUTPUT          load on OUTPUT                               20 fF          0.3 pF
-================= ============================================ ============== ==============
+C_OUTPUT          load on OUTPUT                               20 fF                                      0.3 pF
+================= ============================================ ========================================== ==============
 
 At read supply PE, T1, T2 and WERP may therefore lag ACCESS by up to
 8 ns. A program access sets them up before ACCESS rises, because the
 same delay element gives a window of only 3 to 4 ns at 5.0 V (DR-20). The
-intervals marked (bench) are set by the settling of the sense path at
-1.1 times the trip in each read mode and are stated once the sense path
-is sized. t_werp_hold covers t_hold plus the control and word-line
+intervals marked (bench) are set by the rise of the selected RWL
+(t_load) and by the settling of the sense path and the latch at 1.1
+times the trip in each read mode, and are stated once the access bench
+has measured them. t_werp_hold covers t_hold plus the control and word-line
 driver delays at ss, 1.62 V and -40 C, the slowest condition for the
 logic. t_access_low is the longest recovery of any timer after ACCESS falls.
 The control ignores an ACCESS pulse that falls before the mode sample. The datasheet also states ACCESS to OUTPUT, which is t_mode plus
 the control delay to RWL plus the access time.
+
+A read holds ACCESS high until SAENB has fallen and the latch has
+captured the bit, which is t_read_high, or t_read_high_test in a test
+read, with t_mode, t_load and the sense interval at their maxima. The
+control lowers SAENB only t_mode + t_load + t_sense after ACCESS rises
+(35 ns with the parameters of section 4, and 55 ns in a test read), and
+a fall of ACCESS before then cancels that timer and keeps SAENB high. A
+shorter read fails, and OUTPUT keeps the value of the previous read with
+no sign of the failure. If ACCESS falls less than t_capture after SAENB
+falls, OUTPUT may hold either value.
 
 OUTPUT is driven by a buffer outside the latch loop, so the loop carries
 only its own small nodes, and the buffer is sized to move 0.3 pF within
@@ -116,10 +139,17 @@ well as at the pin, because 0.3 pF filters a short glitch.
 ================
 
 T1 and T2 both high in a read, T1 and T2 both low with PE high, or more
-than one WERP bit high, are illegal. The control keeps every output at
-standby for them, so OUTPUT holds its last value, and the behavioural
-model drives OUTPUT to X. A
-program access at read supply (ACCESS with PE low while VDD is 1.8 V) is
+than one WERP bit high, are illegal. For the two illegal combinations of
+the mode pins the control keeps every output at standby, so OUTPUT holds
+its last value. The control has no WERP input, and WERP reaches the
+word-line drivers directly, so more than one WERP bit high selects every
+such row. A program access then drives every selected fuse at once from
+the one SL driver and can program each of them, and a read senses the
+selected fuses in parallel on BL. The behavioural Verilog model of the
+hand-over, which is not built yet, is to drive OUTPUT to X for every
+illegal input.
+
+A program access at read supply (ACCESS with PE low while VDD is 1.8 V) is
 forbidden, and a bench records the current it draws.
 
 4 Control logic
@@ -138,7 +168,7 @@ elements are characterised.
 Parameter     Value   Interval
 ============= ======= =====================================================
 T_MODE        10 ns   ACCESS rising to the mode sample (t_mode)
-T_LOAD        5 ns    WLEN_RD rising to the load enable
+T_LOAD        5 ns    WLEN_RD rising to the load enable (t_load)
 T_SENSE       20 ns   load enable to SAENB falling, normal read (t_sense)
 T_SENSE_TEST  40 ns   load enable to SAENB falling, test read (t_sense_test)
 T_HOLD        5 ns    SAENB rising to WLEN_RD and the loads falling (t_hold)
