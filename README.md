@@ -64,8 +64,7 @@ current-density figures of the technology LEF (`make check-density`).
 `make study-program-options`, `make study-crossings`, `make
 study-heads`, `make study-mismatch`, `make study-sense-standby` and
 `make study-werp-level` run the studies quoted in doc/ and are not part
-of CI. `make study-density`
-runs the same check as `make check-density`.
+of CI. `make study-density` runs the same check as `make check-density`.
 
 ## Sign-off
 
