@@ -141,11 +141,10 @@ well as at the pin, because 0.3 pF filters a short glitch.
 T1 and T2 both high in a read, T1 and T2 both low with PE high, or more
 than one WERP bit high, are illegal. For the two illegal combinations of
 the mode pins the control keeps every output at standby, so OUTPUT holds
-its last value. The control has no WERP input, and WERP reaches the
-word-line drivers directly, so more than one WERP bit high selects every
-such row. A program access then drives every selected fuse at once from
-the one SL driver and can program each of them, and a read senses the
-selected fuses in parallel on BL. The behavioural Verilog model of the
+its last value. The control has no WERP input (section 2), so more than
+one WERP bit high selects every such row. A program access then drives
+every selected fuse at once from the SL driver and can program each of
+them, and a read senses the selected fuses in parallel on BL. The behavioural Verilog model of the
 hand-over, which is not built yet, is to drive OUTPUT to X for every
 illegal input.
 

@@ -3,7 +3,6 @@
 # WERP level study of the program word line
 # ------------------------------------------------------------------
 
-import re
 import subprocess
 from pathlib import Path
 
@@ -36,8 +35,8 @@ def test_switching_level_holds_at_its_operating_point(tmp_path):
     values = figures(result.stdout)
 
     # The operating point at the level found by the sweep is a second
-    # simulation of the same crossing. A crossing of RWL, or of the
-    # falling edge, would not sit at 2.5 V there.
+    # simulation of the same crossing, so a measure on the wrong node or
+    # sweep shows there.
     assert values["wwl_at_switch_v"] == pytest.approx(2.5, abs=0.05)
     assert 1.98 < values["werp_switch_v"] < 2.5
     assert values["wwl_at_1p62_v"] < values["wwl_at_1p80_v"] < values["wwl_at_1p98_v"] < 2.5
